@@ -1,0 +1,44 @@
+* One board with the chip: supplies, pins, external capacitors, filters and earpieces.
+* Parameters set the initial conditions near the run's end point (used with uic).
+
+.subckt top_board pwm_l_in pwm_r_in off_in clk_in soft0_in soft1_in en_in
++ vp=1.8 vd=1.8 vn=-1.7 voutl=0 voutr=0 ioutl=0 ioutr=0
+
+* SUPPLIES AND PINS
+Xsupply_p pvdd_b 0 board_supply volts={vp}
+Xsupply_d dvdd_b 0 board_supply volts={vd}
+Xpin_pvdd pvdd pvdd_b board_pin2
+Xpin_pvddp pvddp pvdd_b board_pin2
+Xpin_gnd gnd 0 board_pin2
+Xpin_gndp gndp 0 board_pin2
+Xpin_dvdd dvdd dvdd_b board_pin
+Xpin_vneg vneg vneg_b board_pin
+Xpin_vnegp vnegp vneg_b board_pin2
+Xpin_cfp cfp cfp_b board_pin2
+Xpin_cfn cfn cfn_b board_pin2
+Xpin_outl outl outl_b board_pin
+Xpin_outr outr outr_b board_pin
+
+* PUMP CAPACITORS
+Xfly cfp_b cfn_b board_cfly v0={-vn}
+Xhold vneg_b 0 board_chold v0={vn}
+
+* OUTPUT NETWORKS
+Xfilter_l outl_b loadl 0 board_filter iout={ioutl} vout={voutl}
+Xfilter_r outr_b loadr 0 board_filter iout={ioutr} vout={voutr}
+Xear_l loadl 0 board_earpiece iout={voutl/32}
+Xear_r loadr 0 board_earpiece iout={voutr/32}
+
+* LOGIC DRIVERS
+* The PWM logic sits on DVDD beside the IP, so its outputs reach hd_top through kit buffers.
+Xbuf_pl pwm_l_in gnd gnd dvdd dvdd pwm_l sky130_fd_sc_hd__buf_4
+Xbuf_pr pwm_r_in gnd gnd dvdd dvdd pwm_r sky130_fd_sc_hd__buf_4
+Xbuf_off off_in gnd gnd dvdd dvdd off sky130_fd_sc_hd__buf_4
+Xbuf_clk clk_in gnd gnd dvdd dvdd pump_clk sky130_fd_sc_hd__buf_4
+Xbuf_s0 soft0_in gnd gnd dvdd dvdd soft0 sky130_fd_sc_hd__buf_2
+Xbuf_s1 soft1_in gnd gnd dvdd dvdd soft1 sky130_fd_sc_hd__buf_2
+Xbuf_en en_in gnd gnd dvdd dvdd en sky130_fd_sc_hd__buf_2
+
+* CHIP
+Xchip dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off pump_clk soft0 soft1 en hd_top
+.ends

@@ -1,0 +1,208 @@
+.subckt hd_pump phi1 phi1b phi2 phi2b soft0 soft1 cfp cfn vnegp pvddp gndp dvdd
+
+* LEVEL SHIFTERS
+* S3 takes its request from phi2b through outb so that each clock output drives one shifter.
+Xls1 phi1 req1 req1b dvdd pvddp vnegp gndp hd_ls
+Xls2 phi1b req2b req2 dvdd pvddp vnegp gndp hd_ls
+Xls3 phi2b req3b req3 dvdd pvddp gndp gndp hd_ls
+Xls4 phi2 req4 req4b dvdd pvddp vnegp gndp hd_ls
+Xlsoft0 soft0 soft0a soft0ab dvdd pvddp vnegp gndp hd_ls
+Xlsoft1 soft1 soft1a soft1ab dvdd pvddp vnegp gndp hd_ls
+
+* DVDD PRESENCE HOLD
+* The long pull-up sets the trip near 1.2 V of DVDD and draws well under 1 uA once DVDD is up.
+XNhold hold dvdd gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPhold hold gndp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XPhold1 ready hold pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNhold1 ready hold gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPhold2 readyb ready pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNhold2 readyb ready gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPhlata readya readyb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XPhlatb readyab ready pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XNhlata readya readyab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XNhlatb readyab readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+
+* SOFT BITS IN THE S3 DOMAIN
+XPsoft0 soft0g soft0ab pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsoft0 soft0g soft0ab gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPsoft1 soft1g soft1ab pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsoft1 soft1g soft1ab gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* INTERLOCK SENSES
+* Each sense device is the same type as the switch it watches and sits on the same source rail, so it trips at that switch's threshold.
+XPsen30 sen3_s0 g3a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPsen31 sen3_s1 g3b sen3_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPsen32 s3off g3c sen3_s1 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNsen30 s3off g3a gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNsen31 s3off g3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNsen32 s3off g3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPsen3i s3offb s3off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsen3i s3offb s3off gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPs3lata s3offa s3offb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XPs3latb s3offab s3off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XNs3lata s3offa s3offab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XNs3latb s3offab s3offa vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XPsen10 s1on g1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPsen11 s1on g1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPsen12 s1on g1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNsen10 s1on g1a sen1_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsen11 sen1_s0 g1b sen1_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsen12 sen1_s1 g1c vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPsen1i s1off s1on pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsen1i s1off s1on gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPsen2 s2off g2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XNsen2 s2off g2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPsen4 s4off g4 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XNsen4 s4off g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* S1 DRIVE
+XPen10 en1b req1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen11 en1b s3offa pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen12 en1b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNen10 en1b req1 en1_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen11 en1_s0 s3offa en1_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen12 en1_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel1a0 sel1a_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XPsel1a1 on1a vnegp sel1a_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XNsel1a0 on1a en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNsel1a1 on1a vnegp vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XP1ad1 1a_1 on1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1.3 nf=1 ad=0.377 as=0.377 pd=1.88 ps=1.88
+XN1ad1 1a_1 on1a vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.18 ps=1.18
+XP1ad2 1a_2 1a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=7.7 nf=1 ad=2.233 as=2.233 pd=8.28 ps=8.28
+XN1ad2 1a_2 1a_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3.9 nf=1 ad=1.131 as=1.131 pd=4.48 ps=4.48
+* 3.9 pF, 12 um/pF up for a 2.3 ns turn-off
+XP1ad3 g1a 1a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=46 nf=3 ad=13.34 as=13.34 pd=47.74 ps=47.74
+XN1ad3 g1a 1a_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
+XPsel1b0 sel1b_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XPsel1b1 on1b soft0ab sel1b_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XNsel1b0 on1b en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNsel1b1 on1b soft0ab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XP1bd1 1b_1 on1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.9 nf=1 ad=1.131 as=1.131 pd=4.48 ps=4.48
+XN1bd1 1b_1 on1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.9 nf=1 ad=0.551 as=0.551 pd=2.48 ps=2.48
+XP1bd2 1b_2 1b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
+XN1bd2 1b_2 1b_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=12 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58
+* 11.6 pF, 12 um/pF up for a 2.3 ns turn-off
+XP1bd3 g1b 1b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=139 nf=7 ad=40.31 as=40.31 pd=143.06 ps=143.06
+XN1bd3 g1b 1b_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=70 nf=4 ad=20.3 as=20.3 pd=72.32 ps=72.32
+XPsel1c0 sel1c_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XPsel1c1 on1c soft1ab sel1c_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XNsel1c0 on1c en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNsel1c1 on1c soft1ab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XP1cd1 1c_1 on1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=15 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58
+XN1cd1 1c_1 on1c vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=7.7 nf=1 ad=2.233 as=2.233 pd=8.28 ps=8.28
+XP1cd2 1c_2 1c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=93 nf=5 ad=26.97 as=26.97 pd=95.9 ps=95.9
+XN1cd2 1c_2 1c_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=46 nf=3 ad=13.34 as=13.34 pd=47.74 ps=47.74
+* 46.4 pF, 12 um/pF up for a 2.3 ns turn-off
+XP1cd3 g1c 1c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=557 nf=28 ad=161.53 as=161.53 pd=573.24 ps=573.24
+XN1cd3 g1c 1c_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=278 nf=14 ad=80.62 as=80.62 pd=286.12 ps=286.12
+
+* S2 DRIVE
+XPen20 en2b req2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen21 en2b s4off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen22 en2b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNen20 en2b req2 en2_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen21 en2_s0 s4off en2_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen22 en2_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XP2d1 2_1 en2b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=18 nf=1 ad=5.22 as=5.22 pd=18.58 ps=18.58
+XN2d1 2_1 en2b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=9 nf=1 ad=2.61 as=2.61 pd=9.58 ps=9.58
+XP2d2 2_2 2_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=108 nf=6 ad=31.32 as=31.32 pd=111.48 ps=111.48
+XN2d2 2_2 2_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=54 nf=3 ad=15.66 as=15.66 pd=55.74 ps=55.74
+* 53.9 pF, 6 um/pF down for a 1.8 ns turn-off
+XP2d3 g2 2_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=647 nf=33 ad=187.63 as=187.63 pd=666.14 ps=666.14
+XN2d3 g2 2_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=324 nf=17 ad=93.96 as=93.96 pd=333.86 ps=333.86
+
+* S3 DRIVE
+XPen30 en3b req3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPen31 en3b s1off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPen32 en3b ready pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen30 en3b req3 en3_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNen31 en3_s0 s1off en3_s1 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNen32 en3_s1 ready gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPen3i en3 en3b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNen3i en3 en3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3a0 off3a en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3a1 off3a pvddp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNsel3a0 off3a en3 sel3a_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNsel3a1 sel3a_s0 pvddp gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XP3ad1 3a_1 off3a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.1 nf=1 ad=0.899 as=0.899 pd=3.68 ps=3.68
+XN3ad1 3a_1 off3a gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.9 nf=1 ad=0.551 as=0.551 pd=2.48 ps=2.48
+XP3ad2 3a_2 3a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=19 nf=1 ad=5.51 as=5.51 pd=19.58 ps=19.58
+XN3ad2 3a_2 3a_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=12 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58
+* 6.9 pF at PVDD swing, 10 um/pF down
+XP3ad3 g3a 3a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=111 nf=6 ad=32.19 as=32.19 pd=114.48 ps=114.48
+XN3ad3 g3a 3a_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=69 nf=4 ad=20.01 as=20.01 pd=71.32 ps=71.32
+XPsel3b0 off3b en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3b1 off3b soft0g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNsel3b0 off3b en3 sel3b_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNsel3b1 sel3b_s0 soft0g gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XP3bd1 3b_1 off3b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=9.3 nf=1 ad=2.697 as=2.697 pd=9.88 ps=9.88
+XN3bd1 3b_1 off3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5.8 nf=1 ad=1.682 as=1.682 pd=6.38 ps=6.38
+XP3bd2 3b_2 3b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=56 nf=3 ad=16.24 as=16.24 pd=57.74 ps=57.74
+XN3bd2 3b_2 3b_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=35 nf=2 ad=10.15 as=10.15 pd=36.16 ps=36.16
+* 20.8 pF at PVDD swing, 10 um/pF down
+XP3bd3 g3b 3b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=333 nf=17 ad=96.57 as=96.57 pd=342.86 ps=342.86
+XN3bd3 g3b 3b_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=208 nf=11 ad=60.32 as=60.32 pd=214.38 ps=214.38
+XPsel3c0 off3c en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3c1 off3c soft1g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNsel3c0 off3c en3 sel3c_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNsel3c1 sel3c_s0 soft1g gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XP3cd1 3c_1 off3c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=37 nf=2 ad=10.73 as=10.73 pd=38.16 ps=38.16
+XN3cd1 3c_1 off3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
+XP3cd2 3c_2 3c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=222 nf=12 ad=64.38 as=64.38 pd=228.96 ps=228.96
+XN3cd2 3c_2 3c_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=139 nf=7 ad=40.31 as=40.31 pd=143.06 ps=143.06
+* 83.3 pF at PVDD swing, 10 um/pF down
+XP3cd3 g3c 3c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1332 nf=67 ad=386.28 as=386.28 pd=1370.86 ps=1370.86
+XN3cd3 g3c 3c_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=833 nf=42 ad=241.57 as=241.57 pd=857.36 ps=857.36
+
+* S4 DRIVE
+XPen40 en4b req4 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen41 en4b s2off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen42 en4b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNen40 en4b req4 en4_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen41 en4_s0 s2off en4_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen42 en4_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XP4d1 4_1 en4b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=13 nf=1 ad=3.77 as=3.77 pd=13.58 ps=13.58
+XN4d1 4_1 en4b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6.5 nf=1 ad=1.885 as=1.885 pd=7.08 ps=7.08
+XP4d2 4_2 4_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=78 nf=4 ad=22.62 as=22.62 pd=80.32 ps=80.32
+XN4d2 4_2 4_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=39 nf=2 ad=11.31 as=11.31 pd=40.16 ps=40.16
+* 39.1 pF, 6 um/pF down
+XP4d3 g4 4_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=470 nf=24 ad=136.3 as=136.3 pd=483.92 ps=483.92
+XN4d3 g4 4_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=235 nf=12 ad=68.15 as=68.15 pd=241.96 ps=241.96
+
+* SWITCHES
+* S1 1/16, 2.979 ohm at ss_hot: 8.34 kohm*um / 2.8 mm
+XS1a cfp g1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2800 nf=140 ad=812 as=812 pd=2881.2 ps=2881.2
+* S1 3/16, 0.993 ohm at ss_hot: 8.34 kohm*um / 8.4 mm
+XS1b cfp g1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=8400 nf=420 ad=2436 as=2436 pd=8643.6 ps=8643.6
+* S1 12/16, 0.248 ohm at ss_hot: 8.34 kohm*um / 33.6 mm
+XS1c cfp g1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=33600 nf=1680 ad=9744 as=9744 pd=34574.4 ps=34574.4
+* 0.162 ohm at ss_hot: 5.84 kohm*um / 36 mm, own well at cfn
+XS2 cfn g2 gndp cfn sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=36000 nf=1800 ad=10440 as=10440 pd=37044 ps=37044
+* S3 1/16, 1.298 ohm at ss_hot: 5.84 kohm*um / 4.5 mm
+XS3a cfp g3a gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4500 nf=225 ad=1305 as=1305 pd=4630.5 ps=4630.5
+* S3 3/16, 0.433 ohm at ss_hot: 5.84 kohm*um / 13.5 mm
+XS3b cfp g3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=13500 nf=675 ad=3915 as=3915 pd=13891.5 ps=13891.5
+* S3 12/16, 0.108 ohm at ss_hot: 5.84 kohm*um / 54 mm
+XS3c cfp g3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=54000 nf=2700 ad=15660 as=15660 pd=55566 ps=55566
+* 0.112 ohm at ss_hot: 2.69 kohm*um / 24 mm
+XS4 cfn g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=24000 nf=1200 ad=6960 as=6960 pd=24696 ps=24696
+
+* ISOLATED WELLS
+* Deep n-well at PVDD under the S2 well (cfn) and the S4 well (vnegp), about 1.4 um2 of well per um of switch.
+XDw2 cfn pvddp sky130_fd_pr__model__parasitic__diode_pw2dn area=50400 perim=5040
+XDw4 vnegp pvddp sky130_fd_pr__model__parasitic__diode_pw2dn area=33600 perim=3360
+
+* WIRE LOADS
+* cfp and cfn buses from the switch arrays to the double-bonded pads, about 0.6 mm of stacked metal each.
+Cwirecfp cfp gndp 2p
+Cwirecfn cfn gndp 2p
+* Gate buses, 0.02 pF per mm of switch (already in the driver loads).
+Cwireg1a g1a pvddp 0.056p
+Cwireg1b g1b pvddp 0.168p
+Cwireg1c g1c pvddp 0.672p
+Cwireg2 g2 vnegp 0.72p
+Cwireg3a g3a gndp 0.09p
+Cwireg3b g3b gndp 0.27p
+Cwireg3c g3c gndp 1.08p
+Cwireg4 g4 vnegp 0.48p
+.ends

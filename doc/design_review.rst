@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below has its
+failing case, its severity, the fix taken into the architecture and the test or run that covers it. The
+result column gives what the covering run showed at the typical corner so far; a finding whose run has not
+been made yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - S2 conducts from GND with its body at VNEG, so at ss_cold its threshold nears its 1.65 V gate drive
+       and the pump misses its resistance.
+     - high
+     - S2 in its own isolated p-well tied to CFN; every switch sized at ss_cold and ss_hot.
+     - Pump bench output resistance at ss_hot and ss_cold; output_negative at every corner.
+   * - R2
+     - Pin loops of 0.32 ohm made a 1.5 ohm pump need 7 to 9 mW of gate drive, so idle reached 9.6 to
+       11.8 mW.
+     - high
+     - Pump at 1.8 ohm at ss_hot and ss_cold, output devices at 1.0 ohm, S3 driven GND to PVDD.
+     - idle_power at tt; output rows at every corner.
+   * - R3
+     - About 1500 steps a carrier made 15-minute runs and 240 core-minutes of CI.
+     - high
+     - DC points run 60 us from initial conditions, the tone one period after 30 us, start-up 160 us;
+       run lengths set from a timed 10-carrier run.
+     - CPU time of every bench in the README; wall time of .ci/run.
+   * - R4
+     - At enable the S4 well junction clamps CFN near -0.75 V and carries amperes outside the soft segment.
+     - high
+     - Soft segments on S1 and S3; S2 and S4 full size from the first carrier.
+     - startup bench cfn_margin_v, held above -0.3 V.
+   * - R5
+     - PVDD up with DVDD at 0 V leaves the pump switch gates undefined, about 3 A through S1 and S3.
+     - high
+     - Gate-sense interlock after the shifters and a DVDD-presence hold in the PVDD domain.
+     - sequence bench, DVDD 20 us late with the latches preset both ways (peak_ma).
+   * - R6
+     - Holding phi1 while disabled meets a discharged flying capacitor at about 3 A; the first full phi1
+       still draws 0.75 to 1 A.
+     - medium
+     - All switches off with en low; S1 and S3 step through 1/16 and 1/4 before full size.
+     - startup bench peak_ma at every corner.
+   * - R7
+     - Disable with both output NMOS on shares the hold capacitor with the filters, over 1 V at the earpiece.
+     - medium
+     - off turns both output devices off at a carrier boundary; clip has its own clear.
+     - startup bench click_v after en goes low; logic bench for clip and clip_clear.
+   * - R8
+     - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.
+     - medium
+     - .noise on the filter and earpiece alone plus 4kTR of the characterised on-resistances.
+     - Model bench (not built yet).
+   * - R9
+     - Pump gate charge at tick 32 dips the channel rails about 0.45 V and moves a channel edge about 1 ns.
+     - medium
+     - Own PVDDP, GNDP and VNEGP pads and decoupling; rails meet only at the board capacitors.
+     - isolation row.
+   * - R10
+     - The isolation bench stepped only the benign direction.
+     - medium
+     - Both directions, each against a paired run without the step.
+     - isolation row.
+   * - R11
+     - Shared pins and body-diode conduction cost about 30 mV more than the output budget held.
+     - medium
+     - Budget carries these terms; GND and PVDD double bonded; the model conducts through the body diodes.
+     - output rows at every corner; model_agreement (not built yet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - C1
+     - DVDD up and en high with PVDD at 0 V lets the soft count run out, so the pump starts at full size
+       into a discharged rail when PVDD arrives; a PVDD dropout does the same.
+     - high
+     - A PVDD-present detector that holds the pump off and restarts the soft count.
+     - Not built yet; listed in signoff/pending.
+   * - C2
+     - The start-up run ended at 160 us and took its final value there, so any slow rise passed.
+     - high
+     - The startup bench takes the final value from a settled run of the same circuit at the same corner
+       and fails when 90% of it is never reached.
+     - startup row.
+   * - C3
+     - With an offset of 8, codes (24, 24) put the left falling edge on the right idle edge at tick 56.
+     - medium
+     - offset widened to five bits with 16 as the bench value; pump clock edges moved to ticks 8 and 40.
+     - Logic bench edge checks; isolation steps to 48 and 16 ticks not built yet.
+   * - C4
+     - A start-up bench fed with hand-made soft signals hides a soft count in the logic that differs.
+     - medium
+     - The startup bench runs hd_pwm itself from reset and enable; the soft coding and counts are stated
+       in the datasheet.
+     - startup row.
