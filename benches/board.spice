@@ -2,10 +2,12 @@
 
 * SUPPLY
 * Regulator output with its source resistance and the board capacitor.
-.subckt board_supply out gnd volts=1.8
-Vsrc src gnd {volts}
+.subckt board_supply out gnd volts=1.8 delay=-1 rise=5u
+* With a delay of zero or more the supply starts at 0 V and ramps up after it.
+.param v0={delay < 0 ? volts : 0}
+Vsrc src gnd pwl(0 {v0} {max(delay, 0) + 1p} {v0} {max(delay, 0) + 1p + rise} {volts})
 Rsrc src out 50m
-Cbulk out mid 10u ic={volts}
+Cbulk out mid 10u ic={v0}
 Resr mid gnd 10m
 .ends
 

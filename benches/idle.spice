@@ -1,13 +1,7 @@
 idle power, both channels at 32 ticks into 32 ohm
 .include board.spice
 .include top_board.spice
-.include top_logic.spice
-
-* LOGIC
-.model hd_pwm_logic d_cosim simulation="ivlng" delay=0.1n
-+ sim_args=["$ROOT/build/cosim/hd_pwm_cosim.vvp" "+codes0:$ROOT/tests/cases/codes_idle.txt" "+offset:16"]
-Vrst rst_in 0 pwl(0 0 20n 0 20.2n {dvdd})
-Ven en_in 0 {dvdd}
+.include ../build/stim/idle.spice
 
 * BOARD
 * Rails start near their settled values so that 30 us reach the end point.
@@ -18,8 +12,11 @@ Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
 
 .control
 set num_threads=1
+option klu
+* 3e-3 took 1.75 times fewer points than the default on the idle run and moved its power by 0.1%.
+option reltol=3e-3
 save v(xa.vneg) v(xa.xsupply_p.src) v(xa.xsupply_d.src) i(v.xa.xsupply_p.vsrc) i(v.xa.xsupply_d.vsrc)
-tran 0.2n 30u 0 1n
+tran 0.2n 30u 0 5n
 rusage totcputime
 
 * FIGURES

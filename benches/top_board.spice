@@ -1,12 +1,13 @@
 * One board with the chip: supplies, pins, external capacitors, filters and earpieces.
-* Parameters set the initial conditions near the run's end point (used with uic).
+.include ../cells/hd_top.spice
+* Parameters give the initial charge of the board capacitors and inductors near the run's end point.
 
 .subckt top_board pwm_l_in pwm_r_in off_in clk_in soft0_in soft1_in en_in
-+ vp=1.8 vd=1.8 vn=-1.7 voutl=0 voutr=0 ioutl=0 ioutr=0
++ vp=1.8 vd=1.8 vn=-1.7 voutl=0 voutr=0 ioutl=0 ioutr=0 pdelay=-1 ddelay=-1
 
 * SUPPLIES AND PINS
-Xsupply_p pvdd_b 0 board_supply volts={vp}
-Xsupply_d dvdd_b 0 board_supply volts={vd}
+Xsupply_p pvdd_b 0 board_supply volts={vp} delay={pdelay}
+Xsupply_d dvdd_b 0 board_supply volts={vd} delay={ddelay}
 Xpin_pvdd pvdd pvdd_b board_pin2
 Xpin_pvddp pvddp pvdd_b board_pin2
 Xpin_gnd gnd 0 board_pin2

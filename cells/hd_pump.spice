@@ -29,7 +29,8 @@ XPsoft1 soft1g soft1ab pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 a
 XNsoft1 soft1g soft1ab gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * INTERLOCK SENSES
-* Each sense device is the same type as the switch it watches and sits on the same source rail, so it trips at that switch's threshold.
+* Each low-trip sense is the same device type as the switch it watches, on the same source rail, so it trips at that switch's threshold.
+* The high-trip senses on g2 and g4 report a cfn switch as on only once its gate is within about a threshold of PVDD.
 XPsen30 sen3_s0 g3a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XPsen31 sen3_s1 g3b sen3_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XPsen32 s3off g3c sen3_s1 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -39,29 +40,42 @@ XNsen32 s3off g3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 
 XPsen3i s3offb s3off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XNsen3i s3offb s3off gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XPs3lata s3offa s3offb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XPs3latb s3offab s3off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
-XNs3lata s3offa s3offab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
-XNs3latb s3offab s3offa vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XPs3latb s3ona s3off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XNs3lata s3offa s3ona vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XNs3latb s3ona s3offa vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XPsen10 s1on g1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPsen11 s1on g1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPsen12 s1on g1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XNsen10 s1on g1a sen1_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XNsen11 sen1_s0 g1b sen1_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XNsen12 sen1_s1 g1c vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XPsen1i s1off s1on pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XNsen1i s1off s1on gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPsen1i s1onb s1on pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsen1i s1onb s1on vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPsen1o s1off s1on pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNsen1o s1off s1on gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XPsen2 s2off g2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XNsen2 s2off g2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPsen4 s4off g4 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XNsen4 s4off g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPup2 s2onb g2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNup2 s2onb g2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XPup2i s2on s2onb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNup2i s2on s2onb vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPup4 s4onb g4 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNup4 s4onb g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=2 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XPup4i s4on s4onb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XNup4i s4on s4onb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * S1 DRIVE
+* S1 turns on only after S3 is off and S2 is on.
 XPen10 en1b req1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPen11 en1b s3offa pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XPen12 en1b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XNen10 en1b req1 en1_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XNen11 en1_s0 s3offa en1_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XNen12 en1_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPen12 en1b s2on pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen13 en1b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNen10 en1b req1 en1_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNen11 en1_s0 s3offa en1_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNen12 en1_s1 s2on en1_s2 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNen13 en1_s2 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XPsel1a0 sel1a_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XPsel1a1 on1a vnegp sel1a_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XNsel1a0 on1a en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -97,10 +111,15 @@ XP1cd3 g1c 1c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=557 nf=28 ad=16
 XN1cd3 g1c 1c_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=278 nf=14 ad=80.62 as=80.62 pd=286.12 ps=286.12
 
 * S2 DRIVE
-XPen20 en2b req2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* S2 turns on only after S4 is off, and stays on until every S1 segment is off, so cfn is never left floating while current flows.
+XPkeep20 want2 req2b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPkeep21 want2 s1onb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNkeep20 want2 req2b keep2_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNkeep21 keep2_s0 s1onb vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen20 en2b want2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPen21 en2b s4off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPen22 en2b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XNen20 en2b req2 en2_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen20 en2b want2 en2_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen21 en2_s0 s4off en2_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen22 en2_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XP2d1 2_1 en2b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=18 nf=1 ad=5.22 as=5.22 pd=18.58 ps=18.58
@@ -112,42 +131,45 @@ XP2d3 g2 2_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=647 nf=33 ad=187.6
 XN2d3 g2 2_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=324 nf=17 ad=93.96 as=93.96 pd=333.86 ps=333.86
 
 * S3 DRIVE
+* S3 turns on only after S1 is off and S4 is on.
 XPen30 en3b req3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XPen31 en3b s1off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XPen32 en3b ready pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XNen30 en3b req3 en3_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNen31 en3_s0 s1off en3_s1 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNen32 en3_s1 ready gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPen32 en3b s4on pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPen33 en3b ready pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen30 en3b req3 en3_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XNen31 en3_s0 s1off en3_s1 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XNen32 en3_s1 s4on en3_s2 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XNen33 en3_s2 ready gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XPen3i en3 en3b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNen3i en3 en3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XPsel3a0 off3a en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XPsel3a1 off3a pvddp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XNsel3a0 off3a en3 sel3a_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPsel3a0 on3ab en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3a1 on3ab pvddp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNsel3a0 on3ab en3 sel3a_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNsel3a1 sel3a_s0 pvddp gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3ad1 3a_1 off3a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.1 nf=1 ad=0.899 as=0.899 pd=3.68 ps=3.68
-XN3ad1 3a_1 off3a gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.9 nf=1 ad=0.551 as=0.551 pd=2.48 ps=2.48
+XP3ad1 3a_1 on3ab pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.1 nf=1 ad=0.899 as=0.899 pd=3.68 ps=3.68
+XN3ad1 3a_1 on3ab gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.9 nf=1 ad=0.551 as=0.551 pd=2.48 ps=2.48
 XP3ad2 3a_2 3a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=19 nf=1 ad=5.51 as=5.51 pd=19.58 ps=19.58
 XN3ad2 3a_2 3a_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=12 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58
 * 6.9 pF at PVDD swing, 10 um/pF down
 XP3ad3 g3a 3a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=111 nf=6 ad=32.19 as=32.19 pd=114.48 ps=114.48
 XN3ad3 g3a 3a_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=69 nf=4 ad=20.01 as=20.01 pd=71.32 ps=71.32
-XPsel3b0 off3b en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XPsel3b1 off3b soft0g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XNsel3b0 off3b en3 sel3b_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPsel3b0 on3bb en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3b1 on3bb soft0g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNsel3b0 on3bb en3 sel3b_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNsel3b1 sel3b_s0 soft0g gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3bd1 3b_1 off3b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=9.3 nf=1 ad=2.697 as=2.697 pd=9.88 ps=9.88
-XN3bd1 3b_1 off3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5.8 nf=1 ad=1.682 as=1.682 pd=6.38 ps=6.38
+XP3bd1 3b_1 on3bb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=9.3 nf=1 ad=2.697 as=2.697 pd=9.88 ps=9.88
+XN3bd1 3b_1 on3bb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5.8 nf=1 ad=1.682 as=1.682 pd=6.38 ps=6.38
 XP3bd2 3b_2 3b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=56 nf=3 ad=16.24 as=16.24 pd=57.74 ps=57.74
 XN3bd2 3b_2 3b_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=35 nf=2 ad=10.15 as=10.15 pd=36.16 ps=36.16
 * 20.8 pF at PVDD swing, 10 um/pF down
 XP3bd3 g3b 3b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=333 nf=17 ad=96.57 as=96.57 pd=342.86 ps=342.86
 XN3bd3 g3b 3b_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=208 nf=11 ad=60.32 as=60.32 pd=214.38 ps=214.38
-XPsel3c0 off3c en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XPsel3c1 off3c soft1g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XNsel3c0 off3c en3 sel3c_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XPsel3c0 on3cb en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XPsel3c1 on3cb soft1g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNsel3c0 on3cb en3 sel3c_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNsel3c1 sel3c_s0 soft1g gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3cd1 3c_1 off3c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=37 nf=2 ad=10.73 as=10.73 pd=38.16 ps=38.16
-XN3cd1 3c_1 off3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
+XP3cd1 3c_1 on3cb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=37 nf=2 ad=10.73 as=10.73 pd=38.16 ps=38.16
+XN3cd1 3c_1 on3cb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
 XP3cd2 3c_2 3c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=222 nf=12 ad=64.38 as=64.38 pd=228.96 ps=228.96
 XN3cd2 3c_2 3c_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=139 nf=7 ad=40.31 as=40.31 pd=143.06 ps=143.06
 * 83.3 pF at PVDD swing, 10 um/pF down
@@ -155,10 +177,15 @@ XP3cd3 g3c 3c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1332 nf=67 ad=3
 XN3cd3 g3c 3c_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=833 nf=42 ad=241.57 as=241.57 pd=857.36 ps=857.36
 
 * S4 DRIVE
-XPen40 en4b req4 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* S4 turns on only after S2 is off, and stays on until every S3 segment is off.
+XPkeep40 want4 req4b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPkeep41 want4 s3offa pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNkeep40 want4 req4b keep4_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XNkeep41 keep4_s0 s3offa vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XPen40 en4b want4 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPen41 en4b s2off pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XPen42 en4b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XNen40 en4b req4 en4_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XNen40 en4b want4 en4_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen41 en4_s0 s2off en4_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen42 en4_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XP4d1 4_1 en4b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=13 nf=1 ad=3.77 as=3.77 pd=13.58 ps=13.58
@@ -186,11 +213,6 @@ XS3b cfp g3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=13500 nf=675 ad=3915
 XS3c cfp g3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=54000 nf=2700 ad=15660 as=15660 pd=55566 ps=55566
 * 0.112 ohm at ss_hot: 2.69 kohm*um / 24 mm
 XS4 cfn g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=24000 nf=1200 ad=6960 as=6960 pd=24696 ps=24696
-
-* ISOLATED WELLS
-* Deep n-well at PVDD under the S2 well (cfn) and the S4 well (vnegp), about 1.4 um2 of well per um of switch.
-XDw2 cfn pvddp sky130_fd_pr__model__parasitic__diode_pw2dn area=50400 perim=5040
-XDw4 vnegp pvddp sky130_fd_pr__model__parasitic__diode_pw2dn area=33600 perim=3360
 
 * WIRE LOADS
 * cfp and cfn buses from the switch arrays to the double-bonded pads, about 0.6 mm of stacked metal each.

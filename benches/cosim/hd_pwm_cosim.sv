@@ -62,7 +62,10 @@ module hd_code_player #(
 
 endmodule
 
-module hd_pwm_cosim (
+module hd_pwm_cosim #(
+    parameter int SOFT_QUARTER_START = 24,
+    parameter int SOFT_FULL_START    = 48
+) (
     input  logic [0:1]  control,  // rst_n, en
     output logic [0:23] status    // each board: pwm_l, pwm_r, off, pump_clk, soft[1], soft[0], clip, take
 );
@@ -105,7 +108,10 @@ module hd_pwm_cosim (
         .right_b(right_b)
     );
 
-    hd_pwm generator (
+    hd_pwm #(
+        .SOFT_QUARTER_START(SOFT_QUARTER_START),
+        .SOFT_FULL_START(SOFT_FULL_START)
+    ) generator (
         .clk(clk),
         .rst_n(control[0]),
         .en(control[1]),

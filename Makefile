@@ -1,0 +1,46 @@
+# Stereo class-D headphone output, SKY130
+
+CONFIG := signoff/headdrive.toml
+CORNER ?= tt
+TOP_BENCHES := tone output idle isolation startup deadtime
+
+.PHONY: all build cosim typical test unit rtl-test signoff pending tone-codes clean
+
+all: build
+
+# BUILD
+# The logic images, and the logic outputs that the transistor benches replay (build/stim)
+build: cosim
+
+cosim:
+	sh benches/cosim/build.sh
+
+# MAIN JOB
+# The whole circuit at one corner, one bench after the other, printing every figure.
+typical: build
+	@for bench in $(TOP_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
+
+# TESTS
+test: build unit rtl-test pending signoff
+
+unit:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+rtl-test:
+	sh tests/rtl/run.sh
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# GENERATED CASES
+tone-codes:
+	python3 model/modulator.py tone --frequency 6000 --level -1.5 --samples 720 --invert-right --output tests/cases/tone_6k_codes.txt
+
+clean:
+	rm -rf build
