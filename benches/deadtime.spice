@@ -1,62 +1,44 @@
-hd_chan dead time at the output gates over ten carriers
-.include ../cells/hd_ls.spice
-.include ../cells/hd_drv.spice
-.include ../cells/hd_stage.spice
-.include ../cells/hd_chan.spice
+hd_chan dead time at the output gates over ten carriers, inside hd_top with the pump running
 .include board.spice
+.include top_board.spice
+.include ../build/stim/deadtime.spice
 
-.param tick = {1/1.536e6/64}
-
-* BOARD SUPPLIES AND PINS
-Xpvdd_src pvdd_b 0 board_supply volts={vdd}
-Xdvdd_src dvdd_b 0 board_supply volts={dvdd}
-Xpvdd_pin pvdd pvdd_b board_pin2
-Xdvdd_pin dvdd dvdd_b board_pin
-Xgnd_pin gnd 0 board_pin2
-
-* VNEG STAND-IN
-* A supply at -PVDD behind the hold capacitor stands in for the charge pump.
-Xvneg_src vneg_b 0 board_supply volts={-vdd}
-Xvneg_hold vneg_b 0 board_chold
-Xvneg_pin vneg vneg_b board_pin
-
-* PWM AND OFF
-* off is high only at the operating point, so the filter starts discharged with no inductor current.
-Vpwm pwm gnd pulse(0 {dvdd} {16*tick} 0.2n 0.2n {32*tick-0.2n} {64*tick})
-Xpwm_buf pwm gnd gnd dvdd dvdd in sky130_fd_sc_hd__buf_4
-Voff off_src gnd pwl(0 {dvdd} 2n {dvdd} 2.2n 0)
-Xoff_buf off_src gnd gnd dvdd dvdd off sky130_fd_sc_hd__buf_4
-
-* CHANNEL AND OUTPUT NETWORK
-Xchan in off out dvdd pvdd vneg gnd hd_chan
-Xfilter out load 0 board_filter
-Xload load 0 board_earpiece
+* BOARD
+* Both channels idle at 32 ticks with the pump running from a pre-charged rail; the left channel is measured.
+.param vneg0={-vdd+0.06}
+Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
+* Only capacitor terminals are set, because a set node with nothing but inductors on it stops the first step.
+.ic v(xa.xhold.m2)={vneg0} v(xa.xfly.m2)=0 v(xa.cfn_b)={vneg0} v(xa.loadl)=0 v(xa.loadr)=0
 
 * THRESHOLD DEVICES
 * The drain sits at 2 PVDD, the voltage an off device blocks, which gives the lower threshold.
-Vth_gn thgn 0 0
+* The gates ramp slowly through the run, so the thresholds come from the same transient.
+Vth_gn thgn 0 pwl(0 0 7.9u 2)
 Vth_dn thdn 0 {2*vdd}
 Xth_n thdn thgn 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vth_gp thgp 0 0
+Vth_gp thgp 0 pwl(0 0 7.9u -2)
 Vth_dp thdp 0 {-2*vdd}
 Xth_p thdp thgp 0 0 sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.save v(xchan.pg) v(xchan.ng) v(pvdd) v(vneg) i(vth_dn) i(vth_dp)
+.save v(xa.xchip.xleft.pg) v(xa.xchip.xleft.ng) v(xa.pvdd) v(xa.vneg) v(thgn) v(thgp) i(vth_dn) i(vth_dp)
 
 .control
 set num_threads=1
 
+* TEN CARRIERS
+option klu
+tran 0.1n 7.9u 0 1n
+rusage time
+
 * THRESHOLDS AT 1 UA/UM
-dc vth_gn 0 2 10m
-meas dc vth_n when i(vth_dn)=-10u
+meas tran vth_n find v(thgn) when i(vth_dn)=-10u
 if vth_n > 0
   set thn = "$&vth_n"
 else
   echo "deadtime: no NMOS threshold"
   quit 1
 end
-dc vth_gp 0 -2 -10m
-meas dc vth_p when i(vth_dp)=10u
+meas tran vth_p find v(thgp) when i(vth_dp)=10u
 if vth_p < 0
   let thp = -vth_p
   set thp = "$&thp"
@@ -67,26 +49,25 @@ end
 echo "vth_n_v = $thn"
 echo "vth_p_v = $thp"
 
-* TEN CARRIERS
-tran 0.1n 6.52u
-rusage time
-let ng_on = v(xchan.ng) - v(vneg)
-let pg_on = v(pvdd) - v(xchan.pg)
-let span = v(pvdd) - v(vneg)
-meas tran span_low min span from=1.3u to=6.52u
-meas tran span_high max span from=1.3u to=6.52u
+let ng_on = v(xa.xchip.xleft.ng) - v(xa.vneg)
+let pg_on = v(xa.pvdd) - v(xa.xchip.xleft.pg)
+let span = v(xa.pvdd) - v(xa.vneg)
+meas tran span_low min span from=2u to=7.9u
+meas tran span_high max span from=2u to=7.9u
 
 * DEAD TIME PER EDGE
-* Each edge is searched from its own PWM edge, and an overlap gives a negative interval.
+* Each edge is searched from four ticks ahead of its own PWM edge, and an overlap gives a negative interval.
+* The recorded logic starts its first enabled carrier at 666.4 ns, so carrier k starts at 15.36 ns + k carriers.
 let carrier = 1/1.536e6
 let tick = carrier/64
+let first = 15.36n
 let dead_min = 1
 let dead_max = -1
 let missed = 0
 let k = 2
-while k < 10
-  let rise_from = k*carrier + 16*tick
-  let fall_from = k*carrier + 48*tick
+while k < 12
+  let rise_from = first + k*carrier + 12*tick
+  let fall_from = first + k*carrier + 44*tick
   let n_off = -1
   let p_on = -1
   let p_off = -1

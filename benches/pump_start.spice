@@ -5,9 +5,7 @@ charge pump start-up from discharged capacitors
 .include ../cells/hd_pump.spice
 
 .param period=651.04n
-.param iload=66m
-.param rbudget=1.8
-.param rload={(vdd - iload*rbudget)/iload}
+.param iidle=5m
 * Carriers at 1/16 and then at 1/4 before full size
 .param carriers_small=24
 .param carriers_quarter=24
@@ -30,7 +28,8 @@ Xcnpin cfn cfn_b board_pin2
 Xfly cfp_b cfn_b board_cfly
 Xvnpin vnegp vneg_b board_pin2
 Xhold vneg_b 0 board_chold
-Rload 0 vneg_b {rload}
+* Both channels idle at 32 ticks draw little DC from VNEG, so about 5 mA stands in for them.
+Rload 0 vneg_b {vdd/iidle}
 
 * ON-CHIP DECOUPLING STAND-IN
 Xdecp pvddp gndp sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000
@@ -72,16 +71,16 @@ Xpump phi1 phi1b phi2 phi2b soft0 soft1 cfp cfn vnegp pvddp gndp dvdd hd_pump
 .control
 set num_threads=1
 save v(vneg_b) i(vipvdd) v(cfn) v(vnegp) v(xpsupply.src) v(tsoft1_us)
-tran 0.2n 70u 0 0.5n
+tran 0.2n 60u 0 0.5n
 let margin = v(cfn) - v(vnegp)
 let tfull = v(tsoft1_us)[0]*1e-6
-let tlast = 65u
+let tlast = 56u
 let tbefore = tfull - 1.3u
-meas tran vfinal avg v(vneg_b) from=$&tlast to=70u
-meas tran peak max i(vipvdd) from=0 to=70u
-meas tran margin_min min margin from=0 to=70u
+meas tran vfinal avg v(vneg_b) from=$&tlast to=60u
+meas tran peak max i(vipvdd) from=0 to=60u
+meas tran margin_min min margin from=0 to=60u
 meas tran vquarter avg v(vneg_b) from=$&tbefore to=$&tfull
-meas tran peak_full max i(vipvdd) from=$&tfull to=70u
+meas tran peak_full max i(vipvdd) from=$&tfull to=60u
 let v90 = 0.9*vfinal
 meas tran t90 when v(vneg_b)=$&v90 fall=1
 let vdd_set = v(xpsupply.src)[0]

@@ -3,31 +3,35 @@ pump start-up from a discharged rail with the logic from reset, then disable
 .include top_board.spice
 .include ../build/stim/startup.spice
 
-* BOARDS
-.param vneg0={-vdd+0.06}
+* BOARD
+* Every capacitor starts discharged, and the logic comes out of reset with en rising at 0.5 us.
 Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0
-Xb pl1 pr1 off1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
-* Only capacitor terminals are set, because a set node with nothing but inductors on it stops the first step.
 .ic v(xa.xhold.m2)=0 v(xa.xfly.m2)=0 v(xa.cfn_b)=0 v(xa.loadl)=0 v(xa.loadr)=0
-.ic v(xb.xhold.m2)={vneg0} v(xb.xfly.m2)=0 v(xb.cfn_b)={vneg0} v(xb.loadl)=0 v(xb.loadr)=0
 
 .control
 set num_threads=1
 option klu
 * 3e-3 took 1.75 times fewer points than the default on the idle run and moved its power by 0.1%.
 option reltol=3e-3
-save v(xa.vneg) v(xb.vneg) v(xa.cfn) v(xa.vnegp) v(xa.loadl) v(xa.loadr) i(v.xa.xsupply_p.vsrc)
+save v(xa.vneg) v(xa.cfn) v(xa.vnegp) v(xa.loadl) v(xa.loadr) i(v.xa.xsupply_p.vsrc)
 tran 0.2n 170u 0 5n
 rusage totcputime
 
 * FINAL VALUE AND RISE TIME
-* A rail that never reaches 90% of the settled value fails its measure, and the run with it.
-meas tran final_v avg v(xb.vneg) from=150u to=160u
-let target = 0.9*final_v
-let target_v = target
+* The final value is the mean of the last 10 us before disable, and it counts only if the rail has settled:
+* the mean of 140 to 150 us must lie within 0.5% of it. A rail with a 100 us time constant moves 2% there,
+* so a slow rise cannot pass for a settled one. The run fails when either test fails.
+meas tran final_v avg v(xa.vneg) from=150u to=160u
+meas tran before_v avg v(xa.vneg) from=140u to=150u
+let drift_pct = 100*abs(final_v - before_v)/abs(final_v)
+echo "drift_pct = $&drift_pct"
+if drift_pct > 0.5
+  echo "startup: the rail is still moving, $&drift_pct % in the last 10 us"
+  quit 1
+end
+let target_v = 0.9*final_v
 meas tran t_cross when v(xa.vneg)=$&target_v fall=1
 let t90_us = (t_cross - 0.5u)*1e6
-meas tran vneg_end_v avg v(xa.vneg) from=150u to=160u
 
 * INRUSH AND FLYING CAPACITOR MARGIN
 meas tran ipeak min i(v.xa.xsupply_p.vsrc) from=0.5u to=160u
@@ -50,7 +54,6 @@ let click_on_v = 0.5*(on_max - on_min) + 0.5*abs(on_max + on_min)
 
 echo "t90_us = $&t90_us"
 echo "final_v = $&final_v"
-echo "vneg_end_v = $&vneg_end_v"
 echo "peak_ma = $&peak_ma"
 echo "cfn_margin_v = $&cfn_margin_v"
 echo "click_v = $&click_v"

@@ -80,35 +80,35 @@ XPsel1a0 sel1a_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 a
 XPsel1a1 on1a vnegp sel1a_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XNsel1a0 on1a en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XNsel1a1 on1a vnegp vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XP1ad1 1a_1 on1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1.3 nf=1 ad=0.377 as=0.377 pd=1.88 ps=1.88
-XN1ad1 1a_1 on1a vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.18 ps=1.18
-XP1ad2 1a_2 1a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=7.7 nf=1 ad=2.233 as=2.233 pd=8.28 ps=8.28
-XN1ad2 1a_2 1a_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3.9 nf=1 ad=1.131 as=1.131 pd=4.48 ps=4.48
-* 3.9 pF, 12 um/pF up for a 2.3 ns turn-off
-XP1ad3 g1a 1a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=46 nf=3 ad=13.34 as=13.34 pd=47.74 ps=47.74
-XN1ad3 g1a 1a_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
+XP1ad1 1a_1 on1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1.5 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
+XN1ad1 1a_1 on1a vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.8 nf=1 ad=0.232 as=0.232 pd=1.38 ps=1.38
+XP1ad2 1a_2 1a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=9.3 nf=1 ad=2.697 as=2.697 pd=9.88 ps=9.88
+XN1ad2 1a_2 1a_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4.6 nf=1 ad=1.334 as=1.334 pd=5.18 ps=5.18
+* 4.6 pF, 12 um/pF up for a 2.3 ns turn-off
+XP1ad3 g1a 1a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=56 nf=3 ad=16.24 as=16.24 pd=57.74 ps=57.74
+XN1ad3 g1a 1a_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=28 nf=2 ad=8.12 as=8.12 pd=29.16 ps=29.16
 XPsel1b0 sel1b_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XPsel1b1 on1b soft0ab sel1b_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XNsel1b0 on1b en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XNsel1b1 on1b soft0ab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XP1bd1 1b_1 on1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.9 nf=1 ad=1.131 as=1.131 pd=4.48 ps=4.48
-XN1bd1 1b_1 on1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.9 nf=1 ad=0.551 as=0.551 pd=2.48 ps=2.48
-XP1bd2 1b_2 1b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
-XN1bd2 1b_2 1b_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=12 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58
-* 11.6 pF, 12 um/pF up for a 2.3 ns turn-off
-XP1bd3 g1b 1b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=139 nf=7 ad=40.31 as=40.31 pd=143.06 ps=143.06
-XN1bd3 g1b 1b_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=70 nf=4 ad=20.3 as=20.3 pd=72.32 ps=72.32
+XP1bd1 1b_1 on1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=4.6 nf=1 ad=1.334 as=1.334 pd=5.18 ps=5.18
+XN1bd1 1b_1 on1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2.3 nf=1 ad=0.667 as=0.667 pd=2.88 ps=2.88
+XP1bd2 1b_2 1b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=28 nf=2 ad=8.12 as=8.12 pd=29.16 ps=29.16
+XN1bd2 1b_2 1b_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=14 nf=1 ad=4.06 as=4.06 pd=14.58 ps=14.58
+* 13.9 pF, 12 um/pF up for a 2.3 ns turn-off
+XP1bd3 g1b 1b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=167 nf=9 ad=48.43 as=48.43 pd=172.22 ps=172.22
+XN1bd3 g1b 1b_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=83 nf=5 ad=24.07 as=24.07 pd=85.9 ps=85.9
 XPsel1c0 sel1c_s0 en1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XPsel1c1 on1c soft1ab sel1c_s0 pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=6 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XNsel1c0 on1c en1b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XNsel1c1 on1c soft1ab vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XP1cd1 1c_1 on1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=15 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58
-XN1cd1 1c_1 on1c vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=7.7 nf=1 ad=2.233 as=2.233 pd=8.28 ps=8.28
-XP1cd2 1c_2 1c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=93 nf=5 ad=26.97 as=26.97 pd=95.9 ps=95.9
-XN1cd2 1c_2 1c_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=46 nf=3 ad=13.34 as=13.34 pd=47.74 ps=47.74
-* 46.4 pF, 12 um/pF up for a 2.3 ns turn-off
-XP1cd3 g1c 1c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=557 nf=28 ad=161.53 as=161.53 pd=573.24 ps=573.24
-XN1cd3 g1c 1c_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=278 nf=14 ad=80.62 as=80.62 pd=286.12 ps=286.12
+XP1cd1 1c_1 on1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=19 nf=1 ad=5.51 as=5.51 pd=19.58 ps=19.58
+XN1cd1 1c_1 on1c vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=9.3 nf=1 ad=2.697 as=2.697 pd=9.88 ps=9.88
+XP1cd2 1c_2 1c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=111 nf=6 ad=32.19 as=32.19 pd=114.48 ps=114.48
+XN1cd2 1c_2 1c_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=56 nf=3 ad=16.24 as=16.24 pd=57.74 ps=57.74
+* 55.5 pF, 12 um/pF up for a 2.3 ns turn-off
+XP1cd3 g1c 1c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=666 nf=34 ad=193.14 as=193.14 pd=685.72 ps=685.72
+XN1cd3 g1c 1c_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=333 nf=17 ad=96.57 as=96.57 pd=342.86 ps=342.86
 
 * S2 DRIVE
 * S2 turns on only after S4 is off, and stays on until every S1 segment is off, so cfn is never left floating while current flows.
@@ -122,13 +122,13 @@ XPen22 en2b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.
 XNen20 en2b want2 en2_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen21 en2_s0 s4off en2_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen22 en2_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XP2d1 2_1 en2b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=18 nf=1 ad=5.22 as=5.22 pd=18.58 ps=18.58
-XN2d1 2_1 en2b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=9 nf=1 ad=2.61 as=2.61 pd=9.58 ps=9.58
-XP2d2 2_2 2_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=108 nf=6 ad=31.32 as=31.32 pd=111.48 ps=111.48
-XN2d2 2_2 2_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=54 nf=3 ad=15.66 as=15.66 pd=55.74 ps=55.74
-* 53.9 pF, 6 um/pF down for a 1.8 ns turn-off
-XP2d3 g2 2_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=647 nf=33 ad=187.63 as=187.63 pd=666.14 ps=666.14
-XN2d3 g2 2_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=324 nf=17 ad=93.96 as=93.96 pd=333.86 ps=333.86
+XP2d1 2_1 en2b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=22 nf=2 ad=6.38 as=6.38 pd=23.16 ps=23.16
+XN2d1 2_1 en2b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=11 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58
+XP2d2 2_2 2_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=129 nf=7 ad=37.41 as=37.41 pd=133.06 ps=133.06
+XN2d2 2_2 2_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=65 nf=4 ad=18.85 as=18.85 pd=67.32 ps=67.32
+* 64.7 pF, 6 um/pF down for a 1.8 ns turn-off
+XP2d3 g2 2_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=776 nf=39 ad=225.04 as=225.04 pd=798.62 ps=798.62
+XN2d3 g2 2_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=388 nf=20 ad=112.52 as=112.52 pd=399.6 ps=399.6
 
 * S3 DRIVE
 * S3 turns on only after S1 is off and S4 is on.
@@ -146,35 +146,35 @@ XPsel3a0 on3ab en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.
 XPsel3a1 on3ab pvddp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNsel3a0 on3ab en3 sel3a_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNsel3a1 sel3a_s0 pvddp gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3ad1 3a_1 on3ab pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.1 nf=1 ad=0.899 as=0.899 pd=3.68 ps=3.68
-XN3ad1 3a_1 on3ab gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1.9 nf=1 ad=0.551 as=0.551 pd=2.48 ps=2.48
-XP3ad2 3a_2 3a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=19 nf=1 ad=5.51 as=5.51 pd=19.58 ps=19.58
-XN3ad2 3a_2 3a_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=12 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58
-* 6.9 pF at PVDD swing, 10 um/pF down
-XP3ad3 g3a 3a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=111 nf=6 ad=32.19 as=32.19 pd=114.48 ps=114.48
-XN3ad3 g3a 3a_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=69 nf=4 ad=20.01 as=20.01 pd=71.32 ps=71.32
+XP3ad1 3a_1 on3ab pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.7 nf=1 ad=1.073 as=1.073 pd=4.28 ps=4.28
+XN3ad1 3a_1 on3ab gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2.3 nf=1 ad=0.667 as=0.667 pd=2.88 ps=2.88
+XP3ad2 3a_2 3a_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=22 nf=2 ad=6.38 as=6.38 pd=23.16 ps=23.16
+XN3ad2 3a_2 3a_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=14 nf=1 ad=4.06 as=4.06 pd=14.58 ps=14.58
+* 8.3 pF at PVDD swing, 10 um/pF down
+XP3ad3 g3a 3a_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=133 nf=7 ad=38.57 as=38.57 pd=137.06 ps=137.06
+XN3ad3 g3a 3a_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=83 nf=5 ad=24.07 as=24.07 pd=85.9 ps=85.9
 XPsel3b0 on3bb en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XPsel3b1 on3bb soft0g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNsel3b0 on3bb en3 sel3b_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNsel3b1 sel3b_s0 soft0g gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3bd1 3b_1 on3bb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=9.3 nf=1 ad=2.697 as=2.697 pd=9.88 ps=9.88
-XN3bd1 3b_1 on3bb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5.8 nf=1 ad=1.682 as=1.682 pd=6.38 ps=6.38
-XP3bd2 3b_2 3b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=56 nf=3 ad=16.24 as=16.24 pd=57.74 ps=57.74
-XN3bd2 3b_2 3b_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=35 nf=2 ad=10.15 as=10.15 pd=36.16 ps=36.16
-* 20.8 pF at PVDD swing, 10 um/pF down
-XP3bd3 g3b 3b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=333 nf=17 ad=96.57 as=96.57 pd=342.86 ps=342.86
-XN3bd3 g3b 3b_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=208 nf=11 ad=60.32 as=60.32 pd=214.38 ps=214.38
+XP3bd1 3b_1 on3bb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=11 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58
+XN3bd1 3b_1 on3bb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6.9 nf=1 ad=2.001 as=2.001 pd=7.48 ps=7.48
+XP3bd2 3b_2 3b_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=67 nf=4 ad=19.43 as=19.43 pd=69.32 ps=69.32
+XN3bd2 3b_2 3b_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=42 nf=3 ad=12.18 as=12.18 pd=43.74 ps=43.74
+* 25.0 pF at PVDD swing, 10 um/pF down
+XP3bd3 g3b 3b_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=400 nf=20 ad=116 as=116 pd=411.6 ps=411.6
+XN3bd3 g3b 3b_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=250 nf=13 ad=72.5 as=72.5 pd=257.54 ps=257.54
 XPsel3c0 on3cb en3 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XPsel3c1 on3cb soft1g pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNsel3c0 on3cb en3 sel3c_s0 gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XNsel3c1 sel3c_s0 soft1g gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XP3cd1 3c_1 on3cb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=37 nf=2 ad=10.73 as=10.73 pd=38.16 ps=38.16
-XN3cd1 3c_1 on3cb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=23 nf=2 ad=6.67 as=6.67 pd=24.16 ps=24.16
-XP3cd2 3c_2 3c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=222 nf=12 ad=64.38 as=64.38 pd=228.96 ps=228.96
-XN3cd2 3c_2 3c_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=139 nf=7 ad=40.31 as=40.31 pd=143.06 ps=143.06
-* 83.3 pF at PVDD swing, 10 um/pF down
-XP3cd3 g3c 3c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1332 nf=67 ad=386.28 as=386.28 pd=1370.86 ps=1370.86
-XN3cd3 g3c 3c_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=833 nf=42 ad=241.57 as=241.57 pd=857.36 ps=857.36
+XP3cd1 3c_1 on3cb pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=44 nf=3 ad=12.76 as=12.76 pd=45.74 ps=45.74
+XN3cd1 3c_1 on3cb gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=28 nf=2 ad=8.12 as=8.12 pd=29.16 ps=29.16
+XP3cd2 3c_2 3c_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=266 nf=14 ad=77.14 as=77.14 pd=274.12 ps=274.12
+XN3cd2 3c_2 3c_1 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=167 nf=9 ad=48.43 as=48.43 pd=172.22 ps=172.22
+* 99.9 pF at PVDD swing, 10 um/pF down
+XP3cd3 g3c 3c_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1599 nf=80 ad=463.71 as=463.71 pd=1645.4 ps=1645.4
+XN3cd3 g3c 3c_2 gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=999 nf=50 ad=289.71 as=289.71 pd=1028 ps=1028
 
 * S4 DRIVE
 * S4 turns on only after S2 is off, and stays on until every S3 segment is off.
@@ -188,43 +188,43 @@ XPen42 en4b readya pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 nf=1 ad=0.
 XNen40 en4b want4 en4_s0 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen41 en4_s0 s2off en4_s1 vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XNen42 en4_s1 readya vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XP4d1 4_1 en4b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=13 nf=1 ad=3.77 as=3.77 pd=13.58 ps=13.58
-XN4d1 4_1 en4b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6.5 nf=1 ad=1.885 as=1.885 pd=7.08 ps=7.08
-XP4d2 4_2 4_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=78 nf=4 ad=22.62 as=22.62 pd=80.32 ps=80.32
-XN4d2 4_2 4_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=39 nf=2 ad=11.31 as=11.31 pd=40.16 ps=40.16
-* 39.1 pF, 6 um/pF down
-XP4d3 g4 4_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=470 nf=24 ad=136.3 as=136.3 pd=483.92 ps=483.92
-XN4d3 g4 4_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=235 nf=12 ad=68.15 as=68.15 pd=241.96 ps=241.96
+XP4d1 4_1 en4b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=16 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XN4d1 4_1 en4b vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=7.8 nf=1 ad=2.262 as=2.262 pd=8.38 ps=8.38
+XP4d2 4_2 4_1 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=94 nf=5 ad=27.26 as=27.26 pd=96.9 ps=96.9
+XN4d2 4_2 4_1 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=47 nf=3 ad=13.63 as=13.63 pd=48.74 ps=48.74
+* 47.0 pF, 6 um/pF down
+XP4d3 g4 4_2 pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=564 nf=29 ad=163.56 as=163.56 pd=580.82 ps=580.82
+XN4d3 g4 4_2 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=282 nf=15 ad=81.78 as=81.78 pd=290.7 ps=290.7
 
 * SWITCHES
-* S1 1/16, 2.979 ohm at ss_hot: 8.34 kohm*um / 2.8 mm
-XS1a cfp g1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2800 nf=140 ad=812 as=812 pd=2881.2 ps=2881.2
-* S1 3/16, 0.993 ohm at ss_hot: 8.34 kohm*um / 8.4 mm
-XS1b cfp g1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=8400 nf=420 ad=2436 as=2436 pd=8643.6 ps=8643.6
-* S1 12/16, 0.248 ohm at ss_hot: 8.34 kohm*um / 33.6 mm
-XS1c cfp g1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=33600 nf=1680 ad=9744 as=9744 pd=34574.4 ps=34574.4
-* 0.162 ohm at ss_hot: 5.84 kohm*um / 36 mm, own well at cfn
-XS2 cfn g2 gndp cfn sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=36000 nf=1800 ad=10440 as=10440 pd=37044 ps=37044
-* S3 1/16, 1.298 ohm at ss_hot: 5.84 kohm*um / 4.5 mm
-XS3a cfp g3a gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=4500 nf=225 ad=1305 as=1305 pd=4630.5 ps=4630.5
-* S3 3/16, 0.433 ohm at ss_hot: 5.84 kohm*um / 13.5 mm
-XS3b cfp g3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=13500 nf=675 ad=3915 as=3915 pd=13891.5 ps=13891.5
-* S3 12/16, 0.108 ohm at ss_hot: 5.84 kohm*um / 54 mm
-XS3c cfp g3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=54000 nf=2700 ad=15660 as=15660 pd=55566 ps=55566
-* 0.112 ohm at ss_hot: 2.69 kohm*um / 24 mm
-XS4 cfn g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=24000 nf=1200 ad=6960 as=6960 pd=24696 ps=24696
+* S1 1/16, 2.490 ohm at ss_hot: 8.34 kohm*um / 3.35 mm
+XS1a cfp g1a pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3350 nf=168 ad=971.5 as=971.5 pd=3447.44 ps=3447.44
+* S1 3/16, 0.830 ohm at ss_hot: 8.34 kohm*um / 10.05 mm
+XS1b cfp g1b pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10050 nf=503 ad=2914.5 as=2914.5 pd=10341.7 ps=10341.7
+* S1 12/16, 0.207 ohm at ss_hot: 8.34 kohm*um / 40.2 mm
+XS1c cfp g1c pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=40200 nf=2010 ad=11658 as=11658 pd=41365.8 ps=41365.8
+* 0.135 ohm at ss_hot: 5.84 kohm*um / 43.2 mm, own well at cfn
+XS2 cfn g2 gndp cfn sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=43200 nf=2160 ad=12528 as=12528 pd=44452.8 ps=44452.8
+* S3 1/16, 1.081 ohm at ss_hot: 5.84 kohm*um / 5.4 mm
+XS3a cfp g3a gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5400 nf=270 ad=1566 as=1566 pd=5556.6 ps=5556.6
+* S3 3/16, 0.360 ohm at ss_hot: 5.84 kohm*um / 16.2 mm
+XS3b cfp g3b gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=16200 nf=810 ad=4698 as=4698 pd=16669.8 ps=16669.8
+* S3 12/16, 0.090 ohm at ss_hot: 5.84 kohm*um / 64.8 mm
+XS3c cfp g3c gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=64800 nf=3240 ad=18792 as=18792 pd=66679.2 ps=66679.2
+* 0.093 ohm at ss_hot: 2.69 kohm*um / 28.8 mm
+XS4 cfn g4 vnegp vnegp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=28800 nf=1440 ad=8352 as=8352 pd=29635.2 ps=29635.2
 
 * WIRE LOADS
 * cfp and cfn buses from the switch arrays to the double-bonded pads, about 0.6 mm of stacked metal each.
 Cwirecfp cfp gndp 2p
 Cwirecfn cfn gndp 2p
 * Gate buses, 0.02 pF per mm of switch (already in the driver loads).
-Cwireg1a g1a pvddp 0.056p
-Cwireg1b g1b pvddp 0.168p
-Cwireg1c g1c pvddp 0.672p
-Cwireg2 g2 vnegp 0.72p
-Cwireg3a g3a gndp 0.09p
-Cwireg3b g3b gndp 0.27p
-Cwireg3c g3c gndp 1.08p
-Cwireg4 g4 vnegp 0.48p
+Cwireg1a g1a pvddp 0.067p
+Cwireg1b g1b pvddp 0.201p
+Cwireg1c g1c pvddp 0.804p
+Cwireg2 g2 vnegp 0.864p
+Cwireg3a g3a gndp 0.108p
+Cwireg3b g3b gndp 0.324p
+Cwireg3c g3c gndp 1.3p
+Cwireg4 g4 vnegp 0.576p
 .ends

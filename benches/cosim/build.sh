@@ -32,6 +32,7 @@ record hd_pwm_record_settled isolation +stop_ns:15600 "+codes0:$cases/codes_idle
     "+codes1:$cases/codes_step_left.txt" "+codes2:$cases/codes_step_right.txt"
 record hd_pwm_record_settled tone +stop_ns:196670 "+codes0:$cases/tone_6k_codes.txt"
 record hd_pwm_record startup +stop_ns:170000 +enable_ns:500 +disable_ns:160500 \
-    "+codes0:$cases/codes_idle.txt" "+codes1:$cases/codes_idle.txt"
+    "+codes0:$cases/codes_idle.txt"
 record hd_pwm_record sequence +stop_ns:40000 "+codes0:$cases/codes_idle.txt" "+codes1:$cases/codes_idle.txt" \
     "+codes2:$cases/codes_idle.txt"
+record hd_pwm_record_settled deadtime +stop_ns:7900 "+codes0:$cases/codes_idle.txt"
