@@ -71,7 +71,7 @@ Xpump phi1 phi1b phi2 phi2b soft soft cfp cfn vnegp pvddp gndp dvdd hd_pump
 
 .control
 set num_threads=1
-save v(vneg_b) v(pvdd_b) v(dvdd_b) i(vipvdd) i(vidvdd) i(vload) v(xpsupply.src) v(xhold.m2) v(xfly.m2) v(cfn_b)
+save v(vneg_b) v(pvdd_b) v(dvdd_b) i(vipvdd) i(vidvdd) i(vload) v(xpsupply.src) v(xhold.m2) v(cfn) v(vnegp)
 let t0 = 20n + 17*651.04n
 let t1 = 20n + 25*651.04n
 
@@ -80,7 +80,10 @@ tran 0.1n 16.3u 0 0.5n
 meas tran vneg_load avg v(vneg_b) from=$&t0 to=$&t1
 let iload_vec = abs(i(vload))
 meas tran iload_avg avg iload_vec from=$&t0 to=$&t1
-meas tran vneg_early avg v(vneg_b) from={20n + 13*651.04n} to={20n + 17*651.04n}
+let te = 20n + 13*651.04n
+meas tran vneg_early avg v(vneg_b) from=$&te to=$&t0
+let margin = v(cfn) - v(vnegp)
+meas tran margin_min min margin from=$&t0 to=$&t1
 let vdd_set = v(xpsupply.src)[0]
 if iload_avg > 1m
   let rout = (vdd_set - abs(vneg_load))/iload_avg
@@ -91,6 +94,7 @@ if iload_avg > 1m
   let ima = iload_avg*1000
   echo "iload_ma = $&ima"
   echo "vneg_drift_mv = $&drift"
+  echo "cfn_margin_v = $&margin_min"
 end
 
 * IDLE

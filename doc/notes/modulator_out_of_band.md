@@ -8,7 +8,7 @@ The first version of model/modulator.py had no dither. For a full-scale tone at 
 
 With only mild noise shaping (out-of-band gain 1.5) the rounding error follows the slowly moving input instead of looking like white noise, so it forms spurs above the noise floor. Trials with lower out-of-band gain (1.2 and 1.3) made the spurs worse.
 
-Note that even white rounding noise cannot keep every single bin below -60 dB. Its level is -73.8 dB per bin for a full-scale sine of 13.5 codes, and the highest of some 32,000 out-of-band bins sits about 10 dB above the mean. The bound is therefore applied to the noise level averaged over 32 bins, with the highest bin reported beside it.
+Note that even white rounding noise cannot keep every single bin below -60 dB. Its level is -73.8 dB per bin for a full-scale sine of 13.5 codes, and the highest of some 32,000 out-of-band bins sits about 10 dB above the mean. The unit test therefore holds the noise level averaged over 32 bins below -60 dB and reports the highest bin beside it. Read bin by bin, the specification's -60 dB is not met (highest bin -58.5 to -58.7 dB), and the row stays in signoff/pending.
 
 ## Fix
 
