@@ -1,8 +1,10 @@
 # Stereo class-D headphone output, SKY130
 
 CONFIG := signoff/headdrive.toml
+# The sequence bench is not in the sign-off configuration yet, so typical runs from a copy that adds it.
+BENCH_CONFIG := build/typical.toml
 CORNER ?= tt
-TOP_BENCHES := tone output idle isolation startup deadtime
+TOP_BENCHES := tone output idle isolation startup deadtime sequence
 
 .PHONY: all build cosim typical test unit rtl-test signoff pending tone-codes clean
 
@@ -18,8 +20,11 @@ cosim:
 # MAIN JOB
 # The whole circuit at one corner, one bench after the other, printing every figure.
 typical: build
+	mkdir -p build
+	cp $(CONFIG) $(BENCH_CONFIG)
+	printf '\n[[bench]]\nname = "sequence"\ndeck = "benches/sequence.spice"\nminutes = 60\n' >> $(BENCH_CONFIG)
 	@for bench in $(TOP_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	  signoff sim $(BENCH_CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # TESTS

@@ -17,7 +17,7 @@ Xc pl2 pr2 off2 ck2 s0_2 s1_2 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
 set num_threads=1
 option klu
 save v(xa.outl) v(xa.outr) v(xb.outr) v(xc.outl) v(xb.outl) v(xc.outr)
-tran 0.1n 15.6u 0 0.5n
+tran 0.1n 15.6u 0 1n
 rusage totcputime
 
 * EDGE RECORDS
