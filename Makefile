@@ -1,10 +1,11 @@
 # Stereo class-D headphone output, SKY130
 
 CONFIG := signoff/headdrive.toml
-# The sequence bench is not in the sign-off configuration yet, so typical runs from a copy that adds it.
+# The sequence bench and the d_cosim check are not in the sign-off configuration, so typical runs
+# from a copy that adds them.
 BENCH_CONFIG := build/typical.toml
 CORNER ?= tt
-TOP_BENCHES := tone output idle isolation startup deadtime sequence
+TOP_BENCHES := cosim_check tone output idle isolation startup deadtime sequence
 
 .PHONY: all build cosim typical test unit rtl-test signoff pending tone-codes clean
 
@@ -23,6 +24,7 @@ typical: build
 	mkdir -p build
 	cp $(CONFIG) $(BENCH_CONFIG)
 	printf '\n[[bench]]\nname = "sequence"\ndeck = "benches/sequence.spice"\nminutes = 60\n' >> $(BENCH_CONFIG)
+	printf '\n[[bench]]\nname = "cosim_check"\ndeck = "benches/cosim_check.spice"\n' >> $(BENCH_CONFIG)
 	@for bench in $(TOP_BENCHES); do \
 	  signoff sim $(BENCH_CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done

@@ -1,6 +1,6 @@
 non-overlap clock generator gaps
 .include ../cells/hd_nov.spice
-.include ../build/work/pump/hd_ls.spice
+.include ../cells/hd_ls.spice
 .param period=651.04n
 
 * SUPPLIES

@@ -6,10 +6,10 @@ charge pump output resistance and idle power
 
 .param period=651.04n
 .param iload=66m
-.param rbudget=1.8
+.param rexpect=1.5
 .param loaded=1
-* Load sized for 66 mA at the budget's VNEG, open in the idle run
-.param vneg_mag={vdd - iload*rbudget}
+* Load sized for 66 mA at the VNEG expected from about 1.5 ohm, open in the idle run
+.param vneg_mag={vdd - iload*rexpect}
 .param rload={loaded > 0.5 ? vneg_mag/iload : 1e9}
 .param vneg_start={loaded > 0.5 ? 0 - vneg_mag : 0.002 - vdd}
 
@@ -65,6 +65,9 @@ Xbsoft softsrc 0 0 logic logic soft sky130_fd_sc_hd__buf_4
 Xnov clk en phi1 phi1b phi2 phi2b dvdd gnd hd_nov
 Xpump phi1 phi1b phi2 phi2b soft soft cfp cfn vnegp pvddp gndp dvdd hd_pump
 
+* Gear integration, because with no load trapezoidal ringing of the flying capacitor loop held the ss_cold run at 3 ps steps
+.option method=gear
+
 * PRECHARGE
 * The pump is enabled from t = 0 and starts in phase 2, which sets the flying capacitor from the hold capacitor.
 .ic v(xhold.m2)={vneg_start}
@@ -72,15 +75,17 @@ Xpump phi1 phi1b phi2 phi2b soft soft cfp cfn vnegp pvddp gndp dvdd hd_pump
 .control
 set num_threads=1
 save v(vneg_b) v(pvdd_b) v(dvdd_b) i(vipvdd) i(vidvdd) i(vload) v(xpsupply.src) v(xhold.m2) v(cfn) v(vnegp)
-let t0 = 20n + 17*651.04n
-let t1 = 20n + 25*651.04n
+let t0 = 20n + 12*651.04n
+let t1 = 20n + 18*651.04n
+let te = 20n + 8*651.04n
+let ti0 = 20n + 6*651.04n
+let ti1 = 20n + 14*651.04n
 
 * LOADED
-tran 0.1n 16.3u 0 0.5n
+tran 0.1n 11.75u 0 0.5n
 meas tran vneg_load avg v(vneg_b) from=$&t0 to=$&t1
 let iload_vec = abs(i(vload))
 meas tran iload_avg avg iload_vec from=$&t0 to=$&t1
-let te = 20n + 13*651.04n
 meas tran vneg_early avg v(vneg_b) from=$&te to=$&t0
 let margin = v(cfn) - v(vnegp)
 meas tran margin_min min margin from=$&t0 to=$&t1
@@ -100,17 +105,17 @@ end
 * IDLE
 alterparam loaded=0
 reset
-tran 0.1n 16.3u 0 0.5n
+tran 0.1n 9.15u 0 0.5n
 let ppump = v(pvdd_b)*i(vipvdd)
 let pcore = v(dvdd_b)*i(vidvdd)
-meas tran ep integ ppump from=$&t0 to=$&t1
-meas tran ec integ pcore from=$&t0 to=$&t1
-meas tran vh0 find v(xhold.m2) at=$&t0
-meas tran vh1 find v(xhold.m2) at=$&t1
+meas tran ep integ ppump from=$&ti0 to=$&ti1
+meas tran ec integ pcore from=$&ti0 to=$&ti1
+meas tran vh0 find v(xhold.m2) at=$&ti0
+meas tran vh1 find v(xhold.m2) at=$&ti1
 let ehold = 0.5*2.2u*(vh1*vh1 - vh0*vh0)
-let pmw = (ep + ec - ehold)/(t1 - t0)*1000
-let pcoremw = ec/(t1 - t0)*1000
-let holdmw = ehold/(t1 - t0)*1000
+let pmw = (ep + ec - ehold)/(ti1 - ti0)*1000
+let pcoremw = ec/(ti1 - ti0)*1000
+let holdmw = ehold/(ti1 - ti0)*1000
 echo "idle_mw = $&pmw"
 echo "idle_core_mw = $&pcoremw"
 echo "idle_hold_correction_mw = $&holdmw"

@@ -7,8 +7,8 @@ charge pump start-up from discharged capacitors
 .param period=651.04n
 .param iidle=5m
 * Carriers at 1/16 and then at 1/4 before full size
-.param carriers_small=24
-.param carriers_quarter=24
+.param carriers_small=128
+.param carriers_quarter=16
 .param tsoft0={20n + carriers_small*period}
 .param tsoft1={20n + (carriers_small + carriers_quarter)*period}
 
@@ -61,8 +61,12 @@ Xben ensrc 0 0 logic logic en sky130_fd_sc_hd__buf_4
 Xbsoft0 soft0src 0 0 logic logic soft0 sky130_fd_sc_hd__buf_4
 Xbsoft1 soft1src 0 0 logic logic soft1 sky130_fd_sc_hd__buf_4
 
-* Soft step time in microseconds, read back by the control block
+* Soft step times in microseconds, read back by the control block
+Vtsoft0 tsoft0_us 0 {tsoft0*1e6}
 Vtsoft1 tsoft1_us 0 {tsoft1*1e6}
+
+* Gear integration, because trapezoidal ringing of the flying capacitor loop stalls the run at light load
+.option method=gear
 
 * DUT
 Xnov clk en phi1 phi1b phi2 phi2b dvdd gnd hd_nov
@@ -70,17 +74,20 @@ Xpump phi1 phi1b phi2 phi2b soft0 soft1 cfp cfn vnegp pvddp gndp dvdd hd_pump
 
 .control
 set num_threads=1
-save v(vneg_b) i(vipvdd) v(cfn) v(vnegp) v(xpsupply.src) v(tsoft1_us)
-tran 0.2n 60u 0 0.5n
+save v(vneg_b) i(vipvdd) v(cfn) v(vnegp) v(xpsupply.src) v(tsoft0_us) v(tsoft1_us)
+tran 0.2n 104u 0 1n
 let margin = v(cfn) - v(vnegp)
+let tquarter = v(tsoft0_us)[0]*1e-6
 let tfull = v(tsoft1_us)[0]*1e-6
-let tlast = 56u
-let tbefore = tfull - 1.3u
-meas tran vfinal avg v(vneg_b) from=$&tlast to=60u
-meas tran peak max i(vipvdd) from=0 to=60u
-meas tran margin_min min margin from=0 to=60u
-meas tran vquarter avg v(vneg_b) from=$&tbefore to=$&tfull
-meas tran peak_full max i(vipvdd) from=$&tfull to=60u
+let tsmall_end = tquarter - 1.3u
+let tquarter_end = tfull - 1.3u
+meas tran vfinal avg v(vneg_b) from=100u to=104u
+meas tran margin_min min margin from=0 to=104u
+meas tran vsmall avg v(vneg_b) from=$&tsmall_end to=$&tquarter
+meas tran vquarter avg v(vneg_b) from=$&tquarter_end to=$&tfull
+meas tran peak_small max i(vipvdd) from=0 to=$&tquarter
+meas tran peak_quarter max i(vipvdd) from=$&tquarter to=$&tfull
+meas tran peak_full max i(vipvdd) from=$&tfull to=104u
 let v90 = 0.9*vfinal
 meas tran t90 when v(vneg_b)=$&v90 fall=1
 let vdd_set = v(xpsupply.src)[0]
@@ -88,14 +95,27 @@ if t90 > 0
   let t90us = t90*1e6
   echo "t90_us = $&t90us"
 end
+let peak = peak_small
+if peak_quarter > peak
+  let peak = peak_quarter
+end
+if peak_full > peak
+  let peak = peak_full
+end
 let peakma = peak*1000
-let peakfullma = peak_full*1000
+let psmall = peak_small*1000
+let pquarter = peak_quarter*1000
+let pfull = peak_full*1000
+let vsmall_mag = abs(vsmall)
 let headroom = vdd_set - abs(vquarter)
 let vfin = abs(vfinal)
 echo "peak_ma = $&peakma"
-echo "peak_at_full_ma = $&peakfullma"
+echo "peak_small_ma = $&psmall"
+echo "peak_quarter_ma = $&pquarter"
+echo "peak_full_ma = $&pfull"
 echo "cfn_margin_v = $&margin_min"
-echo "vneg_final_v = $&vfin"
+echo "vneg_small_end_v = $&vsmall_mag"
 echo "headroom_at_full_v = $&headroom"
+echo "vneg_final_v = $&vfin"
 .endc
 .end

@@ -21,7 +21,7 @@ Junction areas use 0.29 um of diffusion per side of each finger, with shared str
 
 ## Results
 
-Dead time is taken at the output gates between the two threshold crossings, with each threshold the gate-source voltage at 1 uA/um and 2 PVDD of drain voltage, found in the same deck.
+The deadtime rows below come from the first version of the bench, in which a board supply at -PVDD stood in for the pump. The bench now runs hd_chan inside hd_top with the pump, and its figures are in the README. Dead time is taken at the output gates between the two threshold crossings, with each threshold the gate-source voltage at 1 uA/um and 2 PVDD of drain voltage, found in the same deck.
 
 | Bench | Corner | Figures |
 | --- | --- | --- |
