@@ -5,9 +5,9 @@ CONFIG := signoff/headdrive.toml
 # from a copy that adds them.
 BENCH_CONFIG := build/typical.toml
 CORNER ?= tt
-TOP_BENCHES := cosim_check tone output idle isolation startup deadtime sequence
+TOP_BENCHES := cosim_check tone output idle isolation startup deadtime sequence pvdd_late pvdd_drop
 
-.PHONY: all build cosim typical test unit rtl-test signoff pending tone-codes clean
+.PHONY: all build cosim typical pvdd-corners test unit rtl-test signoff pending tone-codes clean
 
 all: build
 
@@ -27,6 +27,15 @@ typical: build
 	printf '\n[[bench]]\nname = "cosim_check"\ndeck = "benches/cosim_check.spice"\n' >> $(BENCH_CONFIG)
 	@for bench in $(TOP_BENCHES); do \
 	  signoff sim $(BENCH_CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
+
+# The PVDD-order rows at the corners that CI leaves out, one corner after the other.
+PVDD_CORNERS := ss_cold ss_hot ff_cold
+pvdd-corners: build
+	@for corner in $(PVDD_CORNERS); do \
+	  for bench in pvdd_late pvdd_drop; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
 	done
 
 # TESTS

@@ -2,10 +2,13 @@
 
 * SUPPLY
 * Regulator output with its source resistance and the board capacitor.
-.subckt board_supply out gnd volts=1.8 delay=-1 rise=5u
-* With a delay of zero or more the supply starts at 0 V and ramps up after it.
+.subckt board_supply out gnd volts=1.8 delay=-1 rise=5u drop=-1 back=-1
+* With a delay of zero or more the supply starts at 0 V and ramps up after it. With drop and back it
+* also falls to 0 V from drop and ramps up again from back, each over the same rise time.
 .param v0={delay < 0 ? volts : 0}
-Vsrc src gnd pwl(0 {v0} {max(delay, 0) + 1p} {v0} {max(delay, 0) + 1p + rise} {volts})
+.param t_drop={drop < 0 ? 1 : drop} t_back={drop < 0 ? 2 : back}
+Vsrc src gnd pwl(0 {v0} {max(delay, 0) + 1p} {v0} {max(delay, 0) + 1p + rise} {volts}
++ {t_drop} {volts} {t_drop + rise} 0 {t_back} 0 {t_back + rise} {volts})
 Rsrc src out 50m
 Cbulk out mid 10u ic={v0}
 Resr mid gnd 10m

@@ -27,6 +27,10 @@ set num_threads=1
 
 * TEN CARRIERS
 option klu
+* xmu below 0.5 damps the trapezoidal rule a little. With pure trapezoidal steps, mismatch sample 11 at tt
+* rang numerically from the first step and crawled at femtosecond steps (100 ps in 20 s); with xmu = 0.45
+* it ran in 3.4 minutes, and the nominal run at tt moved from 1.139 and 1.247 ns to 1.129 and 1.235 ns.
+option xmu=0.45
 tran 0.1n 7.9u 0 1n
 rusage time
 

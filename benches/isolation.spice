@@ -17,19 +17,19 @@ Xc pl2 pr2 off2 ck2 s0_2 s1_2 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
 set num_threads=1
 option klu
 save v(xa.outl) v(xa.outr) v(xb.outr) v(xc.outl) v(xb.outl) v(xc.outr)
-tran 0.1n 15.6u 0 1n
-rusage totcputime
+tran 0.1n 12.4u 0 1n
+rusage time
 
 * EDGE RECORDS
-* The step lands near 8.5 us. The post script compares every idle edge after 3 us with its twin.
+* The step lands near 5.2 us. The post script compares every idle edge after 3 us with its twin.
 wrdata iso_base_l.txt v(xa.outl)
 wrdata iso_base_r.txt v(xa.outr)
 wrdata iso_step_r.txt v(xb.outr)
 wrdata iso_step_l.txt v(xc.outl)
 
 * The stepped channels must really have moved.
-meas tran step_l_duty avg v(xb.outl) from=12u to=15.6u
-meas tran step_r_duty avg v(xc.outr) from=12u to=15.6u
+meas tran step_l_duty avg v(xb.outl) from=9u to=12.4u
+meas tran step_r_duty avg v(xc.outr) from=9u to=12.4u
 echo "stepped_l_v = $&step_l_duty"
 echo "stepped_r_v = $&step_r_duty"
 .endc

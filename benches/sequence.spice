@@ -52,9 +52,13 @@ set num_threads=1
 option klu
 * 3e-3 took 1.75 times fewer points than the default on the idle run and moved its power by 0.1%.
 option reltol=3e-3
+* Bypass and these absolute tolerances cut the load time of each iteration by about a third. The time step
+* keeps its default control (trtol 7): on the first 40 us of this run at tt, trtol=15 moved the CFN margin
+* from -0.17 V to -0.36 V, while bypass and the tolerances alone gave -0.169 V against -0.174 V.
+option bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 save i(v.xa.xsupply_p.vsrc) i(v.xb.xsupply_p.vsrc) i(v.xc.xsupply_p.vsrc) v(xa.vneg) v(xb.vneg) v(xc.vneg)
 tran 0.2n 40u 0 5n
-rusage totcputime
+rusage time
 
 * FIGURES
 * The largest PVDD current of the three boards, before and after DVDD arrives

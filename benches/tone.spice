@@ -15,10 +15,13 @@ set num_threads=1
 option klu
 * 3e-3 took 1.75 times fewer points than the default on the idle run and moved its power by 0.1%.
 option reltol=3e-3
+* On the first 10 carriers of the idle run at tt, trtol=15 with bypass and these absolute tolerances took
+* 13646 iterations against 24568 and 1.2 ms against 2.2 ms of load each, and moved the power by 0.05%.
+option trtol=15 bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 save v(xa.loadl) v(xa.loadr) v(xa.xear_l.mid) v(xa.xear_r.mid) v(xa.pwm_l) v(xa.vneg)
 * One tone period after 30 us of settling
 tran 0.2n 196.67u 0 5n
-rusage totcputime
+rusage time
 
 * RECORD FOR THE POST SCRIPT
 * Voltages across the 32 ohm parts of the earpieces, and the left PWM input for the carrier.

@@ -3,10 +3,10 @@
 * Parameters give the initial charge of the board capacitors and inductors near the run's end point.
 
 .subckt top_board pwm_l_in pwm_r_in off_in clk_in soft0_in soft1_in en_in
-+ vp=1.8 vd=1.8 vn=-1.7 voutl=0 voutr=0 ioutl=0 ioutr=0 pdelay=-1 ddelay=-1
++ vp=1.8 vd=1.8 vn=-1.7 voutl=0 voutr=0 ioutl=0 ioutr=0 pdelay=-1 ddelay=-1 prise=5u pdrop=-1 pback=-1
 
 * SUPPLIES AND PINS
-Xsupply_p pvdd_b 0 board_supply volts={vp} delay={pdelay}
+Xsupply_p pvdd_b 0 board_supply volts={vp} delay={pdelay} rise={prise} drop={pdrop} back={pback}
 Xsupply_d dvdd_b 0 board_supply volts={vd} delay={ddelay}
 Xpin_pvdd pvdd pvdd_b board_pin2
 Xpin_pvddp pvddp pvdd_b board_pin2
@@ -41,5 +41,8 @@ Xbuf_s1 soft1_in gnd gnd dvdd dvdd soft1 sky130_fd_sc_hd__buf_2
 Xbuf_en en_in gnd gnd dvdd dvdd en sky130_fd_sc_hd__buf_2
 
 * CHIP
-Xchip dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off pump_clk soft0 soft1 en hd_top
+Xchip dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off pump_clk soft0 soft1 en
++ pvdd_ok hd_top
+* The logic input that the detector drives
+Xbuf_pok pvdd_ok gnd gnd dvdd dvdd pvdd_ok_logic sky130_fd_sc_hd__buf_1
 .ends

@@ -1,4 +1,5 @@
 .subckt hd_top dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off pump_clk soft0 soft1 en
++ pvdd_ok
 
 * CHANNELS
 Xleft pwm_l off outl dvdd pvdd vneg gnd hd_chan
@@ -7,6 +8,11 @@ Xright pwm_r off outr dvdd pvdd vneg gnd hd_chan
 * CHARGE PUMP
 Xclock pump_clk en phi1 phi1b phi2 phi2b dvdd gnd hd_nov
 Xpump phi1 phi1b phi2 phi2b soft0 soft1 cfp cfn vnegp pvddp gndp dvdd hd_pump
+
+* PVDD PRESENCE
+* ok tells hd_pwm that PVDD is up; without it the logic holds the pump and the channels off and starts the
+* soft count again (design review case C1). It senses the channel PVDD pad.
+Xpdet pvdd dvdd gnd pvdd_ok hd_pdet
 
 * DECOUPLING
 * Each MIM bank is drawn as an array of 30 um squares and fed through a metal3 resistor. The resistor

@@ -98,14 +98,19 @@ Second review
      - DVDD up and en high with PVDD at 0 V lets the soft count run out, so the pump starts at full size
        into a discharged rail when PVDD arrives; a PVDD dropout does the same.
      - high
-     - A PVDD-present detector that holds the pump off and restarts the soft count.
-     - Not built yet; listed in signoff/pending.
+     - hd_pdet, a PVDD-present detector in the DVDD domain (trip near 1.0 V with about 70 mV of
+       hysteresis); hd_pwm takes a PVDD seen missing since the last sample as en low, so the pump and the
+       channels stop and the soft count starts again from 1/16.
+     - RTL bench (glitch, absence, return); pvdd_late and pvdd_drop benches, each checking that the real
+       detector switches in the sample window that its recorded logic assumed. At tt the late PVDD
+       starts like a normal start-up: 407 mA peak at the source against 403 mA in the startup bench,
+       CFN margin -0.18 V.
    * - C2
      - The start-up run ended at 160 us and took its final value there, so any slow rise passed.
      - high
-     - The startup bench takes the final value as the mean of its last 10 us before disable and fails
-       the run unless that mean lies within 0.5% of the mean of the 10 us before it, or unless 90% of
-       it is reached. A 100 us time constant moves 2% there.
+     - The startup bench takes the final value as the mean of its last 10 us before disable (70 to
+       80 us) and fails the run unless that mean lies within 0.5% of the mean of the 10 us before it, or
+       unless 90% of it is reached. A single-pole rail whose true 90% time is 150 us moves 7.7% there.
      - startup row.
    * - C3
      - With an offset of 8, codes (24, 24) put the left falling edge on the right idle edge at tick 56.

@@ -12,6 +12,7 @@ module hd_pwm #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       pvdd_ok,  // from hd_pdet, asynchronous: PVDD is up
     input  logic [4:0] offset,
     input  logic [5:0] left_a,
     input  logic [5:0] left_b,
@@ -45,6 +46,8 @@ module hd_pwm #(
   logic [5:0] use_left_a, use_left_b, use_right_a, use_right_b;
   logic [4:0] hold_offset;
   logic       hold_en;
+  logic [1:0] pvdd_sync;         // synchroniser for pvdd_ok
+  logic       pvdd_lost;         // PVDD was seen missing since the last sample
   logic       run;               // both channels and the pump enabled
   logic       run_r;             // right channel inside a whole carrier since enable
   logic [COUNT_BITS-1:0] carriers;
@@ -87,6 +90,10 @@ module hd_pwm #(
       use_right_b  <= 6'd0;
       hold_offset  <= 5'd0;
       hold_en      <= 1'b0;
+      // Taken as present through reset: the synchroniser shows the real pin two clocks on, long
+      // before the first sample.
+      pvdd_sync    <= 2'b11;
+      pvdd_lost    <= 1'b0;
       run          <= 1'b0;
       run_r        <= 1'b0;
       carriers     <= '0;
@@ -104,6 +111,12 @@ module hd_pwm #(
       run_r  <= run_r_next;
       take   <= boundary;
 
+      // PVDD PRESENCE
+      // A missing PVDD counts as en low at the next sample, however short it was, so the pump and
+      // the channels stop and the soft count starts again when PVDD is back.
+      pvdd_sync <= {pvdd_sync[0], pvdd_ok};
+      pvdd_lost <= !sample && (pvdd_lost || !pvdd_sync[1]);
+
       // INPUT SAMPLE
       // A code above 32 compares exactly like 32, so codes are held as they
       // come and only the clip flag records them.
@@ -113,7 +126,7 @@ module hd_pwm #(
         hold_right_a <= right_a;
         hold_right_b <= right_b;
         hold_offset  <= offset;
-        hold_en      <= en;
+        hold_en      <= en && pvdd_sync[1] && !pvdd_lost;
       end
 
       // WORKING PAIRS

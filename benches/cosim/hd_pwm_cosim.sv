@@ -66,7 +66,7 @@ module hd_pwm_cosim #(
     parameter int SOFT_QUARTER_START = 24,
     parameter int SOFT_FULL_START    = 48
 ) (
-    input  logic [0:1]  control,  // rst_n, en
+    input  logic [0:2]  control,  // rst_n, en, pvdd_ok
     output logic [0:23] status    // each board: pwm_l, pwm_r, off, pump_clk, soft[1], soft[0], clip, take
 );
 
@@ -115,6 +115,7 @@ module hd_pwm_cosim #(
         .clk(clk),
         .rst_n(control[0]),
         .en(control[1]),
+        .pvdd_ok(control[2]),
         .offset(offset),
         .left_a(left_a),
         .left_b(left_b),

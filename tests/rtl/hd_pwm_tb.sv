@@ -14,6 +14,7 @@ module hd_pwm_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       en = 1'b0;
+  logic       pvdd_ok = 1'b1;
   logic [4:0] offset = 5'd16;
   logic [5:0] left_a = 6'd16, left_b = 6'd16, right_a = 6'd16, right_b = 6'd16;
   logic       clip_clear = 1'b0;
@@ -27,6 +28,7 @@ module hd_pwm_tb;
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .pvdd_ok(pvdd_ok),
       .offset(offset),
       .left_a(left_a),
       .left_b(left_b),
@@ -275,6 +277,53 @@ module hd_pwm_tb;
     check(soft == 2'b01, "second enable reaches soft 01");
   endtask
 
+  // PVDD PRESENCE
+  // A missing PVDD acts as en low at the next sample, however short it was.
+  task automatic test_pvdd;
+    bit quiet;
+    en = 1'b1;
+    wait_take(FULL + 2);
+    check(!off && soft == 2'b11, "full size before the PVDD tests");
+
+    // A glitch of three clocks between samples still stops the next carrier
+    wait_position(20);
+    pvdd_ok = 1'b0;
+    repeat (3) @(negedge clk);
+    pvdd_ok = 1'b1;
+    quiet = 1'b1;
+    while (position != 63) begin
+      @(negedge clk);
+      quiet &= !off && soft == 2'b11;
+    end
+    check(quiet, "a PVDD glitch acts at the carrier boundary");
+    @(negedge clk);
+    check(take && off && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00, "a PVDD glitch stops one carrier");
+    wait_take();
+    check(!off && soft == 2'b00, "after a PVDD glitch the soft count starts again");
+
+    // PVDD missing for several carriers
+    wait_position(30);
+    pvdd_ok = 1'b0;
+    wait_take(2);
+    quiet = 1'b1;
+    repeat (128) begin
+      @(negedge clk);
+      quiet &= off && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00;
+    end
+    check(quiet, "outputs and pump quiet while PVDD is missing");
+
+    // PVDD back in mid carrier: that carrier's sample still saw it missing, so the
+    // channels and the pump start one carrier later, at soft 00.
+    wait_position(10);
+    pvdd_ok = 1'b1;
+    wait_take();
+    check(off && soft == 2'b00, "PVDD must be present through a whole sample window");
+    wait_take();
+    check(!off && soft == 2'b00, "PVDD back starts at soft 00");
+    wait_take(QUARTER);
+    check(soft == 2'b01, "PVDD back reaches soft 01 after the quarter count");
+  endtask
+
   // RESET
   // The first carrier after reset only samples en, so enable lands 64 clocks on.
   task automatic test_reset;
@@ -317,6 +366,7 @@ module hd_pwm_tb;
     test_clip(2, 63);
     test_clip(3, 33);
     test_sequence();
+    test_pvdd();
     test_reset();
 
     unknown_outputs = $countones(unknown_seen);

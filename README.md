@@ -6,8 +6,8 @@ ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY1
  codes ──► hd_pwm (RTL, DVDD) ──pwm_l, off──► hd_chan L: hd_ls ─► hd_drv ─► hd_stage ─► OUTL ─ 22 uH ─┬─ 32 ohm
  clk 98.304 MHz      │        ──pwm_r, off──► hd_chan R (same)                         OUTR ─ ...      └─ 1 uF
  offset[4:0] ────────┤        ──pump_clk───► hd_nov ─► hd_pump (S1..S4, shifters, interlock, soft segments)
- en ─────────────────┘        ──soft[1:0]──►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
-                                                                               VNEG ─┘ (channels, joined at the capacitor)
+ en ─────────────────┤        ──soft[1:0]──►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
+ pvdd_ok ◄───────────┘◄── hd_pdet (PVDD present) ◄── PVDD                      VNEG ─┘ (channels, joined at the capacitor)
 ```
 
 ## Results
@@ -57,7 +57,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | one SPICE subcircuit a block: hd_ls, hd_drv, hd_stage, hd_chan, hd_nov, hd_pump, hd_top |
+| cells/ | one SPICE subcircuit a block: hd_ls, hd_drv, hd_stage, hd_chan, hd_nov, hd_pump, hd_pdet, hd_top |
 | rtl/ | hd_pwm, the asymmetric PWM generator |
 | benches/ | ngspice decks, the shared board parts, the logic recorder and d_cosim wrapper, and measure.py |
 | model/ | the third-order multi-bit modulator |
@@ -65,4 +65,4 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | doc/ | the design review table and the design notes |
 | signoff/ | the configuration, the copied limits and the pending list |
 
-The logic runs in the transistor benches as a recorded stimulus. `benches/cosim/build.sh` runs hd_pwm in Icarus with the bench's code file and writes its outputs as PWL sources in `build/stim/`, which the deck replays through kit sc_hd buffers. The same RTL also runs inside ngspice through d_cosim (`benches/cosim_check.spice`). The whole-circuit decks do not use d_cosim, because Icarus cannot step back when ngspice rejects a time step, and the resulting errors void a run (see `doc/notes/cosim_rollback.md`). The logic takes no input from the analog part, so the recording is exact.
+The logic runs in the transistor benches as a recorded stimulus. `benches/cosim/build.sh` runs hd_pwm in Icarus with the bench's code file and writes its outputs as PWL sources in `build/stim/`, which the deck replays through kit sc_hd buffers. The same RTL also runs inside ngspice through d_cosim (`benches/cosim_check.spice`). The whole-circuit decks do not use d_cosim, because Icarus cannot step back when ngspice rejects a time step, and the resulting errors void a run (see `doc/notes/cosim_rollback.md`). The logic's only input from the analog part is pvdd_ok from the PVDD-present detector hd_pdet. Every bench but two records it as high throughout, with PVDD up from the start. The two PVDD-order benches (pvdd_late, pvdd_drop) record it switching at a chosen time, and each fails its run unless the real detector in the transistor circuit switches inside the same sample window of the logic, so that the recorded logic is the one that the circuit would have made.

@@ -9,6 +9,7 @@ hd_pwm turns two modulator codes into one pulse per channel and carrier, the asy
 | clk | in | 1 | 98.304 MHz master clock |
 | rst_n | in | 1 | asynchronous reset, active low |
 | en | in | 1 | enable, takes effect at the next carrier boundary |
+| pvdd_ok | in | 1 | PVDD present, from hd_pdet; asynchronous, low acts as en low |
 | offset | in | 5 | right carrier delay k in ticks, 0 to 31 (16 in the benches) |
 | left_a, left_b | in | 6 | left pair, codes 0 to 32 |
 | right_a, right_b | in | 6 | right pair, codes 0 to 32 |
@@ -34,7 +35,7 @@ Tick 0 starts the left carrier. With the pair (h_a, h_b), pwm_l is high from tic
 | 32 - h_a | pwm_l rises |
 | 32 + h_b | pwm_l falls (at 64, not in this carrier) |
 | 40 | pump_clk falls |
-| 62 | the pairs, offset and en are sampled |
+| 62 | the pairs, offset and en are sampled, and whether PVDD was present since the last sample |
 | 63 | the left pair is loaded for the next carrier |
 
 The right pair is loaded at tick k - 1. We sample at tick 62 and load one tick ahead so that every output flop is fed from state alone, with no path from an input pin to an output.
@@ -55,6 +56,10 @@ While en is low, off is high, both channels and the pump clock are low and soft 
 | SOFT_QUARTER_START to SOFT_FULL_START - 1 (24 to 47) | 01 | 1/4 |
 | SOFT_FULL_START (48) on | 11 | full size |
 
+### PVDD presence
+
+pvdd_ok comes from the PVDD-present detector hd_pdet and is asynchronous, so it passes a two-flop synchronizer. A flag records any clock since the last sample at which the synchronized pvdd_ok was low, and the sample takes en as `en && pvdd_ok && !lost`. A missing PVDD therefore acts exactly as en low at the next tick 0, however short it was: the channels and the pump stop and the soft count returns to 00. Once PVDD is back for a whole sample window, the next tick 0 starts the enable sequence again from 00 (design review case C1). Through reset the synchronizer reads PVDD as present; it shows the real pin two clocks later, long before the first sample.
+
 The two counts are parameters, to be set from the pump's start-up runs. SOFT_QUARTER_START must not exceed SOFT_FULL_START. Taking en low stops everything at the next tick 0, which can cut a right pulse short while off is already high. The next enable starts the sequence again at 00.
 
 Points to note in use:
@@ -73,11 +78,12 @@ Points to note in use:
 | use_left_a, use_left_b | 2 x 6 | left pair being played |
 | use_right_a, use_right_b | 2 x 6 | right pair being played |
 | hold_offset, hold_en | 5, 1 | offset and en sampled at tick 62 |
+| pvdd_sync, pvdd_lost | 2, 1 | pvdd_ok synchronizer, and PVDD seen missing since the last sample |
 | run, run_r | 1, 1 | enabled, and the right channel inside a whole carrier since enable |
 | carriers | 6 | carriers since enable, saturating at SOFT_FULL_START |
 | take, pwm_l, pwm_r, off, pump_clk, soft, clip | 9 | outputs |
 
-Yosys (read_slang, synth) maps the block to 82 flip-flops and no latches, and `verilator --lint-only -Wall rtl/hd_pwm.sv` prints no warning.
+Yosys (read_slang, synth) maps the block to 85 flip-flops and no latches, and `verilator --lint-only -Wall rtl/hd_pwm.sv` prints no warning.
 
 ## Testbench
 
