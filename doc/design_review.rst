@@ -101,10 +101,12 @@ Second review
      - hd_pdet, a PVDD-present detector in the DVDD domain (trip near 1.0 V with about 70 mV of
        hysteresis); hd_pwm takes a PVDD seen missing since the last sample as en low, so the pump and the
        channels stop and the soft count starts again from 1/16.
-     - RTL bench (glitch, absence, return); pvdd_late and pvdd_drop benches, each checking that the real
-       detector switches in the sample window that its recorded logic assumed. At tt the late PVDD
-       starts like a normal start-up: 407 mA peak at the source against 403 mA in the startup bench,
-       CFN margin -0.18 V.
+     - The case held: the pvdd_late run at tt with the logic recorded as if PVDD were present (no
+       detector) peaked at 1225 mA at the source and took CFN to -0.289 V. With the fix: RTL bench
+       (glitch, absence, return); own rows pvdd_late_inrush, pvdd_late_cfn_margin, pvdd_drop_inrush and
+       pvdd_drop_cfn_margin at tt in CI, each deck checking that the real detector switches in the
+       sample window that its recorded logic assumed. At tt 407 and 196 mA, CFN margin -0.179 and
+       -0.176 V; the other corners are in the README.
    * - C2
      - The start-up run ended at 160 us and took its final value there, so any slow rise passed.
      - high

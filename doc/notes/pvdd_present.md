@@ -7,6 +7,11 @@ DVDD. With DVDD up, en high and PVDD at 0 V, the count reached full size after 3
 later, or came back after a dropout, met S1 and S3 at full size with the rail far from -PVDD. The sequence
 bench only ever brought DVDD late, so no run showed it.
 
+The case held. The pvdd_late deck at tt, run on a copy with the logic recorded as if PVDD were present
+throughout (the logic of the design before the fix, so the pump went to full size at 31 us), peaked at
+1225 mA at the PVDD source once PVDD was steady, 2161 mA through the PVDD pins, and took CFN to -0.289 V
+below VNEGP.
+
 ## Fix
 
 - cells/hd_pdet.spice: a PVDD-present detector in the DVDD domain. A high-voltage NMOS with PVDD on its
@@ -42,3 +47,15 @@ The first pvdd_late run gave a peak of 8.7 A at the PVDD source: the source char
 capacitor while PVDD ramps (10 uF x 0.9 V/us), not the chip. Both benches now take peak_ma at the source
 from 45 us, as the startup bench does once PVDD is steady, and print the current through the PVDD pins
 as chip_peak_ma.
+
+## Results
+
+signoff sim of pvdd_late and pvdd_drop at each corner (tt in CI; the others from `make pvdd-corners`):
+
+| Bench | Corner | Detector, us | peak_ma | chip_peak_ma | cfn_margin_v |
+| --- | --- | --- | --- | --- | --- |
+| pvdd_late | tt | up 41.999 | 407 | 849 | -0.179 |
+| pvdd_late | ss_cold | up 42.148 | 353 | 726 | -0.194 |
+| pvdd_late | ss_hot | up 42.031 | 307 | 625 | -0.156 |
+| pvdd_late | ff_cold | up 41.956 | 478 | 1083 | -0.193 |
+| pvdd_drop | tt | down 34.849, up 42.001 | 196 | 351 | -0.176 |
