@@ -47,8 +47,11 @@ First review
      - PVDD up with DVDD at 0 V leaves the pump switch gates undefined, about 3 A through S1 and S3.
      - high
      - Gate-sense interlock after the shifters and a DVDD-presence hold in the PVDD domain.
-     - sequence bench, DVDD 20 us late with the latches preset three ways (peak_ma). The deck is
-       written but not yet run or part of sign-off; listed in signoff/pending.
+     - sequence bench, DVDD 20 us late with the latches preset three ways. At tt (signoff sim) the
+       PVDD source carries at most 0.045 mA in the 20 us without DVDD on any of the three boards, so the
+       hold works. After DVDD arrives it peaks at 838 mA, because the recorded logic counts its soft
+       carriers from 0 us as if DVDD were up and meets the discharged rail at 1/4 size; the logic's own
+       reset until DVDD is up is not modelled yet. Not part of sign-off; listed in signoff/pending.
    * - R6
      - Holding phi1 while disabled meets a discharged flying capacitor at about 3 A; the first full phi1
        still draws 0.75 to 1 A.

@@ -59,3 +59,10 @@ signoff sim of pvdd_late and pvdd_drop at each corner (tt in CI; the others from
 | pvdd_late | ss_hot | up 42.031 | 307 | 625 | -0.156 |
 | pvdd_late | ff_cold | up 41.956 | 478 | 1083 | -0.193 |
 | pvdd_drop | tt | down 34.849, up 42.001 | 196 | 351 | -0.176 |
+| pvdd_drop | ss_cold | down 34.709, up 42.153 | 193 | 510 | -0.221 |
+| pvdd_drop | ss_hot | down 34.836, up 42.033 | 98 | 104 | -0.134 |
+| pvdd_drop | ff_cold | down 34.879, up 41.957 | 249 | 474 | -0.223 |
+
+Every detector edge lies inside its recorded sample window (41.662 to 42.278 us up, 34.500 to 35.116 us
+down). The late start at ff_cold peaks at 478 mA against the 500 mA of the own row, the same as the
+startup bench there (475 mA in the CI run of 22 December).
