@@ -51,7 +51,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | `make typical` | builds the logic images and stimuli, then runs the whole circuit at the typical corner, one bench after the other, and prints every figure |
 | `make test` | builds, runs the unit tests and the RTL bench, prints `signoff/pending`, then runs `signoff run signoff/headdrive.toml` |
 
-`.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner.
+`.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner, and `make pvdd-corners` runs the two PVDD-order benches at the three corners that CI leaves out.
 
 ## Layout of the repository
 
