@@ -34,10 +34,13 @@ First review
    * - R3
      - About 1500 steps a carrier made 15-minute runs and 240 core-minutes of CI.
      - high
-     - DC points run 60 us from initial conditions, the tone one period after 30 us, start-up 160 us;
-       run lengths set from a timed 10-carrier run.
-     - CPU time of every bench in the README. Output (31 to 34 min) and isolation (23 to 25 min) still
-       exceed 10 minutes of one core; listed in signoff/pending.
+     - DC points run from initial conditions, the tone one period after 30 us; run lengths set from a
+       timed 10-carrier run, then cut (output 50 carriers with the filter inductors started at the load
+       current, start-up 80 us with its settling test, isolation 12.4 us) and simulator options chosen
+       by what each figure tolerates.
+     - CPU time of every bench in the README. CI run of 23 December: 50 minutes on 8 cores; tone,
+       isolation, startup, output and pvdd_drop still exceed 10 minutes of one core with eight runs at
+       once; listed in signoff/pending.
    * - R4
      - At enable the S4 well junction clamps CFN near -0.75 V and carries amperes outside the soft segment.
      - high
@@ -73,7 +76,8 @@ First review
      - Pump gate charge at tick 32 dips the channel rails about 0.45 V and moves a channel edge about 1 ns.
      - medium
      - Own PVDDP, GNDP and VNEGP pads and decoupling; rails meet only at the board capacitors.
-     - isolation row: 0.45 ns at ss_hot, the worst corner (met, schematic).
+     - isolation row: 0.532 ns at ss_hot in the CI run of 23 December, unmet and listed; the worst
+       edge there moves with the stepped channel's load current rather than the pump edges.
    * - R10
      - The isolation bench stepped only the benign direction.
      - medium

@@ -12,31 +12,33 @@ ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY1
 
 ## Results
 
-The figures come from one `signoff run` on a fresh clone (the run of `.ci/run` that ended in 67 minutes, failing only on the two mismatch rows, which are now on the pending list), at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). Every figure is from the schematic. CPU is the wall time of one run on one core while eight ran at once on eight cores.
+The figures come from `signoff run signoff/headdrive.toml` in `.ci/run` on a fresh clone on 23 December (50 minutes on 8 cores, 365 core-minutes), at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). Every figure is from the schematic. CPU is the analysis time that ngspice printed for one run (`rusage time`) while eight ran at once on eight cores; a run alone takes about two thirds of it.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.467 | 1.346 | 1.331 | 1.600 | output, 31 to 34 min |
-| output_negative | neg_v, V | at least 1.10 | 1.362 | 1.247 | 1.222 | 1.495 | output |
-| efficiency | eff_pct, % | at least 75 | 92.6 (a) | | | | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.102 | 0.358 | 0.449 | 0.156 | isolation, 23 to 25 min |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.139 | 1.345 | 1.611 | 0.853 | deadtime, 1.5 min |
-| dead_time_max | max_ns, ns | at most 4.0 | 1.247 | 1.486 | 1.688 | 0.966 | deadtime |
-| dead_time_*_mismatch | min_ns, max_ns over samples | as above | 1.135 to 1.151, 1.239 to 1.270 (b) | | | | deadtime at tt |
-| startup | t90_us, us | at most 150 | 31.8 | 32.5 | 34.1 | 27.9 | startup, 22 to 25 min |
-| idle_power | power_mw, mW | at most 10 | 6.44 | | | | idle, 4.0 min |
-| function_typical, function | power_mw, mW | at least 10 | 24.38 | 20.46 | 19.99 | 29.05 | tone, 22 to 26 min |
+| output_positive | pos_v, V | at least 1.10 | 1.463 | 1.339 | 1.333 | 1.593 | output, 9.0 to 11.4 min |
+| output_negative | neg_v, V | at least 1.10 | 1.365 | 1.250 | 1.231 | 1.501 | output |
+| efficiency | eff_pct, % | at least 75 | 92.1 | | | | output |
+| isolation | shift_ns, ns | at most 0.5 | 0.131 | 0.241 | **0.532, unmet** | 0.219 | isolation, 21.6 to 23.6 min |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.129 | 1.333 | 1.606 | 0.844 | deadtime, 3.4 to 3.9 min |
+| dead_time_max | max_ns, ns | at most 4.0 | 1.235 | 1.461 | 1.665 | 0.946 | deadtime |
+| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.121 to 1.144, 1.191 to 1.245 | | | | deadtime at tt, 2.8 to 3.9 min |
+| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 27.9 | startup, 11.9 to 14.8 min |
+| idle_power | power_mw, mW | at most 10 | 6.46 | | | | idle, 3.0 min |
+| function_typical, function | power_mw, mW | at least 10 | 24.50 | 20.60 | 20.15 | 29.20 | tone, 19.2 to 20.6 min |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 407 | 353 (c) | 307 (c) | 478 (c) | pvdd_late, 6.8 min |
+| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.179 | -0.194 (c) | -0.156 (c) | -0.193 (c) | pvdd_late |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 196 | 193 (c) | 98 (c) | 249 (c) | pvdd_drop, 10.2 min |
+| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.176 | -0.221 (c) | -0.134 (c) | -0.223 (c) | pvdd_drop |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 | | | | logic (Icarus), seconds |
 | dynamic_range, model_agreement | dr_db, agree_pct | 90 dB, 2% | not built | | | | model |
 | setup_slack, hold_slack, route_violations | | | not built | | | | flow |
 
-(a) From `signoff sim signoff/headdrive.toml output --corner tt` on the final deck, which starts the outputs nearer their end point and takes the change of stored energy out of the supply power (`doc/notes/efficiency_stored_energy.md`). The CI run above used the earlier deck and printed 106%, a figure that is wrong for the reason in that note; its output voltages agree with the final deck within 3 mV at tt (1.470 and 1.363 V).
+(c) From `make pvdd-corners` (`signoff sim` at that corner), not from CI, which holds the own PVDD-order rows at tt only (`doc/notes/pvdd_present.md`).
 
-(b) 19 of 20 samples; sample 11 did not finish within the bench's limit, so both mismatch rows are unmet and listed (`doc/notes/deadtime_mismatch_sample.md`).
+The isolation row is unmet at ss_hot and listed, with its cause as far as it is known, in `doc/notes/isolation_ss_hot.md`. The startup bench also records, at tt, ss_cold, ss_hot and ff_cold: peak PVDD source current 405, 352, 306 and 475 mA (through the PVDD pins, with the gate-charge spikes that the board capacitor supplies: 848, 753, 626 and 1079 mA); cfn_margin_v -0.169, -0.198, -0.155 and -0.219 V (the architecture holds it above -0.3 V); click_v on disable 1.0 to 2.2 mV; and click_on_v, the output step on enable, 0.99, 0.90, 0.85 and 1.10 V, which the mute ramp is meant to remove. The tone bench gives carrier_mhz = 1.536 at every corner, with two codes taken every carrier (3.072 MHz). The output runs settle VNEG at -1.804 V (59 ticks) and -1.688 V (5 ticks) at tt, and the two channels at 59 ticks agree within 1 mV.
 
-The startup bench also records, at tt, ss_cold, ss_hot and ff_cold: peak PVDD current 404, 352, 306 and 475 mA; cfn_margin_v -0.174, -0.198, -0.152 and -0.212 V (the architecture holds it above -0.3 V); click_v on disable 1.2 to 1.5 mV; and click_on_v, the output step on enable, 0.99, 0.90, 0.85 and 1.10 V, which the mute ramp is meant to remove. The tone bench also gives carrier_mhz = 1.536 at every corner, with two codes taken every carrier (3.072 MHz). The output runs settle VNEG at -1.804 V (59 ticks) and -1.689 V (5 ticks) at tt.
-
-Every figure above is from the schematic (kit devices with junction areas, estimated wire loads, lumped board parts); nothing is drawn or extracted yet, and the model is not built yet. Open rows and parts are listed in `signoff/pending`, which CI prints.
+Every figure above is from the schematic (kit devices with junction areas, estimated wire loads, lumped board parts); nothing is drawn or extracted yet, and the model is not built yet. Open rows and parts are listed in `signoff/pending`, which CI prints. CI took 50 minutes against the 30 minutes that it aims at, and most whole-circuit runs take more than 10 minutes of one core; both stand in `signoff/pending` (`doc/notes/simulator_options.md`).
 
 ## Sign-off
 
