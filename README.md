@@ -12,27 +12,27 @@ ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY1
 
 ## Results
 
-The figures come from `signoff run signoff/headdrive.toml` in `.ci/run` on a fresh clone on 23 December (50 minutes on 8 cores, 365 core-minutes), at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). Every figure is from the schematic. CPU is the analysis time that ngspice printed for one run (`rusage time`) while eight ran at once on eight cores; a run alone takes about two thirds of it.
+The figures come from `signoff run signoff/headdrive.toml` in `.ci/run` on a fresh clone of commit 987dd47 on 23 December (51 minutes on 8 cores; an earlier run on 91b0f5c gave the same figures and took 365 core-minutes), at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). Every figure is from the schematic. CPU is the analysis time that ngspice printed for one run (`rusage time`) while eight ran at once on eight cores; a run alone takes about two thirds of it.
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench, CPU a run |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.463 | 1.339 | 1.333 | 1.593 | output, 9.0 to 11.4 min |
-| output_negative | neg_v, V | at least 1.10 | 1.365 | 1.250 | 1.231 | 1.501 | output |
-| efficiency | eff_pct, % | at least 75 | 92.1 | | | | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.131 | 0.241 | **0.532, unmet** | 0.219 | isolation, 21.6 to 23.6 min |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.129 | 1.333 | 1.606 | 0.844 | deadtime, 3.4 to 3.9 min |
-| dead_time_max | max_ns, ns | at most 4.0 | 1.235 | 1.461 | 1.665 | 0.946 | deadtime |
-| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.121 to 1.144, 1.191 to 1.245 | | | | deadtime at tt, 2.8 to 3.9 min |
-| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 27.9 | startup, 11.9 to 14.8 min |
-| idle_power | power_mw, mW | at most 10 | 6.46 | | | | idle, 3.0 min |
-| function_typical, function | power_mw, mW | at least 10 | 24.50 | 20.60 | 20.15 | 29.20 | tone, 19.2 to 20.6 min |
-| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 407 | 353 (c) | 307 (c) | 478 (c) | pvdd_late, 6.8 min |
-| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.179 | -0.194 (c) | -0.156 (c) | -0.193 (c) | pvdd_late |
-| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 196 | 193 (c) | 98 (c) | 249 (c) | pvdd_drop, 10.2 min |
-| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.176 | -0.221 (c) | -0.134 (c) | -0.223 (c) | pvdd_drop |
-| logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 | | | | logic (Icarus), seconds |
-| dynamic_range, model_agreement | dr_db, agree_pct | 90 dB, 2% | not built | | | | model |
-| setup_slack, hold_slack, route_violations | | | not built | | | | flow |
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| output_positive | pos_v, V | at least 1.10 | 1.463 | 1.339 | 1.333 | 1.593 | schematic | output, 9.0 to 11.4 min |
+| output_negative | neg_v, V | at least 1.10 | 1.365 | 1.250 | 1.231 | 1.501 | schematic | output |
+| efficiency | eff_pct, % | at least 75 | 92.1 | | | | schematic | output |
+| isolation | shift_ns, ns | at most 0.5 | 0.131 | 0.241 | **0.532, unmet** | 0.219 | schematic | isolation, 21.6 to 23.6 min |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.129 | 1.333 | 1.606 | 0.844 | schematic | deadtime, 3.4 to 3.9 min |
+| dead_time_max | max_ns, ns | at most 4.0 | 1.235 | 1.461 | 1.665 | 0.946 | schematic | deadtime |
+| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.121 to 1.144, 1.191 to 1.245 | | | | schematic | deadtime at tt, 2.8 to 3.9 min |
+| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 27.9 | schematic | startup, 11.9 to 14.8 min |
+| idle_power | power_mw, mW | at most 10 | 6.46 | | | | schematic | idle, 3.0 min |
+| function_typical, function | power_mw, mW | at least 10 | 24.50 | 20.60 | 20.15 | 29.20 | schematic | tone, 19.2 to 20.6 min |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 407 | 353 (c) | 307 (c) | 478 (c) | schematic | pvdd_late, 6.8 min |
+| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.179 | -0.194 (c) | -0.156 (c) | -0.193 (c) | schematic | pvdd_late |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 196 | 193 (c) | 98 (c) | 249 (c) | schematic | pvdd_drop, 10.2 min |
+| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.176 | -0.221 (c) | -0.134 (c) | -0.223 (c) | schematic | pvdd_drop |
+| logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 | | | | logic (RTL) | logic (Icarus), seconds |
+| dynamic_range, model_agreement | dr_db, agree_pct | 90 dB, 2% | not built | | | | model | model |
+| setup_slack, hold_slack, route_violations | | | not built | | | | not built | flow |
 
 (c) From `make pvdd-corners` (`signoff sim` at that corner), not from CI, which holds the own PVDD-order rows at tt only (`doc/notes/pvdd_present.md`).
 
