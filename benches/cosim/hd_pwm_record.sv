@@ -1,4 +1,4 @@
-// Records the outputs of up to three hd_pwm generators as ngspice PWL sources for the transistor benches.
+// Records the outputs of up to four hd_pwm generators as ngspice PWL sources for the transistor benches.
 
 `timescale 1ns / 1fs
 `begin_keywords "1800-2009"
@@ -11,7 +11,8 @@ module hd_pwm_record #(
   localparam real CLOCK_HALF_NS = 1.0e3 / 98.304 / 2.0;
   localparam real CLOCK_TO_OUT_NS = 0.1;  // registered outputs
   localparam real EDGE_NS = 0.2;          // edge of the PWL sources
-  localparam real RESET_NS = 20.0;
+  localparam int BOARDS = 4;
+  localparam int EN_SIGNAL = 6 * BOARDS;
 
   // CLOCK
   logic clk = 1'b0;
@@ -20,6 +21,7 @@ module hd_pwm_record #(
   // SETTINGS
   int    offset_value;
   real   stop_ns, enable_ns, disable_ns;
+  real   reset_ns;  // the power-on reset holds the logic until here
   real   start_ns;  // recording starts here, and its times count from here
   real   pvdd_low_ns, pvdd_high_ns;  // pvdd_ok is low from the first to the second
   string out_path;
@@ -31,6 +33,7 @@ module hd_pwm_record #(
   initial begin
     if (!$value$plusargs("offset:%d", offset_value)) offset_value = 16;
     if (!$value$plusargs("enable_ns:%f", enable_ns)) enable_ns = 0.0;
+    if (!$value$plusargs("reset_ns:%f", reset_ns)) reset_ns = 20.0;
     if (!$value$plusargs("disable_ns:%f", disable_ns)) disable_ns = -1.0;
     if (!$value$plusargs("start_ns:%f", start_ns)) start_ns = 0.0;
     if (!$value$plusargs("pvdd_low_ns:%f", pvdd_low_ns)) pvdd_low_ns = -1.0;
@@ -68,7 +71,7 @@ module hd_pwm_record #(
   // A falling edge at 10 ps so that the asynchronous reset acts before the first clock.
   initial begin
     #0.01 rst_n = 1'b0;
-    #(RESET_NS) rst_n = 1'b1;
+    #(reset_ns) rst_n = 1'b1;
   end
 
   // PVDD PRESENCE
@@ -87,10 +90,10 @@ module hd_pwm_record #(
   end
 
   // GENERATORS
-  logic [0:2] used;
-  logic [5:0] status[3];  // pwm_l, pwm_r, off, pump_clk, soft[0], soft[1]
+  logic [0:BOARDS-1] used;
+  logic [5:0] status[BOARDS];  // pwm_l, pwm_r, off, pump_clk, soft[0], soft[1]
 
-  for (genvar board = 0; board < 3; board++) begin : boards
+  for (genvar board = 0; board < BOARDS; board++) begin : boards
     logic [5:0] left_a, left_b, right_a, right_b;
     logic       pwm_l, pwm_r, off, pump_clk, clip, take;
     logic [1:0] soft;
@@ -135,7 +138,7 @@ module hd_pwm_record #(
   // EDGE RECORD
   // Each signal keeps its list of (time, level) corners; a change at a clock edge
   // becomes a ramp of EDGE_NS starting CLOCK_TO_OUT_NS later.
-  localparam int SIGNALS = 19;  // six a board, and en
+  localparam int SIGNALS = EN_SIGNAL + 1;  // six a board, and en
   string names[SIGNALS];
   string points[SIGNALS];
   logic  level[SIGNALS];
@@ -147,13 +150,13 @@ module hd_pwm_record #(
   string labels[6] = '{"pl", "pr", "off", "ck", "s0_", "s1_"};
 
   initial begin
-    for (int board = 0; board < 3; board++)
+    for (int board = 0; board < BOARDS; board++)
       for (int index = 0; index < 6; index++) names[6 * board + index] = $sformatf("%s%0d", labels[index], board);
-    names[18] = "en_in";
+    names[EN_SIGNAL] = "en_in";
     // After the asynchronous reset has set the outputs, or at the start of the record.
     #(start_ns > 1.0 ? start_ns : 1.0);
     for (int signal = 0; signal < SIGNALS; signal++) begin
-      level[signal] = signal == 18 ? en : status[signal / 6][5 - signal % 6];
+      level[signal] = signal == EN_SIGNAL ? en : status[signal / 6][5 - signal % 6];
       points[signal] = corner(0.0, level[signal]);
     end
   end
@@ -162,7 +165,7 @@ module hd_pwm_record #(
     #(CLOCK_TO_OUT_NS);
     if ($realtime > start_ns) for (int signal = 0; signal < SIGNALS; signal++) begin
       logic value;
-      value = signal == 18 ? en : status[signal / 6][5 - signal % 6];
+      value = signal == EN_SIGNAL ? en : status[signal / 6][5 - signal % 6];
       if (value !== level[signal]) begin
         points[signal] = {points[signal], corner($realtime - start_ns, level[signal]),
                           corner($realtime - start_ns + EDGE_NS, value)};
@@ -175,7 +178,7 @@ module hd_pwm_record #(
   initial begin
     #(start_ns + stop_ns);
     for (int signal = 0; signal < SIGNALS; signal++) begin
-      if (signal < 18 && !used[signal / 6]) continue;
+      if (signal < EN_SIGNAL && !used[signal / 6]) continue;
       $fdisplay(out_file, "V%s %s 0 pwl(%s\n+ )", names[signal], names[signal], points[signal]);
     end
     $fclose(out_file);
