@@ -21,6 +21,10 @@ Xls_in in drv_in drv_inb dvdd pvdd vneg 0 hd_ls
 Xls_off off drv_off drv_offb dvdd pvdd vneg 0 hd_ls
 Xdrv drv_in drv_off pg ng pvdd vneg hd_drv
 Xstage pg ng out pvdd vneg hd_stage
+* Wiring of the drawn channel, Magic's totals for these nets (doc/notes/hd_chan_layout.md)
+Cwire_pg pg vneg 1.21p
+Cwire_ng ng vneg 0.435p
+Cwire_out out 0 4.25p
 Xfilter out load 0 board_filter
 Xload load 0 board_earpiece
 

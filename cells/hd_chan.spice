@@ -31,7 +31,4 @@ Xorn2 ornet holdb vneg vneg sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=2 ad=0.58 as=0.
 Xdrv drv_in drv_off pg ng pvdd vneg hd_drv
 Xstage pg ng out pvdd vneg hd_stage
 
-* WIRE LOAD
-Cwire_out out gnd 500f ; switch node bus from both arrays to the pad, about 0.6 mm of wide metal
-
 .ends

@@ -12,11 +12,11 @@ SIZE = {
     "detn": (0.42, 3.0, 1), "detp": (0.42, 4.0, 1), "detinvp": (1.0, 0.5, 1), "detinvn": (1.0, 0.5, 1),
     "holdp": (4.0, 0.5, 1), "holdn": (0.5, 0.5, 1), "orp": (2.0, 0.5, 1), "orn": (2.0, 0.5, 1),
     "offp": (2.0, 0.5, 1), "offn": (1.0, 0.5, 1),
-    "senpp": (4.0, 0.5, 1), "senpn": (0.42, 1.0, 1), "sennp": (0.42, 0.5, 1), "sennn": (2.0, 0.5, 1),
-    "nandp": (2.0, 0.5, 1), "nandn": (3.0, 0.5, 1), "norp": (6.0, 0.5, 1), "norn": (1.0, 0.5, 1),
-    "pdrv1p": (3.0, 0.5, 1), "pdrv1n": (1.0, 0.5, 1), "pdrv2p": (12.0, 0.5, 2), "pdrv2n": (4.0, 0.5, 1),
+    "senpp": (12.0, 0.5, 2), "senpn": (1.26, 1.0, 1), "sennp": (1.26, 0.5, 1), "sennn": (6.0, 0.5, 1),
+    "nandp": (4.0, 0.5, 1), "nandn": (6.0, 0.5, 1), "norp": (6.0, 0.5, 1), "norn": (2.0, 0.5, 1),
+    "pdrv1p": (6.0, 0.5, 1), "pdrv1n": (2.0, 0.5, 1), "pdrv2p": (12.0, 0.5, 2), "pdrv2n": (4.0, 0.5, 1),
     "pdrv3p": (60.0, 0.5, 6), "pdrv3n": (20.0, 0.5, 2), "pdrv4p": (300.0, 0.5, 30), "pdrv4n": (80.0, 0.5, 8),
-    "ndrv1p": (2.0, 0.5, 1), "ndrv1n": (0.7, 0.5, 1), "ndrv2p": (8.0, 0.5, 1), "ndrv2n": (3.0, 0.5, 1),
+    "ndrv1p": (4.0, 0.5, 1), "ndrv1n": (1.4, 0.5, 1), "ndrv2p": (8.0, 0.5, 1), "ndrv2n": (3.0, 0.5, 1),
     "ndrv3p": (40.0, 0.5, 4), "ndrv3n": (10.0, 0.5, 1), "ndrv4p": (100.0, 0.5, 10), "ndrv4n": (50.0, 0.5, 5),
     "power_p": (9200.0, 0.5, 920), "power_n": (3000.0, 0.5, 300),
 }
@@ -481,7 +481,7 @@ LATCHES = (
         ("orn", ["drv_off", "ls_offb", "ornet", "holdb", "vneg"])])
 DRIVER = (
     [("offp", ["pvdd", "drv_off", "offb"]),
-     ("senpp", ["pvdd", "pg", "pgsense"]), ("sennp", ["pvdd", "ng", "ngsense"]),
+     fingers("senpp", "pvdd", "pg", "pgsense"), ("sennp", ["pvdd", "ng", "ngsense"]),
      ("nandp", ["pvdd", "drv_in", "preq", "offb", "pvdd", "ngsense", "preq"]),
      ("norp", ["pvdd", "drv_in", "nor1", "drv_off", "nor2", "pgsense", "nreq"]),
      ("pdrv1p", ["pvdd", "preq", "p1"]), fingers("pdrv2p", "pvdd", "p1", "p2"),
