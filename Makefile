@@ -1,13 +1,18 @@
 # Stereo class-D headphone output, SKY130
 
 CONFIG := signoff/headdrive.toml
-# The sequence bench and the d_cosim check are not in the sign-off configuration, so typical runs
-# from a copy that adds them.
-BENCH_CONFIG := build/typical.toml
+CHANNEL_CONFIG := signoff/hd_chan.toml
+# Benches that the sign-off configuration leaves out run from a copy that adds them.
+BENCH_CONFIG := build/benches.toml
 CORNER ?= tt
-TOP_BENCHES := cosim_check tone output idle isolation startup deadtime sequence pvdd_late pvdd_drop
+TOP_BENCHES := output idle tone isolation isolation_48 isolation_16 startup sequence deadtime pvdd_late \
+    pvdd_drop deadtime_idle cosim_check
+OTHER_CORNERS := ss_cold ss_hot ff_cold
+ALL_CORNERS := tt $(OTHER_CORNERS)
+RUN := sh benches/run_benches.sh $(BENCH_CONFIG)
 
-.PHONY: all build cosim typical pvdd-corners test unit rtl-test signoff pending tone-codes clean
+.PHONY: all build cosim layout extract bench-config settle typical pvdd-corners sequence-corners \
+    isolation-corners crossings test unit rtl-test signoff pending tone-codes layout-plot clean
 
 all: build
 
@@ -18,28 +23,51 @@ build: cosim
 cosim:
 	sh benches/cosim/build.sh
 
-# MAIN JOB
-# The whole circuit at one corner, one bench after the other, printing every figure.
-typical: build
+# The drawn channel: GDS from its script, then Magic's extraction with the parallel fingers merged
+layout:
+	mkdir -p build/layout
+	python3 layout/hd_chan.py build/layout/hd_chan.gds
+
+extract: layout
+	signoff extract layout/extract.toml hd_chan
+	python3 layout/merge_fingers.py build/extracted/hd_chan.spice build/extracted/hd_chan_merged.spice
+
+bench-config: build
 	mkdir -p build
 	cp $(CONFIG) $(BENCH_CONFIG)
-	printf '\n[[bench]]\nname = "sequence"\ndeck = "benches/sequence.spice"\nminutes = 60\n' >> $(BENCH_CONFIG)
-	printf '\n[[bench]]\nname = "cosim_check"\ndeck = "benches/cosim_check.spice"\n' >> $(BENCH_CONFIG)
-	@for bench in $(TOP_BENCHES); do \
-	  signoff sim $(BENCH_CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+	printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.spice"\nminutes = 30\n' \
+	    deadtime_idle deadtime_idle cosim_check cosim_check settle settle >> $(BENCH_CONFIG)
 
-# The PVDD-order rows at the corners that CI leaves out, one corner after the other.
-PVDD_CORNERS := ss_cold ss_hot ff_cold
-pvdd-corners: build
-	@for corner in $(PVDD_CORNERS); do \
-	  for bench in pvdd_late pvdd_drop; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
-	done
+# MAIN JOB
+# The whole circuit at one corner, every bench side by side, each printing its figures as it ends.
+typical: bench-config
+	$(RUN) build/typical/$(CORNER) "$(CORNER)" $(TOP_BENCHES)
+
+# RECORDED CORNERS
+# Rows that CI holds at tt only, run at the other corners; their figures are recorded in the README.
+pvdd-corners: bench-config
+	$(RUN) build/corners "$(OTHER_CORNERS)" pvdd_late pvdd_drop
+
+sequence-corners: bench-config
+	$(RUN) build/corners "$(OTHER_CORNERS)" sequence
+
+isolation-corners: bench-config
+	$(RUN) build/corners "ss_cold ff_cold" isolation_48 isolation_16
+
+# SETTLED START
+# The short benches start from the settled state of their board at each corner (benches/settled.spice).
+# Each pass runs the settle bench at the four corners from the table of the last pass and writes the next
+# table; two passes follow a change of the circuit.
+settle: bench-config
+	$(RUN) build/settle "$(ALL_CORNERS)" settle
+	python3 benches/settle.py build/settle benches/settled.spice
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: build
+	sh benches/crossings/run.sh
 
 # TESTS
-test: build unit rtl-test pending signoff
+test: build extract unit rtl-test pending signoff
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -47,16 +75,21 @@ unit:
 rtl-test:
 	sh tests/rtl/run.sh
 
-signoff: build
-	signoff run $(CONFIG)
+# Both configurations run, and a failure of either fails the target.
+signoff: build extract
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(CHANNEL_CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# GENERATED CASES
+# GENERATED FILES
 tone-codes:
-	python3 model/modulator.py tone --frequency 6000 --level -1.5 --samples 720 --invert-right --output tests/cases/tone_6k_codes.txt
+	python3 model/modulator.py tone --frequency 12000 --level -1.5 --samples 280 --invert-right --output tests/cases/tone_12k_codes.txt
+
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd input=build/layout/hd_chan.gds -rd output=doc/hd_chan_layout.png \
+	    -rd width=1000 -rd height=900
 
 clean:
 	rm -rf build

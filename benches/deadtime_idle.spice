@@ -1,7 +1,7 @@
-hd_chan dead time at the output gates over ten carriers, inside hd_top with the pump running
+hd_chan dead time at the output gates over ten carriers at 32 ticks, inside hd_top with the pump running
 .include board.spice
 .include top_board.spice
-.include ../build/stim/deadtime.spice
+.include ../build/stim/deadtime_idle.spice
 
 * BOARD
 * Both channels idle at 32 ticks with the pump running from a pre-charged rail; the left channel is measured.

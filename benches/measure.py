@@ -92,34 +92,48 @@ def tone_figures(path, frequency, level, start):
 
 # ISOLATION
 
+CARRIER = 1 / 1.536e6
+SETTLED_PS = 20.0  # largest carrier-to-carrier movement of a settled idle edge
+
+
 def edge_times(path, level, start, stop):
     """Both-direction crossings of `level` by the one signal in `path`, inside the window."""
     time, (value,) = read_wrdata(path, 1)
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"{path}: the record runs from {time[0]:g} to {time[-1]:g} s, short of {start:g} to {stop:g} s")
     rise = rising_edges(time, value, level)
     fall = rising_edges(time, -value, -level)
     keep = lambda edges: edges[(edges >= start) & (edges <= stop)]
     return keep(rise), keep(fall)
 
 
-def edge_shift(reference, stepped):
-    """Largest movement of any edge of `stepped` from its nearest twin in `reference`."""
-    if len(reference) == 0 or len(stepped) == 0:
-        raise MeasureError("no edges to compare")
-    if abs(len(reference) - len(stepped)) > 1:
-        raise MeasureError(f"{len(reference)} edges against {len(stepped)}: an edge was lost or added")
-    worst = 0.0
-    for edge in stepped:
-        worst = max(worst, float(np.min(np.abs(reference - edge))))
-    return worst
+def periodic_shift(reference, edges, period=CARRIER):
+    """Largest movement of any edge from the settled edge train that `reference` defines."""
+    if len(reference) < 2:
+        raise MeasureError(f"{len(reference)} reference edges: at least two settled carriers are needed")
+    if len(edges) == 0:
+        raise MeasureError("no edges in the window")
+    steps = np.diff(reference) - period
+    if np.any(np.abs(np.round(np.diff(reference) / period) - 1) > 0):
+        raise MeasureError("the reference edges are not one carrier apart")
+    if np.max(np.abs(steps)) > SETTLED_PS * 1e-12:
+        raise MeasureError(f"the idle edge moves {np.max(np.abs(steps)) * 1e12:.1f} ps a carrier before the step: "
+                           f"the board is not settled")
+    origin = np.mean(reference - period * np.arange(len(reference)))
+    carriers = np.round((edges - origin) / period)
+    if np.any(np.diff(carriers) != 1):
+        raise MeasureError("an edge was lost or added in the window")
+    return float(np.max(np.abs(edges - origin - period * carriers)))
 
 
-def isolation_figures(folder, level, start, stop):
-    """Worst idle-edge movement of both directions, each against the run without the step."""
+def isolation_figures(folder, level, reference, start, stop):
+    """Worst idle-edge movement of both directions, each against its own settled edges before the step."""
     figures = {}
     for idle in ("l", "r"):
-        base = edge_times(os.path.join(folder, f"iso_base_{idle}.txt"), level, start, stop)
-        step = edge_times(os.path.join(folder, f"iso_step_{idle}.txt"), level, start, stop)
-        shift = max(edge_shift(base[0], step[0]), edge_shift(base[1], step[1]))
+        path = os.path.join(folder, f"iso_idle_{idle}.txt")
+        before = edge_times(path, level, reference, start)
+        after = edge_times(path, level, start, stop)
+        shift = max(periodic_shift(before[0], after[0]), periodic_shift(before[1], after[1]))
         figures[f"shift_ns_idle_{idle}"] = shift * 1e9
     figures["shift_ns"] = max(figures["shift_ns_idle_l"], figures["shift_ns_idle_r"])
     return figures
@@ -137,7 +151,8 @@ def main(argv=None):
     tone.add_argument("--start", type=float, default=0.0, help="first time counted for the carrier, s")
     iso = sub.add_parser("isolation")
     iso.add_argument("--level", type=float, default=0.0, help="switch-node threshold, V")
-    iso.add_argument("--start", type=float, required=True)
+    iso.add_argument("--reference", type=float, required=True, help="first time of the settled carriers, s")
+    iso.add_argument("--start", type=float, required=True, help="the step, s")
     iso.add_argument("--stop", type=float, required=True)
     args = parser.parse_args(argv)
 
@@ -145,7 +160,7 @@ def main(argv=None):
         if args.figure == "tone":
             figures = tone_figures(os.path.join(args.dir, "tone.txt"), args.frequency, args.level, args.start)
         else:
-            figures = isolation_figures(args.dir, args.level, args.start, args.stop)
+            figures = isolation_figures(args.dir, args.level, args.reference, args.start, args.stop)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -30,7 +30,8 @@ First review
        11.8 mW.
      - high
      - Pump at 1.8 ohm at ss_hot and ss_cold, output devices at 1.0 ohm, S3 driven GND to PVDD.
-     - idle_power at tt: 6.44 mW (met); output rows met at every corner, 1.22 V the least.
+     - idle_power at tt: 7.28 mW (met; the earlier 6.44 mW read low by the hold capacitor's returned
+       energy, doc/notes/idle_stored_energy.md); output rows at every corner.
    * - R3
      - About 1500 steps a carrier made 15-minute runs and 240 core-minutes of CI.
      - high
@@ -38,9 +39,7 @@ First review
        timed 10-carrier run, then cut (output 50 carriers with the filter inductors started at the load
        current, start-up 80 us with its settling test, isolation 12.4 us) and simulator options chosen
        by what each figure tolerates.
-     - CPU time of every bench in the README. CI run of 23 December: 50 minutes on 8 cores; tone,
-       isolation, startup, output and pvdd_drop still exceed 10 minutes of one core with eight runs at
-       once; listed in signoff/pending.
+     - CPU time of every bench in the README; superseded by R12 and R17.
    * - R4
      - At enable the S4 well junction clamps CFN near -0.75 V and carries amperes outside the soft segment.
      - high
@@ -76,12 +75,13 @@ First review
      - Pump gate charge at tick 32 dips the channel rails about 0.45 V and moves a channel edge about 1 ns.
      - medium
      - Own PVDDP, GNDP and VNEGP pads and decoupling; rails meet only at the board capacitors.
-     - isolation row: 0.532 ns at ss_hot in the CI run of 23 December, unmet and listed; the worst
-       edge there moves with the stepped channel's load current rather than the pump edges.
+     - isolation row at every corner, met from settled boards (R15); the worst edge moves with the
+       stepped channel's load current rather than with the pump edges.
    * - R10
      - The isolation bench stepped only the benign direction.
      - medium
-     - Both directions, each against a paired run without the step.
+     - Both directions; each idle channel against its own settled edges before the step, which a
+       three-board check showed equal to the paired run within the numerical spread.
      - isolation row: both directions are printed (shift_ns_idle_l, shift_ns_idle_r).
    * - R11
      - Shared pins and body-diode conduction cost about 30 mV more than the output budget held.
@@ -125,10 +125,106 @@ Second review
      - With an offset of 8, codes (24, 24) put the left falling edge on the right idle edge at tick 56.
      - medium
      - offset widened to five bits with 16 as the bench value; pump clock edges moved to ticks 8 and 40.
-     - Logic bench edge checks; isolation steps to 48 and 16 ticks not built yet.
+     - Logic bench edge checks; own rows isolation_48 and isolation_16 at tt and ss_hot, unmet and
+       listed (0.391 and 0.624 ns, 0.738 and 1.315 ns on the extracted channel).
    * - C4
      - A start-up bench fed with hand-made soft signals hides a soft count in the logic that differs.
      - medium
      - The startup bench runs hd_pwm itself from reset and enable; the soft coding and counts are stated
        in the datasheet.
      - startup row.
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R12
+     - One board cost 16.5 s of analysis a simulated microsecond with the default time-step control, and
+       CI took 365 core-minutes with runs of 10 to 24 minutes.
+     - high
+     - 240 core-minutes for CI and 10 minutes a run; each short bench starts from the settled state of
+       its board (benches/settled.spice, made by `make settle`); fewer boards and shorter runs; options
+       by what each figure tolerates, checked against the deck they replace.
+     - CPU column of the README, summed from the CI run; doc/notes/simulator_options.md and
+       doc/notes/settled_start.md.
+   * - R13
+     - Magic gives one device a finger, so the extracted channel would hold about 1,300 instances.
+     - high
+     - layout/merge_fingers.py merges the parallel fingers of Magic's netlist, which signoff takes as the
+       cell's extracted view.
+     - 1364 devices in, 86 out, every capacitor kept (8826 fF); lvs and pex of signoff/hd_chan.toml pass
+       on the merged netlist; the settle bench took 512 s at tt against 406 s on the schematic.
+   * - R14
+     - An NMOS at VNEG in ordinary p-well shorts VNEG to the substrate.
+     - high
+     - Every NMOS at vneg in one p-well isolated by deep n-well, tied to pvdd through an n-well ring.
+     - lvs of hd_chan in signoff/hd_chan.toml: 86 devices and 7 ports match.
+   * - R15
+     - The isolation run ended 7.2 us after the step, before the worst edge.
+     - medium
+     - The window runs 15 us past the step, through the stepped channel's first current peak (9.1 us
+       at tt) and the idle channel's answer; the boards start settled (doc/notes/isolation_ss_hot.md).
+     - isolation row at every corner: 0.319 ns at tt and 0.418 ns at ss_hot on the extracted channel
+       (signoff sim, 23 December); the other corners in the README.
+   * - R16
+     - The recorded logic counted its soft start while DVDD was missing, 838 mA after DVDD arrived.
+     - medium
+     - The recorder holds the logic in reset until DVDD is up (10.5 us), as the codec's power-on reset
+       does.
+     - Own rows sequence_hold, sequence_inrush and sequence_cfn_margin at tt in CI: 0.0014 mA, 200 mA
+       and -0.186 V on the extracted channel; the other corners by make sequence-corners.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R17
+     - The shortest runs allowed by the bench definitions came to about 300 core-minutes, and a start-up
+       run sized for a 95 us t90 took 12 to 29 minutes.
+     - high
+     - t90 stated as about 32 us; the startup run cut to 56 us with its settling test over 40 to 50 us;
+       each deck states its options and the reference behind them.
+     - startup row: 31.5 us at tt (extracted); CPU of each bench in the README.
+   * - R18
+     - The dead time was taken at 32 ticks, where no body diode conducts.
+     - high
+     - The deadtime deck is one hd_top board from the settled split state, left channel at 59 ticks and
+       right at 5, four carriers; the worst edge of either channel is the figure.
+     - dead_time_min and dead_time_max at every corner and over 20 mismatch samples, and
+       channel_dead_time_min in signoff/hd_chan.toml: 1.33 and 1.52 ns at tt, 1.10 ns least at ff_cold
+       (extracted). The idle figure stays recorded from benches/deadtime_idle.spice.
+   * - R19
+     - The plan guarded only half of the unsafe switch orders of the pump.
+     - medium
+     - The plan's words now match the interlock as built.
+     - benches/pump_overlap.spice with phi1 and phi2 overlapping 5 ns at both edges: peak PVDDP and VNEGP
+       currents 381 and 333 mA at ff_cold against 387 and 324 mA without overlap; no pair of switches
+       ever has both gates beyond 0.29 V (doc/notes/pump_overlap.md).
+   * - R20
+     - One recorded pvdd_ok may miss the detector's window at another corner.
+     - medium
+     - Each PVDD-order bench runs at every corner, at tt in CI and at the others by make pvdd-corners;
+       each deck fails its run when the detector leaves the recorded window.
+     - pvdd_late and pvdd_drop rows at tt in CI (410 and 194 mA, -0.193 and -0.174 V, extracted); the
+       other corners in the README.
+   * - R21
+     - CFN may fall more than 0.3 V below VNEG at the end of phase 2 with both channels at 5 ticks.
+     - medium
+     - The output bench reports cfn_margin_v on its 5-tick board, held by the own row output_cfn_margin.
+     - output_cfn_margin at every corner: -0.129 V at tt (extracted); no mend was needed.

@@ -60,33 +60,58 @@ def test_carrier_of_double_rate_is_seen():
 
 # ISOLATION
 
-def write_edges(path, shift, step_at=None):
-    time = np.linspace(0, 10e-6, 100001)
-    delayed = time - np.where(time > step_at, shift, 0.0) if step_at is not None else time
-    write_wrdata(path, time, 1.8 * np.sin(2 * math.pi * delayed / 651e-9))
+CARRIER = 1 / 1.536e6
+
+
+def write_idle(path, shift, step_at=3e-6, drift=0.0):
+    """An idle edge train one carrier apart whose edges move by `shift` after the step."""
+    time = np.linspace(0, 12e-6, 240001)
+    delay = np.where(time > step_at, shift, drift * time / CARRIER)
+    write_wrdata(path, time, 1.8 * np.sin(2 * math.pi * (time - delay) / CARRIER))
 
 
 @pytest.mark.parametrize("order", ["l_first", "r_first"])
 def test_isolation_worst_of_both_directions(tmp_path, order):
     shifts = {"l": 0.3e-9, "r": 0.8e-9} if order == "l_first" else {"l": 0.8e-9, "r": 0.3e-9}
     for idle in ("l", "r"):
-        write_edges(tmp_path / f"iso_base_{idle}.txt", 0)
-        write_edges(tmp_path / f"iso_step_{idle}.txt", shifts[idle], step_at=5e-6)
-    figures = measure.isolation_figures(str(tmp_path), 0.0, 2e-6, 9e-6)
+        write_idle(tmp_path / f"iso_idle_{idle}.txt", shifts[idle])
+    figures = measure.isolation_figures(str(tmp_path), 0.0, 0.5e-6, 2.9e-6, 11e-6)
     assert figures["shift_ns"] == pytest.approx(0.8, abs=0.01)
     assert figures["shift_ns_idle_l"] == pytest.approx(shifts["l"] * 1e9, abs=0.01)
 
 
 def test_isolation_sign_of_shift_does_not_matter(tmp_path):
     for idle in ("l", "r"):
-        write_edges(tmp_path / f"iso_base_{idle}.txt", 0)
-        write_edges(tmp_path / f"iso_step_{idle}.txt", -0.4e-9, step_at=5e-6)
-    assert measure.isolation_figures(str(tmp_path), 0.0, 2e-6, 9e-6)["shift_ns"] == pytest.approx(0.4, abs=0.01)
+        write_idle(tmp_path / f"iso_idle_{idle}.txt", -0.4e-9)
+    figures = measure.isolation_figures(str(tmp_path), 0.0, 0.5e-6, 2.9e-6, 11e-6)
+    assert figures["shift_ns"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_isolation_unsettled_reference_fails(tmp_path):
+    for idle in ("l", "r"):
+        write_idle(tmp_path / f"iso_idle_{idle}.txt", 0.1e-9, drift=50e-12)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.isolation_figures(str(tmp_path), 0.0, 0.5e-6, 2.9e-6, 11e-6)
+
+
+def test_isolation_short_record_fails(tmp_path):
+    for idle in ("l", "r"):
+        write_idle(tmp_path / f"iso_idle_{idle}.txt", 0.1e-9)
+    with pytest.raises(measure.MeasureError, match="short of"):
+        measure.isolation_figures(str(tmp_path), 0.0, 0.5e-6, 2.9e-6, 17e-6)
+
+
+def test_isolation_added_edge_fails():
+    reference = np.array([1.0, 2.0]) * CARRIER
+    edges = np.array([3.0, 3.5, 4.0]) * CARRIER
+    with pytest.raises(measure.MeasureError, match="lost or added"):
+        measure.periodic_shift(reference, edges)
 
 
 def test_lost_edge_fails():
+    reference = np.array([1.0, 2.0]) * CARRIER
     with pytest.raises(measure.MeasureError):
-        measure.edge_shift(np.array([1.0, 2.0, 3.0, 4.0]), np.array([1.0, 2.0]))
+        measure.periodic_shift(reference, np.array([3.0, 5.0]) * CARRIER)
 
 
 # BAD INPUT

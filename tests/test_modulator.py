@@ -12,7 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import modulator  # noqa: E402
 
 SETTLE = 4096
-TONE_FILE = os.path.join(ROOT, "tests", "cases", "tone_6k_codes.txt")
+TONE_FILE = os.path.join(ROOT, "tests", "cases", "tone_12k_codes.txt")
+TONE_HZ = 12000
 
 
 def bin_tone(tone_bin, level_db):
@@ -123,12 +124,14 @@ def test_tone_file_matches_its_command(tmp_path):
 def test_tone_file_covers_the_tone_bench():
     _, rows = read_code_file(TONE_FILE)
     assert rows.shape[1] == 4 and rows.min() >= 0 and rows.max() <= 32
-    assert len(rows) * 64 / 98.304e6 > 222e-6
+    # The record starts 1320 ns into the logic and the bench runs 130 carriers from there.
+    assert len(rows) * 64 / 98.304e6 > 1.32e-6 + 130 / 1.536e6
     left = rows[:, :2].ravel() - 16.0
     right = rows[:, 2:].ravel() - 16.0
     assert np.corrcoef(left, right)[0, 1] < -0.95
-    phase = 2 * math.pi * 6000 / modulator.CODE_RATE * np.arange(len(left))
-    amplitude = 2 * np.mean(left[:512 * (len(left) // 512)] * np.sin(phase[:512 * (len(left) // 512)]))
+    period = round(modulator.CODE_RATE / TONE_HZ)
+    phase = 2 * math.pi * TONE_HZ / modulator.CODE_RATE * np.arange(period)
+    amplitude = 2 * np.mean(left[:period] * np.sin(phase))
     assert amplitude == pytest.approx(13.5 * 10 ** (-1.5 / 20), rel=0.02)
 
 

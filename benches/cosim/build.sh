@@ -25,16 +25,29 @@ record() {
 }
 
 # STIMULI
-record hd_pwm_record_settled idle +stop_ns:30000 "+codes0:$cases/codes_idle.txt"
-# The output record starts at 1320 ns, after the first whole carrier of both channels (the right one starts
-# 16 ticks after the left), so that both switch from the first step: part of a carrier with a stage held
-# off or low kicks the filter inductor, and the filter's ring (34 kHz, Q near 7) outlasts the run.
-record hd_pwm_record_settled output +start_ns:1320 +stop_ns:32560 "+codes0:$cases/codes_full_positive.txt" \
-    "+codes1:$cases/codes_full_negative.txt"
-record hd_pwm_record_settled isolation +stop_ns:12400 "+codes0:$cases/codes_idle.txt" \
-    "+codes1:$cases/codes_step_left.txt" "+codes2:$cases/codes_step_right.txt"
-record hd_pwm_record_settled tone +stop_ns:196670 "+codes0:$cases/tone_6k_codes.txt"
-record hd_pwm_record startup +stop_ns:90000 +enable_ns:500 +disable_ns:80500 \
+# The short benches start from the settled state of their board (benches/settled.spice), taken at the
+# carrier boundary where these records start, 1320 ns into the logic. By then both channels have run one
+# whole carrier, so each stage switches from the first step: part of a carrier with a stage held off kicks
+# the filter inductor, and the filter's ring (34 kHz, Q near 7) outlasts every run.
+settled() {
+    bench=$1
+    stop_ns=$2
+    shift 2
+    record hd_pwm_record_settled "$bench" +start_ns:1320 "+stop_ns:$stop_ns" "$@"
+}
+settled settle 19600 "+codes0:$cases/codes_idle.txt" "+codes1:$cases/codes_full_positive.txt" \
+    "+codes2:$cases/codes_full_negative.txt" "+codes3:$cases/codes_split_full.txt"
+settled output 15700 "+codes0:$cases/codes_full_positive.txt" "+codes1:$cases/codes_full_negative.txt"
+settled idle 11800 "+codes0:$cases/codes_idle.txt"
+settled deadtime 2700 "+codes0:$cases/codes_split_full.txt"
+for step in "" 48 16; do
+    settled "isolation${step:+_$step}" 17100 "+codes0:$cases/codes_step${step}_left.txt" \
+        "+codes1:$cases/codes_step${step}_right.txt"
+done
+record hd_pwm_record_settled deadtime_idle +stop_ns:7900 "+codes0:$cases/codes_idle.txt"
+record hd_pwm_record deadtime_start +stop_ns:3300 "+codes0:$cases/codes_idle.txt"
+settled tone 84700 "+codes0:$cases/tone_12k_codes.txt"
+record hd_pwm_record startup +stop_ns:56000 +enable_ns:500 +disable_ns:50500 \
     "+codes0:$cases/codes_idle.txt"
 # PVDD order (design review case C1): the detector's output as recorded here is checked by the decks
 # against the real detector, which must switch inside the same sample window.
@@ -42,6 +55,6 @@ record hd_pwm_record pvdd_late +stop_ns:80000 +enable_ns:500 +pvdd_low_ns:0 +pvd
     "+codes0:$cases/codes_idle.txt"
 record hd_pwm_record pvdd_drop +stop_ns:80000 +enable_ns:500 +pvdd_low_ns:34820 +pvdd_high_ns:42000 \
     "+codes0:$cases/codes_idle.txt"
-record hd_pwm_record sequence +stop_ns:40000 "+codes0:$cases/codes_idle.txt" "+codes1:$cases/codes_idle.txt" \
-    "+codes2:$cases/codes_idle.txt"
-record hd_pwm_record_settled deadtime +stop_ns:7900 "+codes0:$cases/codes_idle.txt"
+# The power-on reset holds the logic until DVDD is up, as in the codec (design review finding R16).
+record hd_pwm_record sequence +stop_ns:15000 +reset_ns:10500 "+codes0:$cases/codes_idle.txt" \
+    "+codes1:$cases/codes_idle.txt" "+codes2:$cases/codes_idle.txt"

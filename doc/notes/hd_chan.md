@@ -9,7 +9,7 @@ One channel is two hd_ls shifters (pwm and off), a DVDD hold, hd_drv and hd_stag
 - The hold compares DVDD against a long PMOS load in the PVDD domain, moves the result into a small VNEG latch and ORs it with off. Until DVDD reaches about 1.2 V both output devices stay off.
 - hd_stage is 9.2 mm of PMOS (920 fingers of 10 um) and 3.0 mm of NMOS (300 fingers of 10 um).
 
-Junction areas use 0.29 um of diffusion per side of each finger, with shared strips counted once (ad = as = 0.29 W, pd = ps = W + 0.58 nf, or 2 W + 0.58 for one finger). Extraction will replace them.
+Junction areas use 0.29 um of diffusion per side of each finger, with shared strips counted once (ad = as = 0.29 W, pd = ps = W + 0.58 nf, or 2 W + 0.58 for one finger). The simulated channel is the drawn one (doc/notes/hd_chan_layout.md), whose extraction replaces them, and the schematic no longer carries estimated wire loads.
 
 | Port | Domain | Function |
 | --- | --- | --- |

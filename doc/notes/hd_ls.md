@@ -15,6 +15,6 @@ benches/ls.spice at ss_cold then gave 1.27 ns rise and 1.02 ns fall. The latch s
 
 ## Rise and fall mismatch at VNEG = 0 (open)
 
-With VNEG at ground the rise delay is longer than the fall delay, by 1.08 ns at tt and 1.76 ns at ss_cold (benches/ls.spice, vneg0 figures). With VNEG = 0 the series NMOS and the latch NMOS only have PVDD of drive, so the falling node must wait until the opposite pull-up is off, which takes until the 0..PVDD latch has regenerated. With VNEG near -PVDD the two edges are within 0.4 ns at every corner.
+With VNEG at ground the rise delay is longer than the fall delay, by 1.08 ns at tt and 1.76 ns at ss_cold (benches/ls.spice, vneg0 figures), against the 1 ns that the architecture gives the shifter. With VNEG = 0 the series NMOS and the latch NMOS only have PVDD of drive, so the falling node must wait until the opposite pull-up is off, which takes until the 0..PVDD latch has regenerated. With VNEG near -PVDD the two edges are within 0.4 ns at every corner.
 
-This case only occurs while the pump rail comes up, when the output timing is not yet held to a figure, so it is left as it is. The driver's gate sensing does not depend on the shifter's timing.
+The case only occurs while the pump rail comes up, and the driver's gate sensing does not depend on the shifter's timing. The deadtime_start bench shows it: both channels at 32 ticks in the first four carriers after enable from discharged rails, VNEG at -0.08 V by the end, gave a shortest dead time of 3.25 ns and a longest of 4.30 ns at tt on the schematic (`signoff sim`, 23 December). Neither output device conducted while the other did, and the own row dead_time_start holds that at every corner. The skew stays listed, with that reason, because the shifter misses its own budget there; the longest start-up dead time also lies above the 4 ns of the dead-time rows, which hold only in steady state.

@@ -1,47 +1,65 @@
-# Simulator options that cut the CPU time, and where they broke a figure
+# Simulator options and run lengths
 
-## What failed
+## Where the time goes
 
-The CI run of 22 December took 67 minutes on 8 cores, with whole-circuit runs of 22 to 34 minutes each,
-against 30 minutes for CI and 10 minutes of one core a run. A profile of the first 10 carriers of the idle
-run at tt (`rusage everything`) gave 24,568 iterations and 2.2 ms of device load each: the load of about
-500 BSIM4 devices, not the matrix solve, sets the time.
+One hd_top board costs 7 to 15 s of analysis a simulated microsecond with the default time-step control
+(the loaded deadtime deck alone at tt: 19 s for 2.6 us; the isolation deck at ss_hot with eight runs on
+the machine: 437 s for two boards over 17 us), and 3 to 4 s with trtol=15 and bypass. Device evaluation
+of about 500 BSIM4 instances a board sets the time, not the matrix. The extracted channel adds about a
+quarter (the settle bench at tt: 512 s against 406 s on the schematic).
 
-## What was tried
+## Levers taken
 
-On the same 10 carriers at tt, against the decks' own settings (klu, reltol 3e-3):
+Each was checked at tt against the deck it replaced, on the schematic.
 
-| Options added | Iterations | Power, mW |
+| Bench | Before | Now | Check at tt |
+| --- | --- | --- | --- |
+| output | 2 boards, 50 carriers from guessed starts, trtol=15 | 24 carriers from the settled table, the last 20 measured, default trtol | pos_v 1.4553 against 1.4631 V, neg_v 1.3627 against 1.3648 V, eff_pct 92.13 against 92.09%; trtol=15 alone had moved pos_v by 4 mV before, and the settle runs put 6 mV between the two settings |
+| idle | 30 us from a guessed start | 18 carriers from the settled table | 7.28 against 6.46 mW, the old figure low by the hold capacitor's energy (doc/notes/idle_stored_energy.md) |
+| isolation | 3 boards over 12.4 us, paired | 2 boards over 17 us from settled idle, each idle channel against its own settled carriers | 0.123 against 0.131 ns |
+| deadtime | 1 idle board, 10 carriers | 1 loaded board (59 and 5 ticks), 4 carriers from the settled table | new figure: 1.01 ns loaded against 1.13 ns idle, as the loaded edges are meant to show |
+| startup | 90 us, disable at 80.5 us | 56 us, disable at 50.5 us, settling test over 40 to 50 us | t90 31.85 against 31.8 us |
+| sequence | 3 boards over 40 us, DVDD 20 us late | 3 boards over 15 us, DVDD 5 us late, logic in reset until 10.5 us | new figure (the logic now waits for DVDD) |
+| tone | 6 kHz over 196.67 us from rest | 12 kHz over 130 carriers from the tone's steady state, one tone period measured | 28.88 against 24.50 mW; the filter and earpiece give 1.21 times the power at 12 kHz that they give at 6 kHz, which would make 29.6 mW |
+
+The settled table and its passes are in doc/notes/settled_start.md. The tone's filter start is the
+network's own sinusoidal steady state at the tone's phase at time 0, worked out by hand from the board
+parts and written into the deck.
+
+## Levers refused
+
+- A larger tmax (5 ns against 1 ns) on the old deadtime deck gave the same figures and 56 s against 59 s:
+  the edges set the step, not tmax.
+- A paired base board in the isolation deck, kept to cancel the idle channel's own settling, is not
+  needed once the boards start settled. A three-board run at tt (method=gear) gave 0.192 and 0.205 ns
+  against the base board, and 0.185 and 0.122 ns against the idle channel's own carriers before the step,
+  while the base board, with no step at all, moved 0.056 and 0.086 ns against its own first carriers. The
+  two references agree within that numerical spread.
+
+## Numerical spread of the isolation figure
+
+The soft idle edge is timed at the zero crossing of a slow slew, so the integration error shows in it.
+On the extracted channel at tt, after the driver fix (doc/notes/driver_wiring.md):
+
+| Settings | shift_ns | Analysis, s |
 | --- | --- | --- |
-| none | 24,568 | 45.650 |
-| trtol=15, bypass=1, abstol=1e-9, vntol=1e-4, chgtol=1e-13 | 13,646 | 45.625 |
-| the same with trtol=20 | 13,370 | 45.571 |
-| trtol=40 | 12,425 | 45.911 |
-| reltol=5e-3 with the trtol=20 set | 12,694 | 45.908 |
-| method=gear | 33,971 | 45.663 |
-| bypass=1 alone | 24,214 | 45.642 |
+| trapezoidal, default tolerances | 0.252 | 323 |
+| trapezoidal, xmu=0.45 | 0.319 | 315 |
+| method=gear | 0.286 | 473 |
+| method=gear, reltol=1e-4 | 0.299 | 1157 |
 
-Bypass cuts the load time of an iteration by a quarter to a third; a trtol above 7 halves the iterations.
+Trapezoidal runs with reltol=1e-4 or 3e-5, with or without rshunt=1e12, all stopped with "timestep too
+small" at the pump's PVDDP pin between 10 fs and 7.7 us. Figures read from those part records were
+wrong until benches/measure.py refused a record that ends before its window. The isolation decks keep
+trapezoidal steps with xmu=0.45, which ran every case at every corner we tried, and the figure carries
+about 0.07 ns of spread.
 
-## What broke
+## What broke earlier
 
-- The minimum CFN margin is a spike, and trtol=15 moved it. Over the first 40 us of the startup run at tt
-  it read -0.174 V with the deck's settings, -0.169 V with bypass and the tolerances, -0.211 V with trtol=15
-  alone and -0.361 V with both, past the -0.3 V that the architecture allows.
-- The dead-time bench takes each output device's threshold from a device whose gate ramps slowly through
-  the run. With bypass the thresholds came out near 0 V (min_ns -46 ns at tt), and still did with the ramp
-  made 26 times faster. With reltol 3e-3 added the thresholds were right again (0.770 V against 0.770 V),
-  but min_ns read 0.215 ns against 1.139 ns: bypass moves the gate edges themselves. reltol 3e-3 without
-  bypass gave 1.211 and 1.371 ns against 1.139 and 1.247 ns.
-- The isolation bench with bypass gave shift_ns 0.123 ns at tt against 0.102 ns. After the dead-time result
-  bypass is not trusted for any edge timing.
-
-## Fix
-
-- output, idle and tone, whose figures are means over many carriers: trtol=15 with bypass and the
-  tolerances (tone power at tt 24.50 mW against 24.38 mW before; on the output run at tt, pos_v 1.4621 V
-  against 1.4582 V and eff_pct 92.42% against 92.46% with bypass and the tolerances alone).
-- startup, sequence, pvdd_late and pvdd_drop, which report spikes: bypass and the tolerances only, with the
-  default time-step control.
-- isolation and deadtime, which time edges: unchanged. The isolation run was shortened instead: the step
-  lands at carrier 7 rather than 12, and the run ends 7.2 us after it as before (12.4 us against 15.6 us).
+- The minimum CFN margin is a spike, and trtol=15 moved it (-0.174 V against -0.361 V over the first
+  40 us of the old startup run at tt). Every deck that reports a CFN margin or a peak current keeps the
+  default time-step control, the output deck now among them.
+- With bypass, the dead-time thresholds came out near 0 V and the gate edges moved by nearly 1 ns. The
+  deadtime and isolation decks run without bypass.
+- With pure trapezoidal steps, mismatch sample 11 of the old deadtime deck rang numerically from the
+  first step. The deadtime decks keep xmu=0.45.
