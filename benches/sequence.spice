@@ -68,7 +68,7 @@ rusage time
 * The largest PVDD current of the three boards while DVDD is missing, and from its ramp on. The soft steps
 * to 1/4 and full size come 24 and 48 carriers after reset, from the state that the startup bench starts
 * in (rails discharged, logic from reset), and are measured there.
-let hold_ma = 0
+let hold_ua = 0
 let peak_ma = 0
 let cfn_margin_v = 1
 foreach board xa xb xc
@@ -83,8 +83,8 @@ foreach board xa xb xc
     echo "sequence: a measure failed on board $board"
     quit 1
   end
-  if -1e3*i_hold > hold_ma
-    let hold_ma = -1e3*i_hold
+  if -1e6*i_hold > hold_ua
+    let hold_ua = -1e6*i_hold
   end
   if -1e3*i_after > peak_ma
     let peak_ma = -1e3*i_after
@@ -95,7 +95,7 @@ foreach board xa xb xc
   let board_ma = -1e3*i_after
   echo "peak_{$board}_ma = $&board_ma"
 end
-echo "hold_peak_ma = $&hold_ma"
+echo "hold_peak_ua = $&hold_ua"
 echo "peak_ma = $&peak_ma"
 echo "cfn_margin_v = $&cfn_margin_v"
 .endc

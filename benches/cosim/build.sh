@@ -47,7 +47,7 @@ done
 record hd_pwm_record_settled deadtime_idle +stop_ns:7900 "+codes0:$cases/codes_idle.txt"
 record hd_pwm_record deadtime_start +stop_ns:3300 "+codes0:$cases/codes_idle.txt"
 settled tone 84700 "+codes0:$cases/tone_12k_codes.txt"
-record hd_pwm_record startup +stop_ns:56000 +enable_ns:500 +disable_ns:50500 \
+record hd_pwm_record startup +stop_ns:86000 +enable_ns:500 +disable_ns:80500 \
     "+codes0:$cases/codes_idle.txt"
 # PVDD order (design review case C1): the detector's output as recorded here is checked by the decks
 # against the real detector, which must switch inside the same sample window.

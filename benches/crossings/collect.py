@@ -19,7 +19,9 @@ def read_run(out, bench, corner):
     rc = rc_path.read_text().strip()
     time_path = Path(f"{folder}.time")
     if time_path.exists():
-        fields = time_path.read_text().split()
+        # /usr/bin/time puts a "Command exited with non-zero status" line ahead of its figures.
+        lines = time_path.read_text().splitlines()
+        fields = lines[-1].split() if lines else []
         if len(fields) >= 3:
             run["user_s"] = f"{float(fields[0]) + float(fields[1]):.1f}"
             run["wall_s"] = fields[2]

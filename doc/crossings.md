@@ -19,28 +19,28 @@ vdd is PVDD and dvdd is DVDD. Passives are typical where no value is given.
 | ss_passive_low | ss | 1.80 | 1.80 | 27 | low |
 | ff_passive_high | ff | 1.80 | 1.80 | 27 | high |
 
-The supplies were split at both ss_hot and ff_cold for every block, because the benches are short. The passive crossings were also meant to run at 1.65 V, the worse supply for every block here (ss_passive_low_1v65 and ff_passive_high_1v65 in the configuration), but those runs were stopped before they gave any figure and are not recorded.
+The supplies were split at both ss_hot and ff_cold for every block, because the benches are short. The passive crossings were also run at 1.65 V, the worse supply for every block here (ss_passive_low_1v65 and ff_passive_high_1v65), for every block but the pump start-up, whose 600 s runs were left out.
 
 ## Runs
 
 - `sh benches/crossings/run.sh` (the body of `make crossings`, without the logic build that no block bench uses) on 23 December, 07:27 to 08:51 UTC, for the ten crossings.
 - `sh benches/crossings/run.sh tt ss_hot ff_cold` on 23 December, 08:53 to 09:31 UTC, for the sign-off corners. ss_cold was not run again, because slow_cold is the same point.
+- `CROSSING_BENCHES=drv sh benches/crossings/run.sh` at the ten crossings and tt, ss_hot and ff_cold, then `CROSSING_BENCHES="ls drv nov pump pdet" sh benches/crossings/run.sh ss_passive_low_1v65 ff_passive_high_1v65`, on 23 December from 12:20 UTC, after the drawn channel's driver sizes (doc/notes/driver_wiring.md) and the drv bench's wire loads had settled. These replace every earlier drv figure.
 
-Each run is one `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1`, two at once, on the schematic netlists, with the seed that signoff fixes (seed = 1) and no mismatch. Every one of the 78 runs gave its figures. Note that cells/hd_drv.spice, cells/hd_chan.spice and benches/drv.spice were changed in the working tree by other work at 08:36 and 08:44, between the two sets. The drv figures at the ten crossings (run 08:20 to 08:30) come from the earlier files, and those at tt, ss_hot and ff_cold (run 09:03 to 09:13) from the changed ones, so the two sets of drv figures are not from one netlist and the drv crossings should be run again on the final hd_drv. The other blocks' files did not change. The benches were used as they are in benches/, with no copy, since none has a parameter that assumes the sign-off supplies. The configuration lives outside signoff/, because CI runs every configuration there, and signoff sim accepted it.
+Each run is one `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1`, two at once, on the schematic netlists, with the seed that signoff fixes (seed = 1) and no mismatch. 87 of the 88 runs gave their figures. The drv run at ff_passive_high had not finished after 30 minutes and gave none; the drv run at ss_hot took 1529 s against 77 to 146 s elsewhere. Both crawl at tiny time steps in that block bench (lumped supplies and a 4.25 pF switch-node load straight to ground); the cause was not found, and the whole channel at the sign-off corners runs in the CI benches. The benches were used as they are in benches/, with no copy, since none has a parameter that assumes the sign-off supplies. The configuration lives outside signoff/, because CI runs every configuration there, and signoff sim accepted it.
 
 A "yes" or "no" on a figure that has a row in benches/crossings/crossings.toml is signoff's own verdict. The budgets that no row can hold (the skews, the gate kicks against the threshold, a positive gap and hysteresis, the start-up peak) are judged by benches/crossings/table.py, which also wrote the tables under Every figure from build/crossings/figures.csv. A blank Met column means the figure is recorded only.
 
 ## Findings
 
 - hd_ls meets 3 ns everywhere (worst 1.27 ns at slow_cold). With VNEG = 0 the shifter still switches at every crossing, but its rise is later than its fall by more than 1 ns at 9 of the 13 points (worst 1.76 ns at slow_cold). This is the open item on the pending list (hd_ls_vneg_zero_skew) and not a new failure. hd_ls is being drawn elsewhere, so no fix is proposed here.
-- hd_drv and hd_stage meet every edge, dead-time and R_on row. The closest are R_on 0.907 ohm (PMOS) at ss_hot_pvdd_low and ss_hot, ng_rise 1.85 ns at ss_hot, and dead_fall 0.728 ns at ff_cold. The gate kicks stay at least 0.24 V below threshold.
+- hd_drv and hd_stage meet every edge, dead-time and R_on row wherever the bench finished. The closest are R_on 0.907 ohm (PMOS) at ss_hot_pvdd_low, ng_rise 1.85 ns at ss_hot, and dead_fall 0.728 ns at ff_cold. The gate kicks stay at least 0.23 V below threshold. At ff_passive_high the bench gave no figure (see Runs), which stays listed.
 - hd_nov keeps a positive gap everywhere, but it runs from 6.4 ns (ff_cold_pvdd_low) to 19.1 ns (slow_cold) against 10 ns at tt, because the gap delay is a starved pull-up on a MIM capacitor. The pump meets 1.8 ohm with the widest gap, and the overlap run in our note on the pump with overlapping phases shows the interlock safe even with a 5 ns overlap, so the spread costs only conduction time.
 - hd_pump meets 1.8 ohm at 66 mA everywhere (worst 1.653 ohm at ss_hot, 1.633 ohm at ss_hot_pvdd_low) and CFN stays within 0.3 V of VNEGP (worst -0.160 V). The start-up bench starts at every point with CFN no lower than -0.200 V and a PVDD peak of at most 418 mA (ff_cold_dvdd_low).
 - hd_pdet trips between 0.90 V and 1.06 V, at least 0.59 V below the lowest PVDD, with 0.06 to 0.09 V of hysteresis and 0.67 to 1.8 uA from DVDD.
 
-Two things in files that are not ours are noted here:
+One thing in a file outside this work is noted here:
 - benches/pump_start.spice runs 128 carriers at 1/16 size and 16 at 1/4, where hd_pwm and the architecture use 24 and 48 (up to carrier 48). Its t90 (54 to 88 us) and peaks therefore describe the bench's schedule, not the chip's. The whole-circuit start-up bench covers the real schedule at the sign-off corners.
-- The drv bench at ss_hot took 1557 s of CPU and 75821 time points, against 86 to 150 s and about 9270 points at every other point. Its figures are normal. The cause was not looked into.
 
 ## CPU
 
@@ -49,7 +49,7 @@ User time of one `signoff sim` call, ngspice included, with two runs at once and
 | Bench | Runs | CPU a run (s) |
 | --- | --- | --- |
 | pump_start | 13 | 599 to 670 |
-| drv | 13 | 86 to 150, and 1557 at ss_hot |
+| drv | 15 | 77 to 146, 1529 at ss_hot, and no end within 30 minutes at ff_passive_high |
 | pump | 13 | 143 to 161 |
 | nov | 13 | 38 to 41 |
 | ls | 13 | 4.3 to 5.5 |
@@ -183,6 +183,30 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_ls | ff_passive_high | out_high_v | 1.8 |  |  |
 | hd_ls | ff_passive_high | out_low_v | -1.8 |  |  |
 | hd_ls | ff_passive_high | vneg0_out_low_v | 6.561e-09 |  |  |
+| hd_ls | ss_passive_low_1v65 | delay_rise_ns | 1.321 | under 3 ns | yes |
+| hd_ls | ss_passive_low_1v65 | delay_fall_ns | 1.012 | under 3 ns | yes |
+| hd_ls | ss_passive_low_1v65 | skew_ns | 0.3088 | within 1 ns | yes |
+| hd_ls | ss_passive_low_1v65 | outb_delay_rise_ns | 1.073 | under 3 ns | yes |
+| hd_ls | ss_passive_low_1v65 | outb_delay_fall_ns | 1.259 | under 3 ns | yes |
+| hd_ls | ss_passive_low_1v65 | outb_skew_ns | -0.1862 | within 1 ns | yes |
+| hd_ls | ss_passive_low_1v65 | vneg0_delay_rise_ns | 2.892 | switches at VNEG = 0 | yes |
+| hd_ls | ss_passive_low_1v65 | vneg0_delay_fall_ns | 1.216 | switches at VNEG = 0 | yes |
+| hd_ls | ss_passive_low_1v65 | vneg0_skew_ns | 1.676 | within 1 ns | **no** |
+| hd_ls | ss_passive_low_1v65 | out_high_v | 1.65 |  |  |
+| hd_ls | ss_passive_low_1v65 | out_low_v | -1.65 |  |  |
+| hd_ls | ss_passive_low_1v65 | vneg0_out_low_v | 8.798e-09 |  |  |
+| hd_ls | ff_passive_high_1v65 | delay_rise_ns | 1.015 | under 3 ns | yes |
+| hd_ls | ff_passive_high_1v65 | delay_fall_ns | 0.7741 | under 3 ns | yes |
+| hd_ls | ff_passive_high_1v65 | skew_ns | 0.241 | within 1 ns | yes |
+| hd_ls | ff_passive_high_1v65 | outb_delay_rise_ns | 0.8112 | under 3 ns | yes |
+| hd_ls | ff_passive_high_1v65 | outb_delay_fall_ns | 0.9765 | under 3 ns | yes |
+| hd_ls | ff_passive_high_1v65 | outb_skew_ns | -0.1653 | within 1 ns | yes |
+| hd_ls | ff_passive_high_1v65 | vneg0_delay_rise_ns | 1.999 | switches at VNEG = 0 | yes |
+| hd_ls | ff_passive_high_1v65 | vneg0_delay_fall_ns | 0.8719 | switches at VNEG = 0 | yes |
+| hd_ls | ff_passive_high_1v65 | vneg0_skew_ns | 1.127 | within 1 ns | **no** |
+| hd_ls | ff_passive_high_1v65 | out_high_v | 1.65 |  |  |
+| hd_ls | ff_passive_high_1v65 | out_low_v | -1.65 |  |  |
+| hd_ls | ff_passive_high_1v65 | vneg0_out_low_v | 6.789e-09 |  |  |
 | hd_ls | tt | delay_rise_ns | 0.9968 | under 3 ns | yes |
 | hd_ls | tt | delay_fall_ns | 0.7427 | under 3 ns | yes |
 | hd_ls | tt | skew_ns | 0.2542 | within 1 ns | yes |
@@ -230,160 +254,177 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_drv, hd_stage | slow_cold | hold_release_n_v | 1.191 |  |  |
 | hd_drv, hd_stage | slow_cold | ron_p_ohm | 0.685 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | slow_cold | ron_n_ohm | 0.6412 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | slow_cold | pg_fall_ns | 1.291 | under 2 ns | yes |
-| hd_drv, hd_stage | slow_cold | pg_rise_ns | 0.8092 | under 2 ns | yes |
-| hd_drv, hd_stage | slow_cold | ng_fall_ns | 1.088 | under 2 ns | yes |
-| hd_drv, hd_stage | slow_cold | ng_rise_ns | 1.452 | under 2 ns | yes |
-| hd_drv, hd_stage | slow_cold | dead_rise_ns | 1.237 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | slow_cold | dead_fall_ns | 1.259 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | slow_cold | delay_rise_ns | 3.962 |  |  |
-| hd_drv, hd_stage | slow_cold | ng_kick_v | 0.3527 | below vth_n_v | yes |
-| hd_drv, hd_stage | slow_cold | pg_kick_v | 0.5857 | below vth_p_v | yes |
-| hd_drv, hd_stage | slow_cold | delay_fall_ns | 3.594 |  |  |
+| hd_drv, hd_stage | slow_cold | pg_fall_ns | 1.471 | under 2 ns | yes |
+| hd_drv, hd_stage | slow_cold | pg_rise_ns | 0.8896 | under 2 ns | yes |
+| hd_drv, hd_stage | slow_cold | ng_fall_ns | 1.028 | under 2 ns | yes |
+| hd_drv, hd_stage | slow_cold | ng_rise_ns | 1.522 | under 2 ns | yes |
+| hd_drv, hd_stage | slow_cold | dead_rise_ns | 1.363 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | slow_cold | dead_fall_ns | 1.098 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | slow_cold | delay_rise_ns | 3.974 |  |  |
+| hd_drv, hd_stage | slow_cold | ng_kick_v | 0.2903 | below vth_n_v | yes |
+| hd_drv, hd_stage | slow_cold | pg_kick_v | 0.5253 | below vth_p_v | yes |
+| hd_drv, hd_stage | slow_cold | delay_fall_ns | 3.47 |  |  |
 | hd_drv, hd_stage | fast_hot_low | vth_n_v | 0.645 |  |  |
 | hd_drv, hd_stage | fast_hot_low | vth_p_v | 0.8474 |  |  |
 | hd_drv, hd_stage | fast_hot_low | hold_release_p_v | 1.126 |  |  |
 | hd_drv, hd_stage | fast_hot_low | hold_release_n_v | 1.126 |  |  |
 | hd_drv, hd_stage | fast_hot_low | ron_p_ohm | 0.8188 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | fast_hot_low | ron_n_ohm | 0.8223 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | fast_hot_low | pg_fall_ns | 1.597 | under 2 ns | yes |
-| hd_drv, hd_stage | fast_hot_low | pg_rise_ns | 0.956 | under 2 ns | yes |
-| hd_drv, hd_stage | fast_hot_low | ng_fall_ns | 1.457 | under 2 ns | yes |
-| hd_drv, hd_stage | fast_hot_low | ng_rise_ns | 1.616 | under 2 ns | yes |
-| hd_drv, hd_stage | fast_hot_low | dead_rise_ns | 1.072 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | fast_hot_low | dead_fall_ns | 1.182 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | fast_hot_low | delay_rise_ns | 3.906 |  |  |
-| hd_drv, hd_stage | fast_hot_low | ng_kick_v | 0.404 | below vth_n_v | yes |
-| hd_drv, hd_stage | fast_hot_low | pg_kick_v | 0.5744 | below vth_p_v | yes |
-| hd_drv, hd_stage | fast_hot_low | delay_fall_ns | 3.51 |  |  |
+| hd_drv, hd_stage | fast_hot_low | pg_fall_ns | 1.75 | under 2 ns | yes |
+| hd_drv, hd_stage | fast_hot_low | pg_rise_ns | 1.042 | under 2 ns | yes |
+| hd_drv, hd_stage | fast_hot_low | ng_fall_ns | 1.285 | under 2 ns | yes |
+| hd_drv, hd_stage | fast_hot_low | ng_rise_ns | 1.687 | under 2 ns | yes |
+| hd_drv, hd_stage | fast_hot_low | dead_rise_ns | 1.243 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | fast_hot_low | dead_fall_ns | 1.042 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | fast_hot_low | delay_rise_ns | 3.937 |  |  |
+| hd_drv, hd_stage | fast_hot_low | ng_kick_v | 0.3372 | below vth_n_v | yes |
+| hd_drv, hd_stage | fast_hot_low | pg_kick_v | 0.5064 | below vth_p_v | yes |
+| hd_drv, hd_stage | fast_hot_low | delay_fall_ns | 3.423 |  |  |
 | hd_drv, hd_stage | pvdd_low | vth_n_v | 0.7749 |  |  |
 | hd_drv, hd_stage | pvdd_low | vth_p_v | 1.002 |  |  |
 | hd_drv, hd_stage | pvdd_low | hold_release_p_v | 1.157 |  |  |
 | hd_drv, hd_stage | pvdd_low | hold_release_n_v | 1.156 |  |  |
 | hd_drv, hd_stage | pvdd_low | ron_p_ohm | 0.748 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | pvdd_low | ron_n_ohm | 0.7186 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | pvdd_low | pg_fall_ns | 1.415 | under 2 ns | yes |
-| hd_drv, hd_stage | pvdd_low | pg_rise_ns | 0.8728 | under 2 ns | yes |
-| hd_drv, hd_stage | pvdd_low | ng_fall_ns | 1.238 | under 2 ns | yes |
-| hd_drv, hd_stage | pvdd_low | ng_rise_ns | 1.528 | under 2 ns | yes |
-| hd_drv, hd_stage | pvdd_low | dead_rise_ns | 1.169 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | pvdd_low | dead_fall_ns | 1.219 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | pvdd_low | delay_rise_ns | 3.796 |  |  |
-| hd_drv, hd_stage | pvdd_low | ng_kick_v | 0.3761 | below vth_n_v | yes |
-| hd_drv, hd_stage | pvdd_low | pg_kick_v | 0.591 | below vth_p_v | yes |
-| hd_drv, hd_stage | pvdd_low | delay_fall_ns | 3.404 |  |  |
+| hd_drv, hd_stage | pvdd_low | pg_fall_ns | 1.576 | under 2 ns | yes |
+| hd_drv, hd_stage | pvdd_low | pg_rise_ns | 0.9562 | under 2 ns | yes |
+| hd_drv, hd_stage | pvdd_low | ng_fall_ns | 1.129 | under 2 ns | yes |
+| hd_drv, hd_stage | pvdd_low | ng_rise_ns | 1.603 | under 2 ns | yes |
+| hd_drv, hd_stage | pvdd_low | dead_rise_ns | 1.31 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | pvdd_low | dead_fall_ns | 1.069 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | pvdd_low | delay_rise_ns | 3.821 |  |  |
+| hd_drv, hd_stage | pvdd_low | ng_kick_v | 0.3031 | below vth_n_v | yes |
+| hd_drv, hd_stage | pvdd_low | pg_kick_v | 0.5279 | below vth_p_v | yes |
+| hd_drv, hd_stage | pvdd_low | delay_fall_ns | 3.296 |  |  |
 | hd_drv, hd_stage | dvdd_low | vth_n_v | 0.7648 |  |  |
 | hd_drv, hd_stage | dvdd_low | vth_p_v | 0.9907 |  |  |
 | hd_drv, hd_stage | dvdd_low | hold_release_p_v | 1.311 |  |  |
 | hd_drv, hd_stage | dvdd_low | hold_release_n_v | 1.311 |  |  |
 | hd_drv, hd_stage | dvdd_low | ron_p_ohm | 0.6544 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | dvdd_low | ron_n_ohm | 0.6503 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | dvdd_low | pg_fall_ns | 1.347 | under 2 ns | yes |
-| hd_drv, hd_stage | dvdd_low | pg_rise_ns | 0.7915 | under 2 ns | yes |
-| hd_drv, hd_stage | dvdd_low | ng_fall_ns | 1.103 | under 2 ns | yes |
-| hd_drv, hd_stage | dvdd_low | ng_rise_ns | 1.312 | under 2 ns | yes |
-| hd_drv, hd_stage | dvdd_low | dead_rise_ns | 0.9601 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | dvdd_low | dead_fall_ns | 0.9793 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | dvdd_low | delay_rise_ns | 3.417 |  |  |
-| hd_drv, hd_stage | dvdd_low | ng_kick_v | 0.3886 | below vth_n_v | yes |
-| hd_drv, hd_stage | dvdd_low | pg_kick_v | 0.6785 | below vth_p_v | yes |
-| hd_drv, hd_stage | dvdd_low | delay_fall_ns | 3.027 |  |  |
+| hd_drv, hd_stage | dvdd_low | pg_fall_ns | 1.576 | under 2 ns | yes |
+| hd_drv, hd_stage | dvdd_low | pg_rise_ns | 0.8633 | under 2 ns | yes |
+| hd_drv, hd_stage | dvdd_low | ng_fall_ns | 1.021 | under 2 ns | yes |
+| hd_drv, hd_stage | dvdd_low | ng_rise_ns | 1.375 | under 2 ns | yes |
+| hd_drv, hd_stage | dvdd_low | dead_rise_ns | 1.074 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | dvdd_low | dead_fall_ns | 0.8406 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | dvdd_low | delay_rise_ns | 3.424 |  |  |
+| hd_drv, hd_stage | dvdd_low | ng_kick_v | 0.2681 | below vth_n_v | yes |
+| hd_drv, hd_stage | dvdd_low | pg_kick_v | 0.603 | below vth_p_v | yes |
+| hd_drv, hd_stage | dvdd_low | delay_fall_ns | 2.933 |  |  |
 | hd_drv, hd_stage | ss_hot_pvdd_low | vth_n_v | 0.7594 |  |  |
 | hd_drv, hd_stage | ss_hot_pvdd_low | vth_p_v | 0.9692 |  |  |
 | hd_drv, hd_stage | ss_hot_pvdd_low | hold_release_p_v | 1.166 |  |  |
 | hd_drv, hd_stage | ss_hot_pvdd_low | hold_release_n_v | 1.166 |  |  |
 | hd_drv, hd_stage | ss_hot_pvdd_low | ron_p_ohm | 0.907 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | ss_hot_pvdd_low | ron_n_ohm | 0.8957 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | pg_fall_ns | 1.669 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | pg_rise_ns | 1.026 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | ng_fall_ns | 1.497 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | ng_rise_ns | 1.762 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | dead_rise_ns | 1.364 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | dead_fall_ns | 1.488 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | delay_rise_ns | 4.493 |  |  |
-| hd_drv, hd_stage | ss_hot_pvdd_low | ng_kick_v | 0.4515 | below vth_n_v | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | pg_kick_v | 0.5871 | below vth_p_v | yes |
-| hd_drv, hd_stage | ss_hot_pvdd_low | delay_fall_ns | 4.04 |  |  |
+| hd_drv, hd_stage | ss_hot_pvdd_low | pg_fall_ns | 1.789 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | pg_rise_ns | 1.122 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | ng_fall_ns | 1.357 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | ng_rise_ns | 1.849 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | dead_rise_ns | 1.493 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | dead_fall_ns | 1.263 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | delay_rise_ns | 4.462 |  |  |
+| hd_drv, hd_stage | ss_hot_pvdd_low | ng_kick_v | 0.3596 | below vth_n_v | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | pg_kick_v | 0.5223 | below vth_p_v | yes |
+| hd_drv, hd_stage | ss_hot_pvdd_low | delay_fall_ns | 3.86 |  |  |
 | hd_drv, hd_stage | ss_hot_dvdd_low | vth_n_v | 0.7484 |  |  |
 | hd_drv, hd_stage | ss_hot_dvdd_low | vth_p_v | 0.9588 |  |  |
 | hd_drv, hd_stage | ss_hot_dvdd_low | hold_release_p_v | 1.326 |  |  |
 | hd_drv, hd_stage | ss_hot_dvdd_low | hold_release_n_v | 1.326 |  |  |
 | hd_drv, hd_stage | ss_hot_dvdd_low | ron_p_ohm | 0.7892 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | ss_hot_dvdd_low | ron_n_ohm | 0.8009 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | pg_fall_ns | 1.569 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | pg_rise_ns | 0.9251 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | ng_fall_ns | 1.342 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | ng_rise_ns | 1.505 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | dead_rise_ns | 1.078 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | dead_fall_ns | 1.186 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | delay_rise_ns | 4.013 |  |  |
-| hd_drv, hd_stage | ss_hot_dvdd_low | ng_kick_v | 0.4344 | below vth_n_v | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | pg_kick_v | 0.6744 | below vth_p_v | yes |
-| hd_drv, hd_stage | ss_hot_dvdd_low | delay_fall_ns | 3.603 |  |  |
+| hd_drv, hd_stage | ss_hot_dvdd_low | pg_fall_ns | 1.734 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | pg_rise_ns | 1.009 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | ng_fall_ns | 1.206 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | ng_rise_ns | 1.581 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | dead_rise_ns | 1.211 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | dead_fall_ns | 0.9891 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | delay_rise_ns | 4.003 |  |  |
+| hd_drv, hd_stage | ss_hot_dvdd_low | ng_kick_v | 0.3458 | below vth_n_v | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | pg_kick_v | 0.5974 | below vth_p_v | yes |
+| hd_drv, hd_stage | ss_hot_dvdd_low | delay_fall_ns | 3.451 |  |  |
 | hd_drv, hd_stage | ff_cold_pvdd_low | vth_n_v | 0.7779 |  |  |
 | hd_drv, hd_stage | ff_cold_pvdd_low | vth_p_v | 1.016 |  |  |
 | hd_drv, hd_stage | ff_cold_pvdd_low | hold_release_p_v | 1.147 |  |  |
 | hd_drv, hd_stage | ff_cold_pvdd_low | hold_release_n_v | 1.146 |  |  |
 | hd_drv, hd_stage | ff_cold_pvdd_low | ron_p_ohm | 0.6196 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | ff_cold_pvdd_low | ron_n_ohm | 0.5943 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | pg_fall_ns | 1.243 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | pg_rise_ns | 0.7532 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | ng_fall_ns | 1.05 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | ng_rise_ns | 1.337 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | dead_rise_ns | 1.029 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | dead_fall_ns | 1.019 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | delay_rise_ns | 3.28 |  |  |
-| hd_drv, hd_stage | ff_cold_pvdd_low | ng_kick_v | 0.3219 | below vth_n_v | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | pg_kick_v | 0.5774 | below vth_p_v | yes |
-| hd_drv, hd_stage | ff_cold_pvdd_low | delay_fall_ns | 2.916 |  |  |
+| hd_drv, hd_stage | ff_cold_pvdd_low | pg_fall_ns | 1.466 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | pg_rise_ns | 0.8257 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | ng_fall_ns | 0.9774 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | ng_rise_ns | 1.398 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | dead_rise_ns | 1.163 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | dead_fall_ns | 0.9117 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | delay_rise_ns | 3.323 |  |  |
+| hd_drv, hd_stage | ff_cold_pvdd_low | ng_kick_v | 0.264 | below vth_n_v | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | pg_kick_v | 0.5171 | below vth_p_v | yes |
+| hd_drv, hd_stage | ff_cold_pvdd_low | delay_fall_ns | 2.853 |  |  |
 | hd_drv, hd_stage | ff_cold_dvdd_low | vth_n_v | 0.7688 |  |  |
 | hd_drv, hd_stage | ff_cold_dvdd_low | vth_p_v | 1.004 |  |  |
 | hd_drv, hd_stage | ff_cold_dvdd_low | hold_release_p_v | 1.291 |  |  |
 | hd_drv, hd_stage | ff_cold_dvdd_low | hold_release_n_v | 1.291 |  |  |
 | hd_drv, hd_stage | ff_cold_dvdd_low | ron_p_ohm | 0.5455 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | ff_cold_dvdd_low | ron_n_ohm | 0.5449 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | pg_fall_ns | 1.199 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | pg_rise_ns | 0.6872 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | ng_fall_ns | 0.9478 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | ng_rise_ns | 1.155 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | dead_rise_ns | 0.8681 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | dead_fall_ns | 0.827 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | delay_rise_ns | 2.98 |  |  |
-| hd_drv, hd_stage | ff_cold_dvdd_low | ng_kick_v | 0.3131 | below vth_n_v | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | pg_kick_v | 0.6704 | below vth_p_v | yes |
-| hd_drv, hd_stage | ff_cold_dvdd_low | delay_fall_ns | 2.619 |  |  |
+| hd_drv, hd_stage | ff_cold_dvdd_low | pg_fall_ns | 1.423 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | pg_rise_ns | 0.7505 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | ng_fall_ns | 0.8971 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | ng_rise_ns | 1.206 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | dead_rise_ns | 0.9356 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | dead_fall_ns | 0.7282 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | delay_rise_ns | 2.964 |  |  |
+| hd_drv, hd_stage | ff_cold_dvdd_low | ng_kick_v | 0.2303 | below vth_n_v | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | pg_kick_v | 0.5957 | below vth_p_v | yes |
+| hd_drv, hd_stage | ff_cold_dvdd_low | delay_fall_ns | 2.558 |  |  |
 | hd_drv, hd_stage | ss_passive_low | vth_n_v | 0.8265 |  |  |
 | hd_drv, hd_stage | ss_passive_low | vth_p_v | 1.057 |  |  |
 | hd_drv, hd_stage | ss_passive_low | hold_release_p_v | 1.256 |  |  |
 | hd_drv, hd_stage | ss_passive_low | hold_release_n_v | 1.256 |  |  |
 | hd_drv, hd_stage | ss_passive_low | ron_p_ohm | 0.7297 | at most 1.0 ohm | yes |
 | hd_drv, hd_stage | ss_passive_low | ron_n_ohm | 0.7064 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ss_passive_low | pg_fall_ns | 1.403 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_passive_low | pg_rise_ns | 0.8555 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_passive_low | ng_fall_ns | 1.179 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_passive_low | ng_rise_ns | 1.463 | under 2 ns | yes |
-| hd_drv, hd_stage | ss_passive_low | dead_rise_ns | 1.148 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ss_passive_low | dead_fall_ns | 1.202 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ss_passive_low | delay_rise_ns | 3.817 |  |  |
-| hd_drv, hd_stage | ss_passive_low | ng_kick_v | 0.4034 | below vth_n_v | yes |
-| hd_drv, hd_stage | ss_passive_low | pg_kick_v | 0.64 | below vth_p_v | yes |
-| hd_drv, hd_stage | ss_passive_low | delay_fall_ns | 3.422 |  |  |
-| hd_drv, hd_stage | ff_passive_high | vth_n_v | 0.713 |  |  |
-| hd_drv, hd_stage | ff_passive_high | vth_p_v | 0.9342 |  |  |
-| hd_drv, hd_stage | ff_passive_high | hold_release_p_v | 1.211 |  |  |
-| hd_drv, hd_stage | ff_passive_high | hold_release_n_v | 1.211 |  |  |
-| hd_drv, hd_stage | ff_passive_high | ron_p_ohm | 0.6633 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ff_passive_high | ron_n_ohm | 0.6553 | at most 1.0 ohm | yes |
-| hd_drv, hd_stage | ff_passive_high | pg_fall_ns | 1.351 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_passive_high | pg_rise_ns | 0.802 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_passive_high | ng_fall_ns | 1.15 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_passive_high | ng_rise_ns | 1.355 | under 2 ns | yes |
-| hd_drv, hd_stage | ff_passive_high | dead_rise_ns | 0.9581 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ff_passive_high | dead_fall_ns | 0.9753 | 0.7 to 2 ns | yes |
-| hd_drv, hd_stage | ff_passive_high | delay_rise_ns | 3.317 |  |  |
-| hd_drv, hd_stage | ff_passive_high | ng_kick_v | 0.3716 | below vth_n_v | yes |
-| hd_drv, hd_stage | ff_passive_high | pg_kick_v | 0.6329 | below vth_p_v | yes |
-| hd_drv, hd_stage | ff_passive_high | delay_fall_ns | 2.933 |  |  |
+| hd_drv, hd_stage | ss_passive_low | pg_fall_ns | 1.583 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low | pg_rise_ns | 0.9371 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low | ng_fall_ns | 1.093 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low | ng_rise_ns | 1.536 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low | dead_rise_ns | 1.274 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low | dead_fall_ns | 1.026 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low | delay_rise_ns | 3.821 |  |  |
+| hd_drv, hd_stage | ss_passive_low | ng_kick_v | 0.3223 | below vth_n_v | yes |
+| hd_drv, hd_stage | ss_passive_low | pg_kick_v | 0.5692 | below vth_p_v | yes |
+| hd_drv, hd_stage | ss_passive_low | delay_fall_ns | 3.284 |  |  |
+| hd_drv, hd_stage | ff_passive_high | (all) | no figures: a row was not measured | | no |
+| hd_drv, hd_stage | ss_passive_low_1v65 | vth_n_v | 0.8314 |  |  |
+| hd_drv, hd_stage | ss_passive_low_1v65 | vth_p_v | 1.062 |  |  |
+| hd_drv, hd_stage | ss_passive_low_1v65 | hold_release_p_v | 1.182 |  |  |
+| hd_drv, hd_stage | ss_passive_low_1v65 | hold_release_n_v | 1.181 |  |  |
+| hd_drv, hd_stage | ss_passive_low_1v65 | ron_p_ohm | 0.7871 | at most 1.0 ohm | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | ron_n_ohm | 0.7484 | at most 1.0 ohm | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | pg_fall_ns | 1.593 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | pg_rise_ns | 0.9934 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | ng_fall_ns | 1.159 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | ng_rise_ns | 1.674 | under 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | dead_rise_ns | 1.422 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | dead_fall_ns | 1.175 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | delay_rise_ns | 4.227 |  |  |
+| hd_drv, hd_stage | ss_passive_low_1v65 | ng_kick_v | 0.3482 | below vth_n_v | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | pg_kick_v | 0.5302 | below vth_p_v | yes |
+| hd_drv, hd_stage | ss_passive_low_1v65 | delay_fall_ns | 3.695 |  |  |
+| hd_drv, hd_stage | ff_passive_high_1v65 | vth_n_v | 0.7182 |  |  |
+| hd_drv, hd_stage | ff_passive_high_1v65 | vth_p_v | 0.9402 |  |  |
+| hd_drv, hd_stage | ff_passive_high_1v65 | hold_release_p_v | 1.136 |  |  |
+| hd_drv, hd_stage | ff_passive_high_1v65 | hold_release_n_v | 1.136 |  |  |
+| hd_drv, hd_stage | ff_passive_high_1v65 | ron_p_ohm | 0.7108 | at most 1.0 ohm | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | ron_n_ohm | 0.69 | at most 1.0 ohm | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | pg_fall_ns | 1.582 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | pg_rise_ns | 0.9214 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | ng_fall_ns | 1.1 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | ng_rise_ns | 1.532 | under 2 ns | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | dead_rise_ns | 1.206 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | dead_fall_ns | 0.9705 | 0.7 to 2 ns | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | delay_rise_ns | 3.629 |  |  |
+| hd_drv, hd_stage | ff_passive_high_1v65 | ng_kick_v | 0.2785 | below vth_n_v | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | pg_kick_v | 0.5205 | below vth_p_v | yes |
+| hd_drv, hd_stage | ff_passive_high_1v65 | delay_fall_ns | 3.152 |  |  |
 | hd_drv, hd_stage | tt | vth_n_v | 0.7698 |  |  |
 | hd_drv, hd_stage | tt | vth_p_v | 0.9962 |  |  |
 | hd_drv, hd_stage | tt | hold_release_p_v | 1.236 |  |  |
@@ -467,6 +508,12 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_nov | ff_passive_high | gap_fall_ns | 10.34 | positive, 10 ns at tt | yes |
 | hd_nov | ff_passive_high | gap_rise_ns | 10.34 | positive, 10 ns at tt | yes |
 | hd_nov | ff_passive_high | phi1_width_ns | 315.3 |  |  |
+| hd_nov | ss_passive_low_1v65 | gap_fall_ns | 14.44 | positive, 10 ns at tt | yes |
+| hd_nov | ss_passive_low_1v65 | gap_rise_ns | 14.44 | positive, 10 ns at tt | yes |
+| hd_nov | ss_passive_low_1v65 | phi1_width_ns | 311.2 |  |  |
+| hd_nov | ff_passive_high_1v65 | gap_fall_ns | 13.47 | positive, 10 ns at tt | yes |
+| hd_nov | ff_passive_high_1v65 | gap_rise_ns | 13.47 | positive, 10 ns at tt | yes |
+| hd_nov | ff_passive_high_1v65 | phi1_width_ns | 312.1 |  |  |
 | hd_nov | tt | gap_fall_ns | 10.43 | positive, 10 ns at tt | yes |
 | hd_nov | tt | gap_rise_ns | 10.43 | positive, 10 ns at tt | yes |
 | hd_nov | tt | phi1_width_ns | 315.2 |  |  |
@@ -561,6 +608,22 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_pump | ff_passive_high | idle_mw | 4.751 |  |  |
 | hd_pump | ff_passive_high | idle_core_mw | 0.002497 |  |  |
 | hd_pump | ff_passive_high | idle_hold_correction_mw | 0.1071 |  |  |
+| hd_pump | ss_passive_low_1v65 | rout_ohm | 1.509 | at most 1.8 ohm at 66 mA | yes |
+| hd_pump | ss_passive_low_1v65 | vneg_v | 1.55 |  |  |
+| hd_pump | ss_passive_low_1v65 | iload_ma | 65.98 |  |  |
+| hd_pump | ss_passive_low_1v65 | vneg_drift_mv | 0.729 |  |  |
+| hd_pump | ss_passive_low_1v65 | cfn_margin_v | -0.1315 | at least -0.3 V | yes |
+| hd_pump | ss_passive_low_1v65 | idle_mw | 3.845 |  |  |
+| hd_pump | ss_passive_low_1v65 | idle_core_mw | 0.001508 |  |  |
+| hd_pump | ss_passive_low_1v65 | idle_hold_correction_mw | 0.1121 |  |  |
+| hd_pump | ff_passive_high_1v65 | rout_ohm | 1.42 | at most 1.8 ohm at 66 mA | yes |
+| hd_pump | ff_passive_high_1v65 | vneg_v | 1.556 |  |  |
+| hd_pump | ff_passive_high_1v65 | iload_ma | 66.21 |  |  |
+| hd_pump | ff_passive_high_1v65 | vneg_drift_mv | 1.185 |  |  |
+| hd_pump | ff_passive_high_1v65 | cfn_margin_v | -0.1336 | at least -0.3 V | yes |
+| hd_pump | ff_passive_high_1v65 | idle_mw | 3.982 |  |  |
+| hd_pump | ff_passive_high_1v65 | idle_core_mw | 0.001997 |  |  |
+| hd_pump | ff_passive_high_1v65 | idle_hold_correction_mw | 0.09887 |  |  |
 | hd_pump | tt | rout_ohm | 1.391 | at most 1.8 ohm at 66 mA | yes |
 | hd_pump | tt | vneg_v | 1.708 |  |  |
 | hd_pump | tt | iload_ma | 66.26 |  |  |
@@ -680,6 +743,8 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_pump start-up | ff_passive_high | vneg_small_end_v | 1.699 |  |  |
 | hd_pump start-up | ff_passive_high | headroom_at_full_v | 0.02924 |  |  |
 | hd_pump start-up | ff_passive_high | vneg_final_v | 1.79 |  |  |
+| hd_pump start-up | ss_passive_low_1v65 | (all) | no figures: not run | | no |
+| hd_pump start-up | ff_passive_high_1v65 | (all) | no figures: not run | | no |
 | hd_pump start-up | tt | t90_us | 71.98 |  |  |
 | hd_pump start-up | tt | peak_ma | 304.4 | near 0.5 A, at most 500 mA | yes |
 | hd_pump start-up | tt | peak_small_ma | 304.4 |  |  |
@@ -782,6 +847,20 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_pdet | ff_passive_high | idvdd_on_ua | 1.249 | a few uA |  |
 | hd_pdet | ff_passive_high | idvdd_off_ua | 0.0001837 |  |  |
 | hd_pdet | ff_passive_high | ok_low_max_v | 1.526e-07 |  |  |
+| hd_pdet | ss_passive_low_1v65 | trip_up_v | 0.9935 | well below 1.65 V | yes |
+| hd_pdet | ss_passive_low_1v65 | trip_down_v | 0.9248 |  |  |
+| hd_pdet | ss_passive_low_1v65 | hysteresis_v | 0.06866 | positive | yes |
+| hd_pdet | ss_passive_low_1v65 | delay_ns | 9.9 |  |  |
+| hd_pdet | ss_passive_low_1v65 | idvdd_on_ua | 0.6692 | a few uA |  |
+| hd_pdet | ss_passive_low_1v65 | idvdd_off_ua | 1.03e-05 |  |  |
+| hd_pdet | ss_passive_low_1v65 | ok_low_max_v | 4.144e-09 |  |  |
+| hd_pdet | ff_passive_high_1v65 | trip_up_v | 0.9423 | well below 1.65 V | yes |
+| hd_pdet | ff_passive_high_1v65 | trip_down_v | 0.8722 |  |  |
+| hd_pdet | ff_passive_high_1v65 | hysteresis_v | 0.07003 | positive | yes |
+| hd_pdet | ff_passive_high_1v65 | delay_ns | 8.44 |  |  |
+| hd_pdet | ff_passive_high_1v65 | idvdd_on_ua | 0.8708 | a few uA |  |
+| hd_pdet | ff_passive_high_1v65 | idvdd_off_ua | 0.0001534 |  |  |
+| hd_pdet | ff_passive_high_1v65 | ok_low_max_v | 1.386e-07 |  |  |
 | hd_pdet | tt | trip_up_v | 1.007 | well below 1.65 V | yes |
 | hd_pdet | tt | trip_down_v | 0.9299 |  |  |
 | hd_pdet | tt | hysteresis_v | 0.0773 | positive | yes |
