@@ -5,8 +5,8 @@ CHANNEL_CONFIG := signoff/hd_chan.toml
 # Benches that the sign-off configuration leaves out run from a copy that adds them.
 BENCH_CONFIG := build/benches.toml
 CORNER ?= tt
-TOP_BENCHES := output idle tone isolation isolation_48 isolation_16 startup sequence deadtime pvdd_late \
-    pvdd_drop deadtime_idle cosim_check
+TOP_BENCHES := output idle tone isolation isolation_48 isolation_16 startup sequence hold deadtime \
+    deadtime_start pvdd_late pvdd_drop deadtime_idle cosim_check
 OTHER_CORNERS := ss_cold ss_hot ff_cold
 ALL_CORNERS := tt $(OTHER_CORNERS)
 RUN := sh benches/run_benches.sh $(BENCH_CONFIG)

@@ -10,9 +10,19 @@ Xlsoft0 soft0 soft0a soft0ab dvdd pvddp vnegp gndp hd_ls
 Xlsoft1 soft1 soft1a soft1ab dvdd pvddp vnegp gndp hd_ls
 
 * DVDD PRESENCE HOLD
-* The long pull-up sets the trip near 1.2 V of DVDD and draws well under 1 uA once DVDD is up.
-XNhold hold dvdd gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=4 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XPhold hold gndp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=20 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+* A copy of a shifter's first latch fight with its pull-down handicapped: hd_ls pulls down with 3/0.5
+* against a 1.5/0.5 pull-up (2:1), this sense with 0.42/0.5 against 0.52/0.5 (1:1.24, 2.5 times weaker).
+* With the same devices and lengths it tracks the shifters over process, temperature and both supplies, and
+* lets go only once every shifter has flipped, so no switch acts on a latch state left from before DVDD
+* (doc/notes/pump_hold_trip.md). A 2:1 handicap left 0.11 V at ss, -20 C, 1.65 V; a 3:1 one let go at
+* 1.56 V of DVDD at ss, 85 C with 1.65 V of DVDD and 1.95 V of PVDD, too near the lowest DVDD. It draws the
+* pull-up's saturation current from PVDD while DVDD is up, and nothing while DVDD is missing.
+XNhold hold dvdd gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XPhold hold gndp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.52 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
+* Hysteresis: once ready, a half-strength pull-down joins, so DVDD must fall well below the release point
+* before the hold acts again, and a dip of DVDD near its lowest value does not stop the pump.
+XNhys hold dvdd hys gndp sky130_fd_pr__nfet_g5v0d10v5 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
+XNhyss hys ready gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XPhold1 ready hold pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XNhold1 ready hold gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XPhold2 readyb ready pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58

@@ -49,11 +49,13 @@ First review
      - PVDD up with DVDD at 0 V leaves the pump switch gates undefined, about 3 A through S1 and S3.
      - high
      - Gate-sense interlock after the shifters and a DVDD-presence hold in the PVDD domain.
-     - sequence bench, DVDD 20 us late with the latches preset three ways. At tt (signoff sim) the
-       PVDD source carries at most 0.045 mA in the 20 us without DVDD on any of the three boards, so the
-       hold works. After DVDD arrives it peaks at 838 mA, because the recorded logic counts its soft
-       carriers from 0 us as if DVDD were up and meets the discharged rail at 1/4 size; the logic's own
-       reset until DVDD is up is not modelled yet. Not part of sign-off; listed in signoff/pending.
+     - sequence bench (own rows, R16), DVDD 5 us late with the latches preset three ways, and the hold
+       bench (own row sequence_hold_margin at every corner). `make sequence-corners` at ced0f76 missed
+       at ff_cold (899 mA, CFN -0.868 V): the hold let go at 1.01 V of DVDD, before the shifters had
+       left their preset states at 1.11 V. The hold is now a handicapped copy of the shifter's latch
+       fight with hysteresis (doc/notes/pump_hold_trip.md); it lets go 0.15 to 0.37 V of DVDD after the
+       last shifter flips at every crossing, and the sequence bench gives 149 to 260 mA and -0.16 to
+       -0.19 V at the four corners (figures in the README).
    * - R6
      - Holding phi1 while disabled meets a discharged flying capacitor at about 3 A; the first full phi1
        still draws 0.75 to 1 A.
@@ -198,8 +200,10 @@ Review of the revised plan
      - The shortest runs allowed by the bench definitions came to about 300 core-minutes, and a start-up
        run sized for a 95 us t90 took 12 to 29 minutes.
      - high
-     - t90 stated as about 32 us; the startup run cut to 56 us with its settling test over 40 to 50 us;
-       each deck states its options and the reference behind them.
+     - t90 stated as about 32 us; each deck states its options and the reference behind them. The
+       startup run was cut to 56 us with its settling test over 40 to 50 us, which failed at ss_hot and
+       ff_cold (1.2% drift, the enable click still ringing in the filters), so it runs 86 us with the
+       test over 60 to 80 us.
      - startup row: 31.5 us at tt (extracted); CPU of each bench in the README.
    * - R18
      - The dead time was taken at 32 ticks, where no body diode conducts.

@@ -4,7 +4,7 @@ set -eu
 cd "$(dirname "$0")/../.."
 config=benches/crossings/crossings.toml
 out=build/crossings
-benches="${CROSSING_BENCHES:-pump_start drv pump nov pdet ls}"
+benches="${CROSSING_BENCHES:-pump_start drv pump nov pdet ls hold hold_chan}"
 if [ "$#" -gt 0 ]; then
   corners="$*"
 else

@@ -9,6 +9,8 @@ BLOCKS = [
     ("hd_pump", "pump"),
     ("hd_pump start-up", "pump_start"),
     ("hd_pdet", "pdet"),
+    ("hd_pump DVDD hold", "hold"),
+    ("hd_chan DVDD detector", "hold_chan"),
 ]
 
 # BUDGETS
@@ -54,6 +56,15 @@ BUDGETS = {
         "trip_up_v": ("well below 1.65 V", "row:pdet_trip_up"),
         "hysteresis_v": ("positive", lambda value, run: value > 0),
         "idvdd_on_ua": ("a few uA", None),
+    },
+    "hold": {
+        "margin_v": ("at least 0.1 V", "row:hold_margin"),
+        "release_v": ("well below 1.65 V", lambda value, run: value <= 1.55),
+        "pvdd_ua": ("tens of uA", None),
+    },
+    "hold_chan": {
+        "margin_v": ("at least 0.1 V", lambda value, run: value >= 0.1),
+        "release_v": ("well below 1.65 V", lambda value, run: value <= 1.55),
     },
 }
 

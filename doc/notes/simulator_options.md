@@ -18,7 +18,7 @@ Each was checked at tt against the deck it replaced, on the schematic.
 | idle | 30 us from a guessed start | 18 carriers from the settled table | 7.28 against 6.46 mW, the old figure low by the hold capacitor's energy (doc/notes/idle_stored_energy.md) |
 | isolation | 3 boards over 12.4 us, paired | 2 boards over 17 us from settled idle, each idle channel against its own settled carriers | 0.123 against 0.131 ns |
 | deadtime | 1 idle board, 10 carriers | 1 loaded board (59 and 5 ticks), 4 carriers from the settled table | new figure: 1.01 ns loaded against 1.13 ns idle, as the loaded edges are meant to show |
-| startup | 90 us, disable at 80.5 us | 56 us, disable at 50.5 us, settling test over 40 to 50 us | t90 31.85 against 31.8 us |
+| startup | 90 us, disable at 80.5 us | 86 us, disable at 80.5 us | a 56 us run (settling test over 40 to 50 us) gave t90 31.85 against 31.8 us at tt but failed its settling test at ss_hot and ff_cold in CI (1.2% drift): the enable click still rings in the filters |
 | sequence | 3 boards over 40 us, DVDD 20 us late | 3 boards over 15 us, DVDD 5 us late, logic in reset until 10.5 us | new figure (the logic now waits for DVDD) |
 | tone | 6 kHz over 196.67 us from rest | 12 kHz over 130 carriers from the tone's steady state, one tone period measured | 28.88 against 24.50 mW; the filter and earpiece give 1.21 times the power at 12 kHz that they give at 6 kHz, which would make 29.6 mW |
 
