@@ -174,15 +174,16 @@ Review of the first whole circuit
      - medium
      - The window runs 15 us past the step, through the stepped channel's first current peak (9.1 us
        at tt) and the idle channel's answer; the boards start settled (doc/notes/isolation_ss_hot.md).
-     - isolation row at every corner: 0.319 ns at tt and 0.418 ns at ss_hot on the extracted channel
-       (signoff sim, 23 December); the other corners in the README.
+     - isolation row at every corner: 0.316 ns at tt and 0.418 ns at ss_hot on the extracted channel
+       (CI of af3bcda, 23 December); the other corners in the README.
    * - R16
      - The recorded logic counted its soft start while DVDD was missing, 838 mA after DVDD arrived.
      - medium
      - The recorder holds the logic in reset until DVDD is up (10.5 us), as the codec's power-on reset
        does.
-     - Own rows sequence_hold, sequence_inrush and sequence_cfn_margin at tt in CI: 0.0014 mA, 200 mA
-       and -0.186 V on the extracted channel; the other corners by make sequence-corners.
+     - Own rows sequence_hold, sequence_inrush and sequence_cfn_margin at tt in CI: 1.58 uA, 200 mA
+       and -0.164 V on the extracted channel (CI of af3bcda); the other corners by make
+       sequence-corners, all met after the hold fix of R5.
 
 Review of the revised plan
 --------------------------
@@ -204,15 +205,16 @@ Review of the revised plan
        startup run was cut to 56 us with its settling test over 40 to 50 us, which failed at ss_hot and
        ff_cold (1.2% drift, the enable click still ringing in the filters), so it runs 86 us with the
        test over 60 to 80 us.
-     - startup row: 31.5 us at tt (extracted); CPU of each bench in the README.
+     - startup row: 31.8 us at tt and 34.1 us at worst (ss_hot), extracted channel, CI of af3bcda;
+       CPU of each bench in the README.
    * - R18
      - The dead time was taken at 32 ticks, where no body diode conducts.
      - high
      - The deadtime deck is one hd_top board from the settled split state, left channel at 59 ticks and
        right at 5, four carriers; the worst edge of either channel is the figure.
      - dead_time_min and dead_time_max at every corner and over 20 mismatch samples, and
-       channel_dead_time_min in signoff/hd_chan.toml: 1.33 and 1.52 ns at tt, 1.10 ns least at ff_cold
-       (extracted). The idle figure stays recorded from benches/deadtime_idle.spice.
+       channel_dead_time_min in signoff/hd_chan.toml: 1.34 and 1.53 ns at tt, 1.10 ns least at ff_cold
+       (extracted, CI of af3bcda). The idle figure stays recorded from benches/deadtime_idle.spice.
    * - R19
      - The plan guarded only half of the unsafe switch orders of the pump.
      - medium
@@ -225,10 +227,11 @@ Review of the revised plan
      - medium
      - Each PVDD-order bench runs at every corner, at tt in CI and at the others by make pvdd-corners;
        each deck fails its run when the detector leaves the recorded window.
-     - pvdd_late and pvdd_drop rows at tt in CI (410 and 194 mA, -0.193 and -0.174 V, extracted); the
-       other corners in the README.
+     - pvdd_late and pvdd_drop rows at tt in CI (409 and 194 mA, -0.188 and -0.171 V, extracted, CI of
+       af3bcda); the other corners, all met, in the README.
    * - R21
      - CFN may fall more than 0.3 V below VNEG at the end of phase 2 with both channels at 5 ticks.
      - medium
      - The output bench reports cfn_margin_v on its 5-tick board, held by the own row output_cfn_margin.
-     - output_cfn_margin at every corner: -0.129 V at tt (extracted); no mend was needed.
+     - output_cfn_margin at every corner: -0.142 V at tt and -0.163 V at worst (ss_cold), extracted,
+       CI of af3bcda; no mend was needed.

@@ -12,59 +12,84 @@ ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY1
 
 ## Results
 
-The figures come from `signoff run signoff/headdrive.toml` in `.ci/run` on a fresh clone of commit 987dd47 on 23 December (51 minutes on 8 cores; an earlier run on 91b0f5c gave the same figures and took 365 core-minutes), at the corners of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). Every figure is from the schematic. CPU is the analysis time that ngspice printed for one run (`rusage time`) while eight ran at once on eight cores; a run alone takes about two thirds of it.
+The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit af3bcda with an empty HOME, on 23 December: 17.0 minutes on 8 cores, and 100.2 core-minutes of ngspice analysis over 64 runs (the sum of the CPU column), within the 240 of the budget. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
+| Row | Figure, unit | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.463 | 1.339 | 1.333 | 1.593 | schematic | output, 9.0 to 11.4 min |
-| output_negative | neg_v, V | at least 1.10 | 1.365 | 1.250 | 1.231 | 1.501 | schematic | output |
-| efficiency | eff_pct, % | at least 75 | 92.1 | | | | schematic | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.131 | 0.241 | **0.532, unmet** | 0.219 | schematic | isolation, 21.6 to 23.6 min |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.129 | 1.333 | 1.606 | 0.844 | schematic | deadtime, 3.4 to 3.9 min |
-| dead_time_max | max_ns, ns | at most 4.0 | 1.235 | 1.461 | 1.665 | 0.946 | schematic | deadtime |
-| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.121 to 1.144, 1.191 to 1.245 | | | | schematic | deadtime at tt, 2.8 to 3.9 min |
-| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 27.9 | schematic | startup, 11.9 to 14.8 min |
-| idle_power | power_mw, mW | at most 10 | 6.46 | | | | schematic | idle, 3.0 min |
-| function_typical, function | power_mw, mW | at least 10 | 24.50 | 20.60 | 20.15 | 29.20 | schematic | tone, 19.2 to 20.6 min |
-| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 407 | 353 (c) | 307 (c) | 478 (c) | schematic | pvdd_late, 6.8 min |
-| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.179 | -0.194 (c) | -0.156 (c) | -0.193 (c) | schematic | pvdd_late |
-| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 196 | 193 (c) | 98 (c) | 249 (c) | schematic | pvdd_drop, 10.2 min |
-| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.176 | -0.221 (c) | -0.134 (c) | -0.223 (c) | schematic | pvdd_drop |
+| output_positive | pos_v, V | at least 1.10 | 1.453 | 1.334 | 1.326 | 1.586 | extracted channel | output, 99 to 103 s |
+| output_negative | neg_v, V | at least 1.10 | 1.360 | 1.247 | 1.216 | 1.495 | extracted channel | output |
+| efficiency | eff_pct, % | at least 75 | 91.9 | | | | extracted channel | output |
+| output_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.142 | -0.163 | -0.116 | -0.153 | extracted channel | output |
+| isolation | shift_ns, ns | at most 0.5 | 0.316 | 0.437 | 0.418 | 0.074 | extracted channel | isolation, 318 to 350 s |
+| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.387 | 0.422 (c) | **0.623, unmet** | 0.252 (c) | extracted channel | isolation_48, 302 to 306 s |
+| isolation_16 (own) | shift_ns, ns | at most 0.5 | **0.735, unmet** | no figure (c, d) | **1.315, unmet** | 0.475 (c) | extracted channel | isolation_16, 296 to 314 s |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.337 | 1.576 | 1.774 | 1.104 | extracted channel | deadtime, 18 to 21 s |
+| dead_time_max | max_ns, ns | at most 4.0 | 1.525 | 1.765 | 2.064 | 1.197 | extracted channel | deadtime |
+| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.326 to 1.348, 1.513 to 1.538 | | | | extracted channel | deadtime at tt |
+| channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.333 | 1.579 | 1.763 | 1.108 | extracted channel | deadtime, 18 to 20 s |
+| dead_time_start (own) | min_ns, ns | at least 0.5 | 4.673 | 7.548 | 7.257 | 2.981 | extracted channel | deadtime_start, 22 to 24 s |
+| startup | t90_us, us | at most 150 | 31.8 | 32.2 | 34.1 | 27.9 | extracted channel | startup, 184 to 215 s |
+| idle_power | power_mw, mW | at most 10 | 7.70 | | | | extracted channel | idle, 19 s |
+| function_typical, function | power_mw, mW | at least 10 | 28.81 | 24.24 | 23.48 | 34.58 | extracted channel | tone, 120 to 140 s |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 409 | 356 (c) | 309 (c) | 480 (c) | extracted channel | pvdd_late, 114 s |
+| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.188 | -0.197 (c) | -0.157 (c) | -0.193 (c) | extracted channel | pvdd_late |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 194 | 193 (c) | 98 (c) | 249 (c) | extracted channel | pvdd_drop, 187 s |
+| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.171 | -0.220 (c) | -0.135 (c) | -0.216 (c) | extracted channel | pvdd_drop |
+| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 1.58 | 1.32 (c) | 0.46 (c) | 1.66 (c) | extracted channel | sequence, 83 s |
+| sequence_inrush (own) | peak_ma, mA | at most 500 | 200 | 149 (c) | 152 (c) | 260 (c) | extracted channel | sequence |
+| sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.164 | -0.187 (c) | -0.160 (c) | -0.194 (c) | extracted channel | sequence |
+| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 85 to 211 s |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 | | | | logic (RTL) | logic (Icarus), seconds |
+| drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 8826 fF | | | | layout | signoff/hd_chan.toml |
 | dynamic_range, model_agreement | dr_db, agree_pct | 90 dB, 2% | not built | | | | model | model |
-| setup_slack, hold_slack, route_violations | | | not built | | | | not built | flow |
+| setup_slack, hold_slack, route_violations | | | not built | | | | | flow |
 
-(c) From `make pvdd-corners` (`signoff sim` at that corner), not from CI, which holds the own PVDD-order rows at tt only (`doc/notes/pvdd_present.md`).
+(c) From `make pvdd-corners`, `make sequence-corners` and `make isolation-corners` (`signoff sim` at that corner) on 23 December, on the circuit of commit af3bcda before it was committed, not from CI, which holds these own rows at tt (and the isolation steps at tt and ss_hot) only. The sequence run at ss_hot was repeated once the configuration declared hold_peak_ua as printed in uA (signoff had refused 0.46 as lacking its unit's prefix).
 
-The isolation row is unmet at ss_hot and listed, with its cause as far as it is known, in `doc/notes/isolation_ss_hot.md`. The startup bench also records, at tt, ss_cold, ss_hot and ff_cold: peak PVDD source current 405, 352, 306 and 475 mA (through the PVDD pins, with the gate-charge spikes that the board capacitor supplies: 848, 753, 626 and 1079 mA); cfn_margin_v -0.169, -0.198, -0.155 and -0.219 V (the architecture holds it above -0.3 V); click_v on disable 1.0 to 2.2 mV; and click_on_v, the output step on enable, 0.99, 0.90, 0.85 and 1.10 V, which the mute ramp is meant to remove. The tone bench gives carrier_mhz = 1.536 at every corner, with two codes taken every carrier (3.072 MHz). The output runs settle VNEG at -1.804 V (59 ticks) and -1.688 V (5 ticks) at tt, and the two channels at 59 ticks agree within 1 mV.
+(d) At ss_cold the isolation_16 run stops at 10.0 us with ngspice's "Timestep too small" at the inner node of the PVDDP pin model, the same in two runs, and gives no figure; it is listed in `signoff/pending`.
 
-Every figure above is from the schematic (kit devices with junction areas, estimated wire loads, lumped board parts); nothing is drawn or extracted yet, and the model is not built yet. Open rows and parts are listed in `signoff/pending`, which CI prints. CI took 50 minutes against the 30 minutes that it aims at, and most whole-circuit runs take more than 10 minutes of one core; both stand in `signoff/pending` (`doc/notes/simulator_options.md`).
+CPU of the remaining runs in CI: deadtime 24 runs (4 corners and 20 mismatch samples, 460 s in all), the planted circuit fault's four deadtime runs 70 s, and the drawn cell's own four deadtime runs 75 s. No run took more than 5.8 minutes of one core.
+
+The mid-code isolation rows are unmet and listed in `signoff/pending`, with their cause in `doc/notes/isolation_ss_hot.md` and `doc/notes/driver_wiring.md`. The isolation figures carry about 0.07 ns of numerical spread (`doc/notes/simulator_options.md`). The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The startup bench of the same CI run also records peak PVDD source current (407, 355, 308 and 477 mA at tt, ss_cold, ss_hot and ff_cold; through the PVDD pins, with the gate-charge spikes that the board capacitor supplies, 848, 735, 628 and 1079 mA), cfn_margin_v (-0.187, -0.202, -0.159 and -0.230 V), click_v on disable (1.4 to 2.8 mV) and click_on_v, the output step on enable (0.98, 0.88, 0.84 and 1.09 V), which the mute ramp is meant to remove. The tone runs at 12 kHz, where the filter and earpiece pass 1.21 times the power that they pass at 6 kHz (`doc/notes/simulator_options.md`), and gives carrier_mhz = 1.536 at every corner. The loaded dead time is taken with the left channel at 59 ticks and the right at 5; the idle dead time of the earlier deck stays recorded by `benches/deadtime_idle.spice` (`make typical`).
+
+The pump's DVDD hold was redrawn after `make sequence-corners` missed sequence_inrush (899 mA) and sequence_cfn_margin (-0.868 V) at ff_cold: it let go before the shifters had left their states from before DVDD (`doc/notes/pump_hold_trip.md`). The hold bench now holds the order at every corner, and `doc/crossings.md` gives it at 16 points.
+
+The drawn channel covers 24,138 um2 (163.2 by 147.9 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 8.8 pF of wiring. The block benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help`). It is the project's sign-off and judges the benches against the specification's limits, which the project copies unchanged into `signoff/headdrive.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the `signoff` command of this machine (`signoff help`). It is the project's sign-off and judges the benches against the specification's limits, which the project copies unchanged into `signoff/headdrive.limits.toml` and `signoff/hd_chan.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Use
 
-Two commands do all of the set-up and work on a fresh machine of this kind (ngspice 45, Icarus Verilog, Verilator and signoff installed, sky130A under `$PDK_ROOT`):
+Two commands do all of the set-up and work on a fresh machine of this kind (ngspice 45, Icarus Verilog, Verilator, Magic, Netgen, KLayout and signoff installed, sky130A under `$PDK_ROOT`, and gdstk from PyPI):
 
 | Command | What it does |
 | --- | --- |
-| `make typical` | builds the logic images and stimuli, then runs the whole circuit at the typical corner, one bench after the other, and prints every figure |
-| `make test` | builds, runs the unit tests and the RTL bench, prints `signoff/pending`, then runs `signoff run signoff/headdrive.toml` |
+| `make typical` | builds the logic images and stimuli, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends (5.7 minutes on 8 cores at af3bcda); it exits non-zero while a row misses at that corner, today isolation_16 at tt |
+| `make test` | builds, draws and extracts the channel, runs the unit tests and the RTL bench, prints `signoff/pending`, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` |
 
-`.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner, and `make pvdd-corners` runs the two PVDD-order benches at the three corners that CI leaves out.
+`.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner. The other targets:
+
+| Target | What it does |
+| --- | --- |
+| `make layout`, `make extract` | the GDS of hd_chan from `layout/hd_chan.py`, then Magic's extraction with the parallel fingers merged (`layout/merge_fingers.py`) |
+| `make settle` | one pass of the settled-state table `benches/settled.spice` at the four corners; two passes follow a change of the circuit (`doc/notes/settled_start.md`) |
+| `make pvdd-corners`, `make sequence-corners`, `make isolation-corners` | the own rows that CI holds at fewer corners, at the others |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`) |
+| `make layout-plot`, `make tone-codes` | the committed layout picture and tone code file, each from its generator |
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit a block: hd_ls, hd_drv, hd_stage, hd_chan, hd_nov, hd_pump, hd_pdet, hd_top |
+| layout/ | the gdstk script that draws hd_chan, the finger-merging script and the extraction configuration |
 | rtl/ | hd_pwm, the asymmetric PWM generator |
-| benches/ | ngspice decks, the shared board parts, the logic recorder and d_cosim wrapper, and measure.py |
+| benches/ | ngspice decks, the shared board parts, the settled-state table and its generator, the logic recorder and d_cosim wrapper, measure.py, and the crossing runs |
 | model/ | the third-order multi-bit modulator |
-| tests/ | unit tests, the RTL bench and its planted fault, and the code files in tests/cases/ |
-| doc/ | the design review table and the design notes |
-| signoff/ | the configuration, the copied limits and the pending list |
+| tests/ | unit tests, the RTL bench, the planted logic, circuit and layout faults, and the code files in tests/cases/ |
+| doc/ | the design review table, the crossing figures, the layout picture and the design notes |
+| signoff/ | the two configurations, the copied limits and the pending list |
 
 The logic runs in the transistor benches as a recorded stimulus. `benches/cosim/build.sh` runs hd_pwm in Icarus with the bench's code file and writes its outputs as PWL sources in `build/stim/`, which the deck replays through kit sc_hd buffers. The same RTL also runs inside ngspice through d_cosim (`benches/cosim_check.spice`). The whole-circuit decks do not use d_cosim, because Icarus cannot step back when ngspice rejects a time step, and the resulting errors void a run (see `doc/notes/cosim_rollback.md`). The logic's only input from the analog part is pvdd_ok from the PVDD-present detector hd_pdet. Every bench but two records it as high throughout, with PVDD up from the start. The two PVDD-order benches (pvdd_late, pvdd_drop) record it switching at a chosen time, and each fails its run unless the real detector in the transistor circuit switches inside the same sample window of the logic, so that the recorded logic is the one that the circuit would have made.

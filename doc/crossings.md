@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-The sign-off corners (tt, ss_cold, ss_hot, ff_cold) move process, temperature, passives and both supplies together. The specification also asks for each block's shortest bench at the crossings that its ranges allow, outside CI, before the corners count as closed. We ran the block benches of hd_ls, hd_drv with hd_stage, hd_nov, hd_pump and hd_pdet at ten crossings, and at tt, ss_hot and ff_cold beside them. No block stops working at any of them. Every row with a number in the Blocks table of the architecture is met, and the one figure that misses is the known rise and fall skew of hd_ls at VNEG = 0.
+The sign-off corners (tt, ss_cold, ss_hot, ff_cold) move process, temperature, passives and both supplies together. The specification also asks for each block's shortest bench at the crossings that its ranges allow, outside CI, before the corners count as closed. We ran the block benches of hd_ls, hd_drv with hd_stage, hd_nov, hd_pump and hd_pdet at ten crossings, and at tt, ss_hot and ff_cold beside them, and later the DVDD holds of hd_pump and hd_chan at those points and four more. No block stops working at any of them. Every row with a number in the Blocks table of the architecture is met. Two figures miss: the known rise and fall skew of hd_ls at VNEG = 0, and the channel's DVDD detector margin, under its 0.1 V budget at two points though positive everywhere.
 
 ## Crossings
 
@@ -18,6 +18,7 @@ vdd is PVDD and dvdd is DVDD. Passives are typical where no value is given.
 | ff_cold_dvdd_low | ff | 1.95 | 1.65 | -20 | low |
 | ss_passive_low | ss | 1.80 | 1.80 | 27 | low |
 | ff_passive_high | ff | 1.80 | 1.80 | 27 | high |
+| ss_cold_dvdd_low | ss | 1.95 | 1.65 | -20 | high (hold benches only) |
 
 The supplies were split at both ss_hot and ff_cold for every block, because the benches are short. The passive crossings were also run at 1.65 V, the worse supply for every block here (ss_passive_low_1v65 and ff_passive_high_1v65), for every block but the pump start-up, whose 600 s runs were left out.
 
@@ -26,8 +27,9 @@ The supplies were split at both ss_hot and ff_cold for every block, because the 
 - `sh benches/crossings/run.sh` (the body of `make crossings`, without the logic build that no block bench uses) on 23 December, 07:27 to 08:51 UTC, for the ten crossings.
 - `sh benches/crossings/run.sh tt ss_hot ff_cold` on 23 December, 08:53 to 09:31 UTC, for the sign-off corners. ss_cold was not run again, because slow_cold is the same point.
 - `CROSSING_BENCHES=drv sh benches/crossings/run.sh` at the ten crossings and tt, ss_hot and ff_cold, then `CROSSING_BENCHES="ls drv nov pump pdet" sh benches/crossings/run.sh ss_passive_low_1v65 ff_passive_high_1v65`, on 23 December from 12:20 UTC, after the drawn channel's driver sizes (doc/notes/driver_wiring.md) and the drv bench's wire loads had settled. These replace every earlier drv figure.
+- `CROSSING_BENCHES="hold hold_chan" sh benches/crossings/run.sh` at the twelve crossings, ss_cold_dvdd_low, tt, ss_hot and ff_cold, on 23 December, 15:55 to 16:28 UTC, after the pump's DVDD hold was redrawn (doc/notes/pump_hold_trip.md), 32 runs, all with figures. The pump, pump start-up and pump overlap figures above were taken before that change and were not run again: the change acts only while DVDD ramps, which those benches do not do, and adds 10 to 30 uA to the pump's PVDD current against their 66 mA load.
 
-Each run is one `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1`, two at once, on the schematic netlists, with the seed that signoff fixes (seed = 1) and no mismatch. 87 of the 88 runs gave their figures. The drv run at ff_passive_high had not finished after 30 minutes and gave none; the drv run at ss_hot took 1529 s against 77 to 146 s elsewhere. Both crawl at tiny time steps in that block bench (lumped supplies and a 4.25 pF switch-node load straight to ground); the cause was not found, and the whole channel at the sign-off corners runs in the CI benches. The benches were used as they are in benches/, with no copy, since none has a parameter that assumes the sign-off supplies. The configuration lives outside signoff/, because CI runs every configuration there, and signoff sim accepted it.
+Each run is one `signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1`, two at once, on the schematic netlists, with the seed that signoff fixes (seed = 1) and no mismatch. 87 of the 88 runs before the hold benches gave their figures. The drv run at ff_passive_high had not finished after 30 minutes and gave none; the drv run at ss_hot took 1529 s against 77 to 146 s elsewhere. Both crawl at tiny time steps in that block bench (lumped supplies and a 4.25 pF switch-node load straight to ground); the cause was not found, and the whole channel at the sign-off corners runs in the CI benches. The benches were used as they are in benches/, with no copy, since none has a parameter that assumes the sign-off supplies. The configuration lives outside signoff/, because CI runs every configuration there, and signoff sim accepted it.
 
 A "yes" or "no" on a figure that has a row in benches/crossings/crossings.toml is signoff's own verdict. The budgets that no row can hold (the skews, the gate kicks against the threshold, a positive gap and hysteresis, the start-up peak) are judged by benches/crossings/table.py, which also wrote the tables under Every figure from build/crossings/figures.csv. A blank Met column means the figure is recorded only.
 
@@ -37,6 +39,8 @@ A "yes" or "no" on a figure that has a row in benches/crossings/crossings.toml i
 - hd_drv and hd_stage meet every edge, dead-time and R_on row wherever the bench finished. The closest are R_on 0.907 ohm (PMOS) at ss_hot_pvdd_low, ng_rise 1.85 ns at ss_hot, and dead_fall 0.728 ns at ff_cold. The gate kicks stay at least 0.23 V below threshold. At ff_passive_high the bench gave no figure (see Runs), which stays listed.
 - hd_nov keeps a positive gap everywhere, but it runs from 6.4 ns (ff_cold_pvdd_low) to 19.1 ns (slow_cold) against 10 ns at tt, because the gap delay is a starved pull-up on a MIM capacitor. The pump meets 1.8 ohm with the widest gap, and the overlap run in our note on the pump with overlapping phases shows the interlock safe even with a 5 ns overlap, so the spread costs only conduction time.
 - hd_pump meets 1.8 ohm at 66 mA everywhere (worst 1.653 ohm at ss_hot, 1.633 ohm at ss_hot_pvdd_low) and CFN stays within 0.3 V of VNEGP (worst -0.160 V). The start-up bench starts at every point with CFN no lower than -0.200 V and a PVDD peak of at most 418 mA (ff_cold_dvdd_low).
+- hd_pump's DVDD hold (hold bench, every shifter preset against its input, DVDD ramped over 20 us with PVDD up) lets go 0.15 V (slow_cold) to 0.37 V (ss_hot_dvdd_low) of DVDD after the last shifter flips, at 1.20 to 1.47 V of DVDD, so at least 0.18 V below the lowest DVDD, and acts again 0.06 to 0.11 V lower as DVDD falls. It draws 10.5 to 29.7 uA from PVDD while DVDD is up.
+- hd_chan's DVDD detector (hold_chan bench, the schematic channel preset the same way) lets go 0.080 V (slow_cold) to 0.232 V of DVDD after its shifters flip. It is positive at every point, but under the 0.1 V that the pump's hold is held to at slow_cold (0.080 V) and ss_passive_low_1v65 (0.099 V); listed in signoff/pending (hd_chan_detector_margin).
 - hd_pdet trips between 0.90 V and 1.06 V, at least 0.59 V below the lowest PVDD, with 0.06 to 0.09 V of hysteresis and 0.67 to 1.8 uA from DVDD.
 
 One thing in a file outside this work is noted here:
@@ -54,6 +58,8 @@ User time of one `signoff sim` call, ngspice included, with two runs at once and
 | nov | 13 | 38 to 41 |
 | ls | 13 | 4.3 to 5.5 |
 | pdet | 13 | 2.0 to 2.2 |
+| hold | 16 | 72 to 242 |
+| hold_chan | 16 | 1.7 to 13 |
 
 ## Every figure
 
@@ -883,3 +889,172 @@ Values are rounded to four figures. The vneg0 figures of hd_ls have VNEG at grou
 | hd_pdet | ff_cold | idvdd_off_ua | 2.22e-05 |  |  |
 | hd_pdet | ff_cold | ok_low_max_v | 7.243e-09 |  |  |
 
+### hd_pump DVDD hold (hold bench)
+
+| Block | Crossing | Figure | Value | Budget | Met |
+| --- | --- | --- | --- | --- | --- |
+| hd_pump DVDD hold | slow_cold | release_v | 1.27 | well below 1.65 V | yes |
+| hd_pump DVDD hold | slow_cold | flip_v | 1.117 |  |  |
+| hd_pump DVDD hold | slow_cold | again_v | 1.192 |  |  |
+| hd_pump DVDD hold | slow_cold | margin_v | 0.1525 | at least 0.1 V | yes |
+| hd_pump DVDD hold | slow_cold | pvdd_ua | 10.55 | tens of uA |  |
+| hd_pump DVDD hold | fast_hot_low | release_v | 1.224 | well below 1.65 V | yes |
+| hd_pump DVDD hold | fast_hot_low | flip_v | 0.9393 |  |  |
+| hd_pump DVDD hold | fast_hot_low | again_v | 1.147 |  |  |
+| hd_pump DVDD hold | fast_hot_low | margin_v | 0.285 | at least 0.1 V | yes |
+| hd_pump DVDD hold | fast_hot_low | pvdd_ua | 18.23 | tens of uA |  |
+| hd_pump DVDD hold | pvdd_low | release_v | 1.243 | well below 1.65 V | yes |
+| hd_pump DVDD hold | pvdd_low | flip_v | 1.045 |  |  |
+| hd_pump DVDD hold | pvdd_low | again_v | 1.171 |  |  |
+| hd_pump DVDD hold | pvdd_low | margin_v | 0.1977 | at least 0.1 V | yes |
+| hd_pump DVDD hold | pvdd_low | pvdd_ua | 14.22 | tens of uA |  |
+| hd_pump DVDD hold | dvdd_low | release_v | 1.408 | well below 1.65 V | yes |
+| hd_pump DVDD hold | dvdd_low | flip_v | 1.107 |  |  |
+| hd_pump DVDD hold | dvdd_low | again_v | 1.313 |  |  |
+| hd_pump DVDD hold | dvdd_low | margin_v | 0.302 | at least 0.1 V | yes |
+| hd_pump DVDD hold | dvdd_low | pvdd_ua | 23.46 | tens of uA |  |
+| hd_pump DVDD hold | ss_hot_pvdd_low | release_v | 1.294 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ss_hot_pvdd_low | flip_v | 1.044 |  |  |
+| hd_pump DVDD hold | ss_hot_pvdd_low | again_v | 1.211 |  |  |
+| hd_pump DVDD hold | ss_hot_pvdd_low | margin_v | 0.2503 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ss_hot_pvdd_low | pvdd_ua | 11.66 | tens of uA |  |
+| hd_pump DVDD hold | ss_hot_dvdd_low | release_v | 1.467 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ss_hot_dvdd_low | flip_v | 1.101 |  |  |
+| hd_pump DVDD hold | ss_hot_dvdd_low | again_v | 1.361 |  |  |
+| hd_pump DVDD hold | ss_hot_dvdd_low | margin_v | 0.3662 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ss_hot_dvdd_low | pvdd_ua | 18.84 | tens of uA |  |
+| hd_pump DVDD hold | ff_cold_pvdd_low | release_v | 1.2 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ff_cold_pvdd_low | flip_v | 1.033 |  |  |
+| hd_pump DVDD hold | ff_cold_pvdd_low | again_v | 1.136 |  |  |
+| hd_pump DVDD hold | ff_cold_pvdd_low | margin_v | 0.1666 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ff_cold_pvdd_low | pvdd_ua | 17.78 | tens of uA |  |
+| hd_pump DVDD hold | ff_cold_dvdd_low | release_v | 1.365 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ff_cold_dvdd_low | flip_v | 1.099 |  |  |
+| hd_pump DVDD hold | ff_cold_dvdd_low | again_v | 1.274 |  |  |
+| hd_pump DVDD hold | ff_cold_dvdd_low | margin_v | 0.266 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ff_cold_dvdd_low | pvdd_ua | 29.49 | tens of uA |  |
+| hd_pump DVDD hold | ss_cold_dvdd_low | release_v | 1.426 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ss_cold_dvdd_low | flip_v | 1.192 |  |  |
+| hd_pump DVDD hold | ss_cold_dvdd_low | again_v | 1.336 |  |  |
+| hd_pump DVDD hold | ss_cold_dvdd_low | margin_v | 0.2345 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ss_cold_dvdd_low | pvdd_ua | 19.5 | tens of uA |  |
+| hd_pump DVDD hold | ss_passive_low | release_v | 1.357 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ss_passive_low | flip_v | 1.124 |  |  |
+| hd_pump DVDD hold | ss_passive_low | again_v | 1.273 |  |  |
+| hd_pump DVDD hold | ss_passive_low | margin_v | 0.2328 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ss_passive_low | pvdd_ua | 14.94 | tens of uA |  |
+| hd_pump DVDD hold | ff_passive_high | release_v | 1.291 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ff_passive_high | flip_v | 1.028 |  |  |
+| hd_pump DVDD hold | ff_passive_high | again_v | 1.21 |  |  |
+| hd_pump DVDD hold | ff_passive_high | margin_v | 0.263 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ff_passive_high | pvdd_ua | 23.09 | tens of uA |  |
+| hd_pump DVDD hold | ss_passive_low_1v65 | release_v | 1.276 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ss_passive_low_1v65 | flip_v | 1.087 |  |  |
+| hd_pump DVDD hold | ss_passive_low_1v65 | again_v | 1.2 |  |  |
+| hd_pump DVDD hold | ss_passive_low_1v65 | margin_v | 0.1886 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ss_passive_low_1v65 | pvdd_ua | 11.02 | tens of uA |  |
+| hd_pump DVDD hold | ff_passive_high_1v65 | release_v | 1.207 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ff_passive_high_1v65 | flip_v | 0.9978 |  |  |
+| hd_pump DVDD hold | ff_passive_high_1v65 | again_v | 1.14 |  |  |
+| hd_pump DVDD hold | ff_passive_high_1v65 | margin_v | 0.2091 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ff_passive_high_1v65 | pvdd_ua | 17.89 | tens of uA |  |
+| hd_pump DVDD hold | tt | release_v | 1.324 | well below 1.65 V | yes |
+| hd_pump DVDD hold | tt | flip_v | 1.078 |  |  |
+| hd_pump DVDD hold | tt | again_v | 1.241 |  |  |
+| hd_pump DVDD hold | tt | margin_v | 0.2456 | at least 0.1 V | yes |
+| hd_pump DVDD hold | tt | pvdd_ua | 18.7 | tens of uA |  |
+| hd_pump DVDD hold | ss_hot | release_v | 1.293 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ss_hot | flip_v | 1.042 |  |  |
+| hd_pump DVDD hold | ss_hot | again_v | 1.212 |  |  |
+| hd_pump DVDD hold | ss_hot | margin_v | 0.2511 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ss_hot | pvdd_ua | 11.6 | tens of uA |  |
+| hd_pump DVDD hold | ff_cold | release_v | 1.364 | well below 1.65 V | yes |
+| hd_pump DVDD hold | ff_cold | flip_v | 1.1 |  |  |
+| hd_pump DVDD hold | ff_cold | again_v | 1.274 |  |  |
+| hd_pump DVDD hold | ff_cold | margin_v | 0.2643 | at least 0.1 V | yes |
+| hd_pump DVDD hold | ff_cold | pvdd_ua | 29.68 | tens of uA |  |
+
+### hd_chan DVDD detector (hold_chan bench)
+
+| Block | Crossing | Figure | Value | Budget | Met |
+| --- | --- | --- | --- | --- | --- |
+| hd_chan DVDD detector | slow_cold | release_v | 1.196 | well below 1.65 V | yes |
+| hd_chan DVDD detector | slow_cold | flip_in_v | 1.114 |  |  |
+| hd_chan DVDD detector | slow_cold | flip_off_v | 1.116 |  |  |
+| hd_chan DVDD detector | slow_cold | out_max_v | 6.074e-08 |  |  |
+| hd_chan DVDD detector | slow_cold | margin_v | 0.07973 | at least 0.1 V | **no** |
+| hd_chan DVDD detector | fast_hot_low | release_v | 1.132 | well below 1.65 V | yes |
+| hd_chan DVDD detector | fast_hot_low | flip_in_v | 0.9391 |  |  |
+| hd_chan DVDD detector | fast_hot_low | flip_off_v | 0.9392 |  |  |
+| hd_chan DVDD detector | fast_hot_low | out_max_v | 3.354e-07 |  |  |
+| hd_chan DVDD detector | fast_hot_low | margin_v | 0.1926 | at least 0.1 V | yes |
+| hd_chan DVDD detector | pvdd_low | release_v | 1.165 | well below 1.65 V | yes |
+| hd_chan DVDD detector | pvdd_low | flip_in_v | 1.044 |  |  |
+| hd_chan DVDD detector | pvdd_low | flip_off_v | 1.045 |  |  |
+| hd_chan DVDD detector | pvdd_low | out_max_v | 1.574e-07 |  |  |
+| hd_chan DVDD detector | pvdd_low | margin_v | 0.1201 | at least 0.1 V | yes |
+| hd_chan DVDD detector | dvdd_low | release_v | 1.314 | well below 1.65 V | yes |
+| hd_chan DVDD detector | dvdd_low | flip_in_v | 1.107 |  |  |
+| hd_chan DVDD detector | dvdd_low | flip_off_v | 1.107 |  |  |
+| hd_chan DVDD detector | dvdd_low | out_max_v | 3.327e-07 |  |  |
+| hd_chan DVDD detector | dvdd_low | margin_v | 0.2069 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ss_hot_pvdd_low | release_v | 1.176 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ss_hot_pvdd_low | flip_in_v | 1.044 |  |  |
+| hd_chan DVDD detector | ss_hot_pvdd_low | flip_off_v | 1.044 |  |  |
+| hd_chan DVDD detector | ss_hot_pvdd_low | out_max_v | 1.962e-07 |  |  |
+| hd_chan DVDD detector | ss_hot_pvdd_low | margin_v | 0.1318 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ss_hot_dvdd_low | release_v | 1.332 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ss_hot_dvdd_low | flip_in_v | 1.101 |  |  |
+| hd_chan DVDD detector | ss_hot_dvdd_low | flip_off_v | 1.101 |  |  |
+| hd_chan DVDD detector | ss_hot_dvdd_low | out_max_v | 1.917e-07 |  |  |
+| hd_chan DVDD detector | ss_hot_dvdd_low | margin_v | 0.2316 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ff_cold_pvdd_low | release_v | 1.153 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ff_cold_pvdd_low | flip_in_v | 1.033 |  |  |
+| hd_chan DVDD detector | ff_cold_pvdd_low | flip_off_v | 1.033 |  |  |
+| hd_chan DVDD detector | ff_cold_pvdd_low | out_max_v | 7.115e-08 |  |  |
+| hd_chan DVDD detector | ff_cold_pvdd_low | margin_v | 0.1196 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ff_cold_dvdd_low | release_v | 1.296 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ff_cold_dvdd_low | flip_in_v | 1.097 |  |  |
+| hd_chan DVDD detector | ff_cold_dvdd_low | flip_off_v | 1.097 |  |  |
+| hd_chan DVDD detector | ff_cold_dvdd_low | out_max_v | 4.511e-08 |  |  |
+| hd_chan DVDD detector | ff_cold_dvdd_low | margin_v | 0.1989 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ss_cold_dvdd_low | release_v | 1.346 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ss_cold_dvdd_low | flip_in_v | 1.191 |  |  |
+| hd_chan DVDD detector | ss_cold_dvdd_low | flip_off_v | 1.191 |  |  |
+| hd_chan DVDD detector | ss_cold_dvdd_low | out_max_v | 1.624e-07 |  |  |
+| hd_chan DVDD detector | ss_cold_dvdd_low | margin_v | 0.1547 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ss_passive_low | release_v | 1.263 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ss_passive_low | flip_in_v | 1.124 |  |  |
+| hd_chan DVDD detector | ss_passive_low | flip_off_v | 1.124 |  |  |
+| hd_chan DVDD detector | ss_passive_low | out_max_v | 8.649e-08 |  |  |
+| hd_chan DVDD detector | ss_passive_low | margin_v | 0.1387 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ff_passive_high | release_v | 1.216 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ff_passive_high | flip_in_v | 1.028 |  |  |
+| hd_chan DVDD detector | ff_passive_high | flip_off_v | 1.028 |  |  |
+| hd_chan DVDD detector | ff_passive_high | out_max_v | 1.614e-07 |  |  |
+| hd_chan DVDD detector | ff_passive_high | margin_v | 0.1882 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ss_passive_low_1v65 | release_v | 1.186 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ss_passive_low_1v65 | flip_in_v | 1.086 |  |  |
+| hd_chan DVDD detector | ss_passive_low_1v65 | flip_off_v | 1.087 |  |  |
+| hd_chan DVDD detector | ss_passive_low_1v65 | out_max_v | 1.183e-07 |  |  |
+| hd_chan DVDD detector | ss_passive_low_1v65 | margin_v | 0.09911 | at least 0.1 V | **no** |
+| hd_chan DVDD detector | ff_passive_high_1v65 | release_v | 1.142 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ff_passive_high_1v65 | flip_in_v | 0.9976 |  |  |
+| hd_chan DVDD detector | ff_passive_high_1v65 | flip_off_v | 0.9977 |  |  |
+| hd_chan DVDD detector | ff_passive_high_1v65 | out_max_v | 1.517e-06 |  |  |
+| hd_chan DVDD detector | ff_passive_high_1v65 | margin_v | 0.1444 | at least 0.1 V | yes |
+| hd_chan DVDD detector | tt | release_v | 1.239 | well below 1.65 V | yes |
+| hd_chan DVDD detector | tt | flip_in_v | 1.078 |  |  |
+| hd_chan DVDD detector | tt | flip_off_v | 1.078 |  |  |
+| hd_chan DVDD detector | tt | out_max_v | 3.049e-07 |  |  |
+| hd_chan DVDD detector | tt | margin_v | 0.1611 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ss_hot | release_v | 1.175 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ss_hot | flip_in_v | 1.042 |  |  |
+| hd_chan DVDD detector | ss_hot | flip_off_v | 1.042 |  |  |
+| hd_chan DVDD detector | ss_hot | out_max_v | 7.459e-08 |  |  |
+| hd_chan DVDD detector | ss_hot | margin_v | 0.1327 | at least 0.1 V | yes |
+| hd_chan DVDD detector | ff_cold | release_v | 1.297 | well below 1.65 V | yes |
+| hd_chan DVDD detector | ff_cold | flip_in_v | 1.097 |  |  |
+| hd_chan DVDD detector | ff_cold | flip_off_v | 1.099 |  |  |
+| hd_chan DVDD detector | ff_cold | out_max_v | 5.211e-07 |  |  |
+| hd_chan DVDD detector | ff_cold | margin_v | 0.1973 | at least 0.1 V | yes |

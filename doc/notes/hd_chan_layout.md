@@ -92,5 +92,4 @@ The first floorplan stacked the three logic stacks north of one another in a rec
 
 ## Open points
 
-- build/lvs/ is not made by `make layout`, so a fresh copy of the project needs `sh layout/lvs_copies.sh` before lvs until the wire loads leave cells/ and the schematic entry points at cells/ again.
-- The figures above are wiring capacitance only. The deadtime rows on the drawn cell need the merged extraction and were not run here.
+Both points that stood here when the layout was first drawn are closed: the wire loads left cells/, so LVS in signoff/hd_chan.toml compares the layout with cells/ itself (build/lvs/ and its copy script are gone), and the dead-time rows run on the merged extraction in CI (figures in the README).

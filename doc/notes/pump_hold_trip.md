@@ -32,7 +32,7 @@ The 3:1 copy let go only 0.09 V below the lowest DVDD of the specification (1.65
 ## Test
 
 - benches/hold.spice: hd_pump with every shifter preset against its input, DVDD ramping over 20 us with PVDD up, then falling. It prints release_v (DVDD where ready rises), flip_v (highest DVDD at which a shifter's first latch flips), margin_v (their difference), again_v (DVDD where ready falls again) and pvdd_ua. Own row sequence_hold_margin (at least 0.1 V) at every corner in CI, and row hold_margin in the crossings configuration.
-- benches/hold_chan.spice: the same for hd_chan's detector, on the schematic, from `make crossings`.
+- benches/hold_chan.spice: the same for hd_chan's detector, on the schematic, from `make crossings`; it is not in CI, because the drawn cell's inner nets have other names.
 - The sequence bench at ss_cold, ss_hot and ff_cold again by `make sequence-corners`; the figures are in the README.
 
 | Crossing (hold bench, kept sizes) | release_v | flip_v | margin_v | again_v | pvdd_ua |
@@ -46,4 +46,4 @@ The 3:1 copy let go only 0.09 V below the lowest DVDD of the specification (1.65
 | ff_cold_pvdd_low | 1.200 | 1.033 | 0.167 | 1.136 | 17.8 |
 | dvdd_low | 1.409 | 1.107 | 0.302 | 1.313 | 23.5 |
 
-Runs of 23 December, `signoff sim benches/crossings/crossings.toml hold --corner C --samples 0 -j 1`, schematic, seed 1.
+Runs of 23 December, `signoff sim benches/crossings/crossings.toml hold --corner C --samples 0 -j 1`, schematic, seed 1. `make crossings` with the two hold benches then ran all 16 points of doc/crossings.md: the pump's margin spans 0.153 V (slow_cold) to 0.366 V, the release 1.20 to 1.47 V; the channel's detector spans 0.080 V (slow_cold) to 0.232 V, under 0.1 V at two points (listed in signoff/pending as hd_chan_detector_margin).
