@@ -19,8 +19,8 @@ Xlsoft1 soft1 soft1a soft1ab dvdd pvddp vnegp gndp hd_ls
 * pull-up's saturation current from PVDD while DVDD is up, and nothing while DVDD is missing.
 XNhold hold dvdd gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XPhold hold gndp pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=0.52 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
-* Hysteresis: once ready, a half-strength pull-down joins, so DVDD must fall well below the release point
-* before the hold acts again, and a dip of DVDD near its lowest value does not stop the pump.
+* Hysteresis: once ready, a half-strength pull-down joins, so the hold acts again only 0.06 to 0.11 V of DVDD
+* below its release point (hold bench at 16 crossings), and a slow ramp of DVDD cannot make it chatter.
 XNhys hold dvdd hys gndp sky130_fd_pr__nfet_g5v0d10v5 l=1 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XNhyss hys ready gndp gndp sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=0.42 nf=1 ad=0.122 as=0.122 pd=1 ps=1
 XPhold1 ready hold pvddp pvddp sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
