@@ -11,17 +11,27 @@ OTHER_CORNERS := ss_cold ss_hot ff_cold
 ALL_CORNERS := tt $(OTHER_CORNERS)
 RUN := sh benches/run_benches.sh $(BENCH_CONFIG)
 
-.PHONY: all build cosim layout extract bench-config settle typical pvdd-corners sequence-corners \
+.PHONY: all build cosim model flow layout extract bench-config settle typical pvdd-corners sequence-corners \
     isolation-corners crossings test unit rtl-test signoff pending tone-codes layout-plot clean
 
 all: build
 
 # BUILD
 # The logic images, and the logic outputs that the transistor benches replay (build/stim)
-build: cosim
+build: cosim model
 
 cosim:
 	sh benches/cosim/build.sh
+
+# The behavioural model in Verilator, and the -60 dBFS 1 kHz tone that its bench plays (20 ms of settling
+# and 0.5 s recorded, 800000 carriers)
+model:
+	sh model/build.sh
+	python3 model/modulator.py tone --frequency 1000 --level -60 --samples 1600000 --output build/model/tone_m60_1k.txt
+
+# The PWM logic through the stock ORFS flow, timed at its slow and fast corners (build/flow)
+flow:
+	sh flow/run.sh
 
 # The drawn channel: GDS from its script, then Magic's extraction with the parallel fingers merged
 layout:
@@ -86,6 +96,7 @@ pending:
 # GENERATED FILES
 tone-codes:
 	python3 model/modulator.py tone --frequency 12000 --level -1.5 --samples 280 --invert-right --output tests/cases/tone_12k_codes.txt
+	python3 model/modulator.py tone --frequency 10000 --level 0 --samples 640 --invert-right --output tests/cases/logic_tone_codes.txt
 
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd input=build/layout/hd_chan.gds -rd output=doc/hd_chan_layout.png \

@@ -1,0 +1,7 @@
+# REPAIR AFTER THE TREE
+set ::clock_tree_built 1
+read_sdc $::env(HD_PWM_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
