@@ -11,7 +11,7 @@ OTHER_CORNERS := ss_cold ss_hot ff_cold
 ALL_CORNERS := tt $(OTHER_CORNERS)
 RUN := sh benches/run_benches.sh $(BENCH_CONFIG)
 
-.PHONY: all build cosim model flow layout extract bench-config settle typical pvdd-corners sequence-corners \
+.PHONY: all build cosim model flow model-records datasheet-plots layout extract bench-config settle typical pvdd-corners sequence-corners \
     isolation-corners crossings test unit rtl-test signoff pending tone-codes layout-plot clean
 
 all: build
@@ -97,6 +97,20 @@ pending:
 tone-codes:
 	python3 model/modulator.py tone --frequency 12000 --level -1.5 --samples 280 --invert-right --output tests/cases/tone_12k_codes.txt
 	python3 model/modulator.py tone --frequency 10000 --level 0 --samples 640 --invert-right --output tests/cases/logic_tone_codes.txt
+
+# LONG MODEL RECORDS AND DATASHEET PLOTS
+# From the model bench's characterisation at tt in a run folder of signoff (MODEL_RUN), and the CI figures of
+# commit 8e5ff2f at tt that the plots mark (idle power, output bench); doc/datasheet.md names the runs.
+MODEL_RUN ?= build/signoff/headdrive/spec/model/tt
+
+model-records: model
+	python3 model/records.py --parameters $(MODEL_RUN)/model_parameters.txt --noise $(MODEL_RUN)/noise/noise.txt \
+	    --work build/records/model --doc doc/model_records.md --plot doc/model_spectrum.png
+
+datasheet-plots: model
+	python3 doc/plots.py --parameters $(MODEL_RUN)/model_parameters.txt --noise $(MODEL_RUN)/noise/noise.txt \
+	    --idle-mw 7.70 --transistor-pos-v 1.45312 --transistor-neg-v 1.35977 --transistor-efficiency-pct 91.9 \
+	    --make-startup --work build/plots --out doc
 
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd input=build/layout/hd_chan.gds -rd output=doc/hd_chan_layout.png \

@@ -24,7 +24,8 @@ First review
      - high
      - S2 in its own isolated p-well tied to CFN; every switch sized at ss_cold and ss_hot.
      - output_negative at every corner: 1.22 V at ss_hot, 1.25 V at ss_cold (met, schematic). The
-       pump's own output-resistance bench is not part of sign-off yet.
+       model bench prints the pump's output resistance at every corner, 1.23 to 1.65 ohm, and holds
+       it to 1.8 ohm at ss_cold and ss_hot (own row model_pump_rout, met).
    * - R2
      - Pin loops of 0.32 ohm made a 1.5 ohm pump need 7 to 9 mW of gate drive, so idle reached 9.6 to
        11.8 mW.
@@ -72,7 +73,7 @@ First review
      - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.
      - medium
      - .noise on the filter and earpiece alone plus 4kTR of the characterised on-resistances.
-     - Model bench (not built yet).
+     - Model bench: network_noise_estimate_nv is finite at every corner, 12.8 to 15.2 nV A-weighted.
    * - R9
      - Pump gate charge at tick 32 dips the channel rails about 0.45 V and moves a channel edge about 1 ns.
      - medium
@@ -89,7 +90,7 @@ First review
      - Shared pins and body-diode conduction cost about 30 mV more than the output budget held.
      - medium
      - Budget carries these terms; GND and PVDD double bonded; the model conducts through the body diodes.
-     - output rows at every corner (met); model_agreement (not built yet).
+     - output rows at every corner (met); model_agreement 0.10 to 0.62% at the four corners (met).
 
 Second review
 -------------

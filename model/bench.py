@@ -37,6 +37,10 @@ class BenchError(Exception):
     pass
 
 
+class UnsettledError(BenchError):
+    """The output deck ran but found its outputs drifting from a stale settled start."""
+
+
 def fail(message):
     raise BenchError(message)
 
@@ -118,6 +122,10 @@ def run_deck(name, deck, work, header, netlist, wanted, extra_lines=()):
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     output = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
+        drift = re.search(r"^output: the outputs drift ([0-9.]+) mV", output, re.MULTILINE)
+        if drift:
+            raise UnsettledError(f"{name}: the outputs drift {drift.group(1)} mV across the window, so the "
+                                 f"settled table does not fit this circuit (see {folder / 'run.log'})")
         fail(f"{name}: ngspice exited with {result.returncode} (see {folder / 'run.log'})")
     figures = {}
     for line in output.splitlines():
@@ -220,7 +228,16 @@ def main():
     noise_v = audio.noise_a_rms(*audio.read_noise_table(noise_folder / "noise.txt"))
 
     # TRANSISTOR OUTPUT
-    transistor, output_cpu = run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT)
+    # A circuit that no longer fits the settled table (a planted fault, say) leaves the transistor output
+    # unmeasured: the bench then prints the characterisation and dr_db but no agreement, so that row fails.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        transistor, output_cpu = run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT)
+        unsettled = None
+    except UnsettledError as error:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        transistor, unsettled = None, str(error)
+        output_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
     # MODEL
     settings = {
@@ -239,8 +256,9 @@ def main():
     negative, negative_cpu = dc_output(work, "model_negative", settings, (2, 3))
     model_pos = float(positive.min())
     model_neg = float(-negative.max())
-    agree, worst_sign = audio.agreement_pct({"pos": model_pos, "neg": model_neg},
-                                            {"pos": transistor["pos_v"], "neg": transistor["neg_v"]})
+    if transistor:
+        agree, worst_sign = audio.agreement_pct({"pos": model_pos, "neg": model_neg},
+                                                {"pos": transistor["pos_v"], "neg": transistor["neg_v"]})
     rate, tone, tone_cpu = run_model(work, "model_tone", settings, TONE_CODES, TONE_SETTLE, TONE_CARRIERS)
     channels = [audio.tone_figures(tone[:, column], rate, TONE_HZ, TONE_DBFS, extra_noise_v=noise_v)
                 for column in range(2)]
@@ -257,11 +275,8 @@ def main():
         "ron_n_ohm": channel["ron_n"],
         "pump_rout_ohm": pump["rout_ohm"],
         "network_noise_estimate_nv": 1e9 * noise_v,
-        "transistor_pos_v": transistor["pos_v"],
-        "transistor_neg_v": transistor["neg_v"],
         "model_pos_v": model_pos,
         "model_neg_v": model_neg,
-        "agree_pct": agree,
         "dr_db": min(figure["dr_db"] for figure in channels),
         "dr_left_db": channels[0]["dr_db"],
         "dr_right_db": channels[1]["dr_db"],
@@ -273,10 +288,16 @@ def main():
         "output_cpu_s": output_cpu,
         "model_cpu_s": positive_cpu + negative_cpu + tone_cpu,
     }
+    if transistor:
+        figures.update(transistor_pos_v=transistor["pos_v"], transistor_neg_v=transistor["neg_v"], agree_pct=agree)
     figures["cpu_s"] = sum(value for key, value in figures.items() if key.endswith("_cpu_s"))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    print(f"agreement: worse sign {worst_sign}; dr_db holds the output-network noise, an estimate from .noise")
+    if transistor:
+        print(f"agreement: worse sign {worst_sign}")
+    else:
+        print(f"model: no agreement figure: {unsettled}", file=sys.stderr)
+    print("dr_db holds the output-network noise, an estimate from .noise")
     return 0
 
 

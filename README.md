@@ -39,10 +39,14 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | sequence_inrush (own) | peak_ma, mA | at most 500 | 200 | 149 (c) | 152 (c) | 260 (c) | extracted channel | sequence |
 | sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.164 | -0.187 (c) | -0.160 (c) | -0.194 (c) | extracted channel | sequence |
 | sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 85 to 211 s |
-| logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 | | | | logic (RTL) | logic (Icarus), seconds |
+| logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (20779 checks) | | | | logic (RTL) | logic (Icarus), 14 s |
 | drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 8826 fF | | | | layout | signoff/hd_chan.toml |
-| dynamic_range, model_agreement | dr_db, agree_pct | 90 dB, 2% | not built | | | | model | model |
-| setup_slack, hold_slack, route_violations | | | not built | | | | | flow |
+| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, CPU_MODEL |
+| model_agreement | agree_pct, % | at most 2 | 0.24 | 0.30 | 0.62 | 0.10 | model against extracted channel | model |
+| model_pump_rout (own) | pump_rout_ohm, ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic | model |
+| model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted channel | model |
+| setup_slack, hold_slack | ns | at least 0 | 3.271, 0.209 | | | | ORFS, slow and fast corners, 5% derate | flow, about 2 minutes on 2 cores |
+| route_violations | violations | 0 | 0 | | | | ORFS, routed | flow |
 
 (c) From `make pvdd-corners`, `make sequence-corners` and `make isolation-corners` (`signoff sim` at that corner) on 23 December, on the circuit of commit af3bcda before it was committed, not from CI, which holds these own rows at tt (and the isolation steps at tt and ss_hot) only. The sequence run at ss_hot was repeated once the configuration declared hold_peak_ua as printed in uA (signoff had refused 0.46 as lacking its unit's prefix).
 
@@ -55,6 +59,12 @@ The mid-code isolation rows are unmet and listed in `signoff/pending`, with thei
 The pump's DVDD hold was redrawn after `make sequence-corners` missed sequence_inrush (899 mA) and sequence_cfn_margin (-0.868 V) at ff_cold: it let go before the shifters had left their states from before DVDD (`doc/notes/pump_hold_trip.md`). The hold bench now holds the order at every corner, and `doc/crossings.md` gives it at 16 points.
 
 The drawn channel covers 24,138 um2 (163.2 by 147.9 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 8.8 pF of wiring. The block benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
+
+## Model
+
+The behavioural model (`doc/notes/model.md`) is real-number SystemVerilog driven by hd_pwm itself. It runs in Verilator rather than Icarus, because the dynamic-range tone is 51 million master clocks: Verilator takes about 20 s of one core for it, while Icarus 13 ran the same sources at 85 us a clock, over an hour. The model bench (`model/bench.py`, bench model) characterises the drawn channel's edge delays, dead times, body-diode drop and on-resistances and the pump's output resistance at its corner, runs the output deck on transistors, estimates the output network's noise with .noise, and then runs the model for 20 ms of settling and 0.5 s of a -60 dBFS 1 kHz tone. The output-network noise in dr_db is an estimate (13.9 nV A-weighted at tt), because ngspice has no periodic noise analysis. The figures are in `doc/datasheet.md`.
+
+The logic bench checks hd_pwm against the model's own edge equations (`model/hd_pwm_edges.sv`) at every clock over a tone from the modulator at five offsets, every offset, clipping, the soft sequence, and en and pvdd_ok at every position of the carrier. The flow script times hd_pwm after routing at the slow and fast corners with a 5% derate.
 
 ## Sign-off
 
@@ -77,7 +87,9 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | `make settle` | one pass of the settled-state table `benches/settled.spice` at the four corners; two passes follow a change of the circuit (`doc/notes/settled_start.md`) |
 | `make pvdd-corners`, `make sequence-corners`, `make isolation-corners` | the own rows that CI holds at fewer corners, at the others |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`) |
-| `make layout-plot`, `make tone-codes` | the committed layout picture and tone code file, each from its generator |
+| `make model`, `make flow` | the behavioural model's Verilator image and its -60 dBFS tone; hd_pwm through the ORFS flow |
+| `make model-records`, `make datasheet-plots` | the model's long records (`doc/model_records.md`) and the datasheet's plots, from the model bench's folder of a sign-off run (`MODEL_RUN`) |
+| `make layout-plot`, `make tone-codes` | the committed layout picture and the tone code files, each from its generator |
 
 ## Layout of the repository
 
@@ -87,9 +99,10 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | layout/ | the gdstk script that draws hd_chan, the finger-merging script and the extraction configuration |
 | rtl/ | hd_pwm, the asymmetric PWM generator |
 | benches/ | ngspice decks, the shared board parts, the settled-state table and its generator, the logic recorder and d_cosim wrapper, measure.py, and the crossing runs |
-| model/ | the third-order multi-bit modulator |
+| model/ | the third-order multi-bit modulator, the real-number model of the channels and the rail, its edge equations, its bench and its records, and the audio measurements |
+| flow/ | the ORFS flow script of hd_pwm with its configuration and constraints |
 | tests/ | unit tests, the RTL bench, the planted logic, circuit and layout faults, and the code files in tests/cases/ |
-| doc/ | the design review table, the crossing figures, the layout picture and the design notes |
+| doc/ | the datasheet with its plots and their script, the model records, the design review table, the crossing figures, the layout picture and the design notes |
 | signoff/ | the two configurations, the copied limits and the pending list |
 
 The logic runs in the transistor benches as a recorded stimulus. `benches/cosim/build.sh` runs hd_pwm in Icarus with the bench's code file and writes its outputs as PWL sources in `build/stim/`, which the deck replays through kit sc_hd buffers. The same RTL also runs inside ngspice through d_cosim (`benches/cosim_check.spice`). The whole-circuit decks do not use d_cosim, because Icarus cannot step back when ngspice rejects a time step, and the resulting errors void a run (see `doc/notes/cosim_rollback.md`). The logic's only input from the analog part is pvdd_ok from the PVDD-present detector hd_pdet. Every bench but two records it as high throughout, with PVDD up from the start. The two PVDD-order benches (pvdd_late, pvdd_drop) record it switching at a chosen time, and each fails its run unless the real detector in the transistor circuit switches inside the same sample window of the logic, so that the recorded logic is the one that the circuit would have made.

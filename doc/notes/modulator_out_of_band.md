@@ -17,3 +17,7 @@ Triangular dither of +-0.5 code is added ahead of the rounding, inside the loop,
 ## Run
 
 `python3 model/modulator.py figures --bin 129` then gave an out-of-band noise peak of -65.40 dB and a highest bin of -58.66 dB, with an in-band SQNR of 117.3 dB. test_out_of_band_noise_below_60_db covers both tones.
+
+## Later trial
+
+Gentler noise transfer functions were tried once more at full scale and bin 21 (out-of-band gain 1.35, 1.25 and 1.2 in place of 1.5, the modulator otherwise unchanged, in a scratch copy). The highest bin came out at -58.6, -59.7 and -59.0 dB, the 32-bin peak at -66.4 to -66.9 dB, and the in-band SQNR fell from 117.6 dB to 110.3, 103.0 and 99.5 dB. None met -60 dB bin by bin, so the gain stays at 1.5.

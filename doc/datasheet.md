@@ -1,0 +1,123 @@
+# ikaheaddrive datasheet
+
+ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY130 mobile audio codec. An asymmetric PWM generator turns each pair of 64x sigma-delta codes into the two edges of one 1.536 MHz carrier. Two power channels switch each output between PVDD and VNEG, and one inverting charge pump on an external flying capacitor makes VNEG near -PVDD, so the outputs swing about ground into 32 ohm earpieces through an external LC filter.
+
+```
+ codes ──► hd_pwm (RTL, DVDD) ──pwm_l, off──► hd_chan L: hd_ls ─► hd_drv ─► hd_stage ─► OUTL ─ 22 uH ─┬─ 32 ohm
+ clk 98.304 MHz      │        ──pwm_r, off──► hd_chan R (same)                         OUTR ─ ...      └─ 1 uF
+ offset[4:0] ────────┤        ──pump_clk───► hd_nov ─► hd_pump (S1..S4, shifters, interlock, soft segments)
+ en ─────────────────┤        ──soft[1:0]──►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
+ pvdd_ok ◄───────────┘◄── hd_pdet (PVDD present) ◄── PVDD                      VNEG ─┘ (channels, joined at the capacitor)
+```
+
+Full scale is 59 of 64 ticks high (modulation 0.84) and its negative is 5 ticks. The right channel runs the same carrier offset[4:0] ticks later, 16 by default, so its edges stay clear of the left channel's and of the pump's.
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| dvdd, gnd | supply | 1.8 V core supply for the logic, the clock generator and the shifters' inputs |
+| pvdd | supply | channel power supply, double bonded |
+| vneg | supply | channel negative rail, joined to vnegp at the hold capacitor |
+| pvddp, gndp, vnegp | supply | the pump's own supply, ground (double bonded) and output (double bonded) |
+| cfp, cfn | analog | 1 uF flying capacitor, double bonded |
+| outl, outr | output | switch nodes to the LC filters |
+| pwm_l, pwm_r, off, pump_clk, soft[1:0], en | input | from hd_pwm through kit sc_hd buffers |
+| pvdd_ok | output | PVDD present, to hd_pwm |
+
+hd_pwm (rtl/hd_pwm.sv) has clk, rst_n, en, pvdd_ok, offset[4:0], left_a[5:0], left_b[5:0], right_a[5:0], right_b[5:0], take, pwm_l, pwm_r, off, pump_clk, soft[1:0], clip and clip_clear. Each channel latches its pair at the start of its own carrier, and a code above 32 is used as 32 and sets the sticky clip flag.
+
+## Operating conditions
+
+| Parameter | Range |
+| --- | --- |
+| PVDD, DVDD | 1.65 to 1.95 V, independent, either first |
+| Temperature | -20 to 85 C |
+| Master clock | 98.304 MHz (64 ticks a 1.536 MHz carrier, Fs 48 kHz) |
+| Load | 32 ohm in series with 20 uH, through 22 uH (0.25 ohm DCR, Q 20 at 1.536 MHz) and 1 uF (10 mohm ESR) |
+| Pump capacitors | 1 uF flying, 2.2 uF hold, each 10 mohm ESR and 0.4 nH ESL |
+
+Nothing is trimmed, so every figure is untrimmed.
+
+## Figures
+
+Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit 8e5ff2f, on 23 December, unless marked. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output at 59 ticks, V | at least 1.10 (stretch 1.20) | 1.453 | 1.334 | 1.326 | 1.586 | extracted |
+| Output at 5 ticks, magnitude, V | at least 1.10 (stretch 1.20) | 1.360 | 1.247 | 1.216 | 1.495 | extracted |
+| Efficiency at 59 ticks, % | at least 75 | 91.9 | | | | extracted |
+| Isolation, 32 to 59 ticks, ns | at most 0.5 | 0.316 | 0.437 | 0.418 | 0.074 | extracted |
+| Isolation, 32 to 48 ticks (own row), ns | at most 0.5 | 0.387 | 0.422 (a) | **0.623, unmet** | 0.252 (a) | extracted |
+| Isolation, 32 to 16 ticks (own row), ns | at most 0.5 | **0.735, unmet** | no figure (a) | **1.315, unmet** | 0.475 (a) | extracted |
+| Dead time, shortest, ns | at least 0.5 | 1.337 | 1.576 | 1.774 | 1.104 | extracted |
+| Dead time, longest, ns | at most 4.0 | 1.525 | 1.765 | 2.064 | 1.197 | extracted |
+| Dead time over 20 mismatch samples, ns | 0.5 to 4.0 | 1.326 to 1.538 | | | | extracted |
+| Dead time in the first carriers (own row), ns | at least 0.5 | 4.673 | 7.548 | 7.257 | 2.981 | extracted |
+| Start-up, enable to VNEG at 90%, us | at most 150 | 31.8 | 32.2 | 34.1 | 27.9 | extracted |
+| Idle power, both channels at 32 ticks, mW | at most 10 | 7.70 | | | | extracted |
+| Tone power into each earpiece, -1.5 dBFS, mW | at least 10 | 28.81 | 24.24 | 23.48 | 34.58 | extracted |
+| Dynamic range, A-weighted, -60 dBFS, 1 kHz, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, with an estimated network noise |
+| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.24 | 0.30 | 0.62 | 0.10 | model and extracted |
+| Pump output resistance at 66 mA (own row), ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic |
+| Output PMOS, NMOS on-resistance (own rows), ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted |
+| CFN below VNEGP at 5 ticks (own row), V | at least -0.3 | -0.142 | -0.163 | -0.116 | -0.153 | extracted |
+| Pump hold margin over its shifters (own row), V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic |
+| PVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 409, -0.188 | 356, -0.197 (a) | 309, -0.157 (a) | 480, -0.193 (a) | extracted |
+| PVDD dropout, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 194, -0.171 | 193, -0.220 (a) | 98, -0.135 (a) | 249, -0.216 (a) | extracted |
+| DVDD late, hold current, uA (own row) | at most 1000 | 1.58 | 1.32 (a) | 0.46 (a) | 1.66 (a) | extracted |
+| DVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 200, -0.164 | 149, -0.187 (a) | 152, -0.160 (a) | 260, -0.194 (a) | extracted |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL (Icarus) |
+| Setup slack, hold slack at 98.304 MHz, ns | at least 0 | 3.271, 0.209 | | | | ORFS flow, slow and fast corners, 5% derate |
+| Routed DRC and antenna violations | 0 | 0 | | | | ORFS flow |
+
+(a) From `make pvdd-corners`, `make sequence-corners` and `make isolation-corners` on 23 December on the circuit of commit af3bcda, which this commit does not change; CI holds these own rows at tt (the isolation steps at tt and ss_hot). At ss_cold the 32 to 16 isolation run stops with ngspice's "Timestep too small" and gives no figure.
+
+The unmet rows and every open item are listed in `signoff/pending`. The mid-code isolation misses come from the stepped channel's current through VNEG, which moves the idle channel's soft edges (`doc/notes/isolation_ss_hot.md`).
+
+The output-network noise in the dynamic range is an estimate: ngspice has no periodic noise analysis, so .noise of the filter and earpiece behind the characterised on-resistance (its 4kTR) gives 13.9 nV A-weighted at tt and 12.8 to 15.2 nV at the other corners, about 42 dB below the model's own noise of 1.8 uV at -60 dBFS. The dynamic range is therefore set by the modulator and the PWM, and the transistors' noise in transient is not modelled.
+
+## Model parameters
+
+The model bench characterises these at every corner on the extracted channel and the pump schematic (`doc/notes/model.md`).
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| PWM rise to NMOS gate off, ns | 3.737 | 4.339 | 4.943 | 2.966 |
+| Dead time at the rising edge, ns | 1.428 | 1.672 | 1.890 | 1.152 |
+| PWM fall to PMOS gate off, ns | 3.370 | 4.081 | 4.392 | 2.716 |
+| Dead time at the falling edge, ns | 1.506 | 1.724 | 2.053 | 1.165 |
+| Body-diode excursion over the dead time, V | 0.868 | 0.929 | 0.896 | 0.868 |
+| Transistor output at 59 / 5 ticks, V | 1.453 / 1.360 | 1.335 / 1.246 | 1.326 / 1.216 | 1.586 / 1.495 |
+| Model output at 59 / 5 ticks, V | 1.453 / 1.363 | 1.331 / 1.246 | 1.318 / 1.223 | 1.585 / 1.496 |
+
+## Model records
+
+The records that are too long for CI run the model with the parameters characterised at tt (`make model-records`, results in `doc/model_records.md`). THD+N, A-weighted, is -54.9 dB at -60 dBFS, best at -40 dBFS (-71.4 dB) and -34.1 dB at 0 dBFS. Two effects set the large-signal distortion, and neither is bounded by the specification.
+
+- The pump's output resistance drops only the negative half of the swing (1.453 V at 59 ticks against 1.363 V at 5 in the model at tt), which gives even order: the second harmonic is 35 dB below a 0 dBFS tone.
+- Near pair sums of 24 and 40 the mean load current passes the peak of the 25 mA ripple, so one edge turns from soft to hard and the pulse loses about a dead time. The model's output steps by 41 to 43 mV there against 52 to 54 mV elsewhere, which gives odd order once the signal crosses those codes (the third harmonic is -39.5 dB at -10 dBFS and -88 dB at -20 dBFS). The dynamic range stays between 114.55 and 115.01 dB over every channel offset from 0 to 31.
+
+The modulator's out-of-band noise peak, for a full-scale tone in a 65536-point Hann-windowed spectrum of the codes at 3.072 MHz (bins of 46.9 Hz), is -65.4 dB averaged over 32 bins, and its highest single bin is -58.5 dB against the specification's -60 dB, which stays listed as unmet.
+
+## Area
+
+| Block | Area, mm2 | Source |
+| --- | --- | --- |
+| hd_chan, each of two | 0.0241 (163.2 by 147.9 um) | drawn, hd_chan.area_um2 from signoff |
+| hd_pump | 0.41 | estimate: device area 0.238 mm2 times 1.71, the drawn channel's ratio of cell to device area |
+| hd_nov, hd_pdet | under 0.001 | estimate from their kit cells and devices |
+| On-chip decoupling | 3.10 (5.2 nF of MIM) | estimate from the MIM capacitors of hd_top: 1 nF on each channel rail, 2 nF on each pump rail, 0.2 nF on DVDD |
+
+Device area is each MOSFET's gate area plus its drain and source areas. The MIM capacitors lie between metal 3 and metal 4, so they can be placed over the pump and the channels; side by side the IP would take about 3.6 mm2, and with the capacitors over the devices about 3.1 mm2. hd_pwm is 482 kit cells in a core of about 100 by 100 um from the ORFS flow.
+
+## Plots
+
+The plots are made by `doc/plots.py` (`make datasheet-plots`) from the runs that each caption names, and `doc/hd_chan_layout.png` by `make layout-plot`.
+
+- `doc/datasheet_output.png`: DC output against code at tt, from model DC runs, with the two transistor points of the output bench.
+- `doc/datasheet_efficiency.png`: efficiency against output power at tt, an estimate from the model's DC points with the idle bench's 7.7 mW and the conduction and pump losses added, against the transistor point of 91.9% at 59 ticks, where the estimate reads 91.5%. The pump's loss is charged on each channel's current while its NMOS is on, so the codes below mid-scale, which the pump carries, are the less efficient.
+- `doc/datasheet_vneg_startup.png`: VNEG after enable at tt on transistors, a rerun of the start-up bench's run folder with its waveform written.
+- `doc/datasheet_spectrum.png`: the model's spectrum at -60 dBFS and 1 kHz at tt.
+- `doc/hd_chan_layout.png`: the drawn channel.
