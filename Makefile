@@ -100,7 +100,7 @@ tone-codes:
 
 # LONG MODEL RECORDS AND DATASHEET PLOTS
 # From the model bench's characterisation at tt in a run folder of signoff (MODEL_RUN), and the CI figures of
-# commit 8e5ff2f at tt that the plots mark (idle power, output bench); doc/datasheet.md names the runs.
+# commit 55e5892 at tt that the plots mark (idle power, output bench); doc/datasheet.md names the runs.
 MODEL_RUN ?= build/signoff/headdrive/spec/model/tt
 
 model-records: model

@@ -12,36 +12,36 @@ ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY1
 
 ## Results
 
-The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit af3bcda with an empty HOME, on 23 December: 17.0 minutes on 8 cores, and 100.2 core-minutes of ngspice analysis over 64 runs (the sum of the CPU column), within the 240 of the budget. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
+The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit 55e5892 with an empty HOME, on 23 December: 37.2 minutes on 8 cores, and 206 core-minutes of ngspice analysis over 70 bench runs (the sum of the CPU column), within the 240 of the budget. The circuit is that of commit af3bcda, whose CI run gave the same figure for every row. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once; for the model bench it is the CPU time of its four ngspice runs, and its Verilator runs add 18 to 20 s.
 
 | Row | Figure, unit | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.453 | 1.334 | 1.326 | 1.586 | extracted channel | output, 99 to 103 s |
+| output_positive | pos_v, V | at least 1.10 | 1.453 | 1.334 | 1.326 | 1.586 | extracted channel | output, 191 to 218 s |
 | output_negative | neg_v, V | at least 1.10 | 1.360 | 1.247 | 1.216 | 1.495 | extracted channel | output |
 | efficiency | eff_pct, % | at least 75 | 91.9 | | | | extracted channel | output |
 | output_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.142 | -0.163 | -0.116 | -0.153 | extracted channel | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.316 | 0.437 | 0.418 | 0.074 | extracted channel | isolation, 318 to 350 s |
-| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.387 | 0.422 (c) | **0.623, unmet** | 0.252 (c) | extracted channel | isolation_48, 302 to 306 s |
-| isolation_16 (own) | shift_ns, ns | at most 0.5 | **0.735, unmet** | no figure (c, d) | **1.315, unmet** | 0.475 (c) | extracted channel | isolation_16, 296 to 314 s |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.337 | 1.576 | 1.774 | 1.104 | extracted channel | deadtime, 18 to 21 s |
+| isolation | shift_ns, ns | at most 0.5 | 0.316 | 0.437 | 0.418 | 0.074 | extracted channel | isolation, 621 to 728 s |
+| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.387 | 0.422 (c) | **0.623, unmet** | 0.252 (c) | extracted channel | isolation_48, 533 to 543 s |
+| isolation_16 (own) | shift_ns, ns | at most 0.5 | **0.735, unmet** | no figure (c, d) | **1.315, unmet** | 0.475 (c) | extracted channel | isolation_16, 550 to 554 s |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.337 | 1.576 | 1.774 | 1.104 | extracted channel | deadtime, 21 to 30 s |
 | dead_time_max | max_ns, ns | at most 4.0 | 1.525 | 1.765 | 2.064 | 1.197 | extracted channel | deadtime |
 | dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.326 to 1.348, 1.513 to 1.538 | | | | extracted channel | deadtime at tt |
-| channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.333 | 1.579 | 1.763 | 1.108 | extracted channel | deadtime, 18 to 20 s |
-| dead_time_start (own) | min_ns, ns | at least 0.5 | 4.673 | 7.548 | 7.257 | 2.981 | extracted channel | deadtime_start, 22 to 24 s |
-| startup | t90_us, us | at most 150 | 31.8 | 32.2 | 34.1 | 27.9 | extracted channel | startup, 184 to 215 s |
-| idle_power | power_mw, mW | at most 10 | 7.70 | | | | extracted channel | idle, 19 s |
-| function_typical, function | power_mw, mW | at least 10 | 28.81 | 24.24 | 23.48 | 34.58 | extracted channel | tone, 120 to 140 s |
-| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 409 | 356 (c) | 309 (c) | 480 (c) | extracted channel | pvdd_late, 114 s |
+| channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.333 | 1.579 | 1.763 | 1.108 | extracted channel | deadtime, 23 to 42 s |
+| dead_time_start (own) | min_ns, ns | at least 0.5 | 4.673 | 7.548 | 7.257 | 2.981 | extracted channel | deadtime_start, 29 to 35 s |
+| startup | t90_us, us | at most 150 | 31.8 | 32.2 | 34.1 | 27.9 | extracted channel | startup, 347 to 404 s |
+| idle_power | power_mw, mW | at most 10 | 7.70 | | | | extracted channel | idle, 36 s |
+| function_typical, function | power_mw, mW | at least 10 | 28.81 | 24.24 | 23.48 | 34.58 | extracted channel | tone, 181 to 200 s |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 409 | 356 (c) | 309 (c) | 480 (c) | extracted channel | pvdd_late, 155 s |
 | pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.188 | -0.197 (c) | -0.157 (c) | -0.193 (c) | extracted channel | pvdd_late |
-| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 194 | 193 (c) | 98 (c) | 249 (c) | extracted channel | pvdd_drop, 187 s |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 194 | 193 (c) | 98 (c) | 249 (c) | extracted channel | pvdd_drop, 237 s |
 | pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.171 | -0.220 (c) | -0.135 (c) | -0.216 (c) | extracted channel | pvdd_drop |
-| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 1.58 | 1.32 (c) | 0.46 (c) | 1.66 (c) | extracted channel | sequence, 83 s |
+| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 1.58 | 1.32 (c) | 0.46 (c) | 1.66 (c) | extracted channel | sequence, 116 s |
 | sequence_inrush (own) | peak_ma, mA | at most 500 | 200 | 149 (c) | 152 (c) | 260 (c) | extracted channel | sequence |
 | sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.164 | -0.187 (c) | -0.160 (c) | -0.194 (c) | extracted channel | sequence |
-| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 85 to 211 s |
+| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 109 to 281 s |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (20779 checks) | | | | logic (RTL) | logic (Icarus), 14 s |
 | drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 8826 fF | | | | layout | signoff/hd_chan.toml |
-| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, CPU_MODEL |
+| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, 315 to 354 s |
 | model_agreement | agree_pct, % | at most 2 | 0.24 | 0.30 | 0.62 | 0.10 | model against extracted channel | model |
 | model_pump_rout (own) | pump_rout_ohm, ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic | model |
 | model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted channel | model |
@@ -52,7 +52,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 
 (d) At ss_cold the isolation_16 run stops at 10.0 us with ngspice's "Timestep too small" at the inner node of the PVDDP pin model, the same in two runs, and gives no figure; it is listed in `signoff/pending`.
 
-CPU of the remaining runs in CI: deadtime 24 runs (4 corners and 20 mismatch samples, 460 s in all), the planted circuit fault's four deadtime runs 70 s, and the drawn cell's own four deadtime runs 75 s. No run took more than 5.8 minutes of one core.
+CPU of the remaining runs in CI: deadtime 24 runs (4 corners and 20 mismatch samples, 625 s in all), the first planted circuit fault's four deadtime runs 124 s, the second fault's two model benches 747 s, and the drawn cell's own four deadtime runs 123 s. The same decks took 1.4 to 2.1 times the CPU of the CI run of af3bcda (17.0 minutes, 100.2 core-minutes), and the isolation runs (up to 12.1 minutes of one core) missed the 10-minute aim for a run; this is listed in `signoff/pending`. The whole run also took longer than the 30 minutes that CI aims at.
 
 The mid-code isolation rows are unmet and listed in `signoff/pending`, with their cause in `doc/notes/isolation_ss_hot.md` and `doc/notes/driver_wiring.md`. The isolation figures carry about 0.07 ns of numerical spread (`doc/notes/simulator_options.md`). The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The startup bench of the same CI run also records peak PVDD source current (407, 355, 308 and 477 mA at tt, ss_cold, ss_hot and ff_cold; through the PVDD pins, with the gate-charge spikes that the board capacitor supplies, 848, 735, 628 and 1079 mA), cfn_margin_v (-0.187, -0.202, -0.159 and -0.230 V), click_v on disable (1.4 to 2.8 mV) and click_on_v, the output step on enable (0.98, 0.88, 0.84 and 1.09 V), which the mute ramp is meant to remove. The tone runs at 12 kHz, where the filter and earpiece pass 1.21 times the power that they pass at 6 kHz (`doc/notes/simulator_options.md`), and gives carrier_mhz = 1.536 at every corner. The loaded dead time is taken with the left channel at 59 ticks and the right at 5; the idle dead time of the earlier deck stays recorded by `benches/deadtime_idle.spice` (`make typical`).
 

@@ -41,7 +41,7 @@ Nothing is trimmed, so every figure is untrimmed.
 
 ## Figures
 
-Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit 8e5ff2f, on 23 December, unless marked. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
+Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit 55e5892, on 23 December, unless marked. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -94,7 +94,7 @@ The model bench characterises these at every corner on the extracted channel and
 
 ## Model records
 
-The records that are too long for CI run the model with the parameters characterised at tt (`make model-records`, results in `doc/model_records.md`). THD+N, A-weighted, is -54.9 dB at -60 dBFS, best at -40 dBFS (-71.4 dB) and -34.1 dB at 0 dBFS. Two effects set the large-signal distortion, and neither is bounded by the specification.
+The records that are too long for CI run the model with the parameters characterised at tt (`make model-records`, results in `doc/model_records.md`, from a `signoff sim` of the model bench at tt whose parameters equal those of the CI run). THD+N, A-weighted, is -54.9 dB at -60 dBFS, best at -40 dBFS (-71.4 dB) and -34.1 dB at 0 dBFS. Two effects set the large-signal distortion, and neither is bounded by the specification.
 
 - The pump's output resistance drops only the negative half of the swing (1.453 V at 59 ticks against 1.363 V at 5 in the model at tt), which gives even order: the second harmonic is 35 dB below a 0 dBFS tone.
 - Near pair sums of 24 and 40 the mean load current passes the peak of the 25 mA ripple, so one edge turns from soft to hard and the pulse loses about a dead time. The model's output steps by 41 to 43 mV there against 52 to 54 mV elsewhere, which gives odd order once the signal crosses those codes (the third harmonic is -39.5 dB at -10 dBFS and -88 dB at -20 dBFS). The dynamic range stays between 114.55 and 115.01 dB over every channel offset from 0 to 31.

@@ -10,6 +10,6 @@ The model reads this as its pump output resistance, which the model bench charac
 | model.model_neg_v, V | 1.246 | 1.185 | 1.223 | 1.150 |
 | model.dr_db | 114.85 | 114.86 | 114.89 | 114.90 |
 
-The clean figures are from the CI run of commit 8e5ff2f, the fault's from the model bench runs inside `signoff run signoff/headdrive.toml --only faults` on the same circuit with the bench change below (that run was stopped after them, before its verdict; the verdict is the CI run's). The fault leaves the dynamic range where it was, since the pump's resistance moves the output's full scale and not its noise.
+The figures are from the CI run of commit 55e5892, which caught the fault (faults: 3 of 3 items passed). The fault leaves the dynamic range where it was, since the pump's resistance moves the output's full scale and not its noise.
 
 The first CI run with this fault did not catch it. The output deck in the model bench starts from the settled table of the clean circuit, and with the weaker pump its outputs drifted 41 to 47 mV across the window, so the deck stopped, the bench exited with an error and signoff counted no figure at all. The bench now treats that drift as a transistor output that it cannot measure: it prints the characterisation and dr_db and leaves out transistor_pos_v, transistor_neg_v and agree_pct, so model_agreement fails for want of a figure and model_pump_rout fails on its value.
