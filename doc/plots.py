@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -33,7 +31,6 @@ STARTUP_CONFIG = "signoff/headdrive.toml"
 VNEG_NODE = "v(xa.vneg)"
 ENABLE_US = 0.5
 DISABLE_US = 80.5
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # PLOTS
 SIZE_IN = (8.0, 4.5)
@@ -109,32 +106,18 @@ def vneg_startup(work, run_folder, make):
         fail(f"{deck}: {len(trans)} tran lines, expected one")
     lines.insert(trans[0] + 1, f"wrdata vneg.txt {VNEG_NODE}")
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     table = folder / "vneg.txt"
     if table.exists():
         table.unlink()
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        fail(f"start-up rerun: ngspice exited with {result.returncode} (see {folder / 'run.log'})")
-    figures = {}
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    for key in ("t90_us", "final_v"):
-        if key not in figures:
-            fail(f"start-up rerun: no {key} in {folder / 'run.log'}")
+    figures, cpu = bench.run_ngspice("start-up rerun", folder, ("t90_us", "final_v"))
     if not table.is_file():
         fail(f"start-up rerun wrote no {table}")
     data = np.loadtxt(table, ndmin=2)
     if data.shape[1] != 2 or len(data) < 100:
         fail(f"{table}: {len(data)} rows of {data.shape[1]} columns, expected time and VNEG")
     return {"time_s": data[:, 0], "vneg_v": data[:, 1], "t90_us": figures["t90_us"], "final_v": figures["final_v"],
-            "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime}
+            "cpu_s": cpu}
 
 
 # PLOTS

@@ -17,11 +17,10 @@ CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # CHARACTERISATION FIGURES
-CHANNEL = ["rise_delay_ns", "rise_dead_ns", "fall_delay_ns", "fall_dead_ns", "diode_v", "ron_p", "ron_n"]
+CHANNEL = ["rise_delay_ns", "rise_dead_ns", "fall_delay_ns", "fall_dead_ns", "ron_p", "ron_n", "diode_v"]
 PUMP = ["rout_ohm"]
 OUTPUT = ["pos_v", "neg_v"]
-SETTINGS = ["vdd", "rise_delay_ns", "rise_dead_ns", "fall_delay_ns", "fall_dead_ns", "ron_p", "ron_n", "diode_v",
-            "pump_rout"]
+SETTINGS = ["vdd", *CHANNEL, "pump_rout"]
 
 # MODEL RUNS
 OFFSET = 16
@@ -40,9 +39,19 @@ class BenchError(Exception):
 class UnsettledError(BenchError):
     """The output deck ran but found its outputs drifting from a stale settled start."""
 
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
 
 def fail(message):
     raise BenchError(message)
+
+
+def child_seconds():
+    """CPU seconds of every finished child process so far; a difference gives one run's."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # DECKS
@@ -114,18 +123,22 @@ def run_deck(name, deck, work, header, netlist, wanted, extra_lines=()):
         title, rest = text.split("\n", 1)
         text = "\n".join([title, *extra_lines, rest])
     (folder / "run.sp").write_text(text)
+    return run_ngspice(name, folder, wanted)
+
+
+def run_ngspice(name, folder, wanted):
+    """Runs folder/run.sp in batch mode and returns its figures and the CPU seconds of its ngspice."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_seconds()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    cpu = child_seconds() - before
     output = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         drift = re.search(r"^output: the outputs drift ([0-9.]+) mV", output, re.MULTILINE)
         if drift:
             raise UnsettledError(f"{name}: the outputs drift {drift.group(1)} mV across the window, so the "
-                                 f"settled table does not fit this circuit (see {folder / 'run.log'})")
+                                 f"settled table does not fit this circuit (see {folder / 'run.log'})", cpu)
         fail(f"{name}: ngspice exited with {result.returncode} (see {folder / 'run.log'})")
     figures = {}
     for line in output.splitlines():
@@ -152,17 +165,17 @@ def run_model(work, name, settings, codes, skip, carriers, repeat=False, offset=
     arguments += [f"+offset={offset}", f"+skip={skip}", f"+carriers={carriers}", f"+codes={codes}", f"+out={out}"]
     if repeat:
         arguments.append("+repeat")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_seconds()
     with open(work / f"{name}.log", "w") as log:
         result = subprocess.run(arguments, cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = child_seconds() - before
     if result.returncode != 0:
         fail(f"model run {name} exited with {result.returncode}: "
              f"{(work / f'{name}.log').read_text(errors='replace').strip()[-300:]}")
     rate, values = audio.read_series(out)
     if len(values) != carriers or values.shape[1] != 2:
         fail(f"model run {name} wrote {len(values)} samples of {values.shape[1]} channels, not {carriers} of 2")
-    return rate, values, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return rate, values, cpu
 
 
 def dc_output(work, name, settings, pair):
@@ -230,27 +243,14 @@ def main():
     # TRANSISTOR OUTPUT
     # A circuit that no longer fits the settled table (a planted fault, say) leaves the transistor output
     # unmeasured: the bench then prints the characterisation and dr_db but no agreement, so that row fails.
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         transistor, output_cpu = run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT)
         unsettled = None
     except UnsettledError as error:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        transistor, unsettled = None, str(error)
-        output_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        transistor, unsettled, output_cpu = None, str(error), error.cpu
 
     # MODEL
-    settings = {
-        "vdd": vdd,
-        "rise_delay_ns": channel["rise_delay_ns"],
-        "rise_dead_ns": channel["rise_dead_ns"],
-        "fall_delay_ns": channel["fall_delay_ns"],
-        "fall_dead_ns": channel["fall_dead_ns"],
-        "ron_p": channel["ron_p"],
-        "ron_n": channel["ron_n"],
-        "diode_v": channel["diode_v"],
-        "pump_rout": pump["rout_ohm"],
-    }
+    settings = {"vdd": vdd, **{key: channel[key] for key in CHANNEL}, "pump_rout": pump["rout_ohm"]}
     write_parameters(work / "model_parameters.txt", settings, environment("SIGNOFF_CORNER"))
     positive, positive_cpu = dc_output(work, "model_positive", settings, (29, 30))
     negative, negative_cpu = dc_output(work, "model_negative", settings, (2, 3))

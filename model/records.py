@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import resource
 import shlex
 import subprocess
 import sys
@@ -76,9 +75,9 @@ def make_codes(path, level_dbfs):
     """Code file of the 1 kHz tone at a level; returns the clipped codes of both channels and CPU seconds."""
     command = [sys.executable, str(ROOT / "model" / "modulator.py"), "tone", "--frequency", f"{TONE_HZ:g}",
                "--level", f"{level_dbfs:g}", "--samples", str(CODE_SAMPLES), "--output", str(path)]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = bench.child_seconds()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = bench.child_seconds() - before
     if result.returncode != 0:
         reason = (result.stderr.strip().splitlines() or ["no message"])[-1]
         fail(f"modulator at {level_dbfs:g} dBFS exited with {result.returncode}: {reason}")
@@ -89,7 +88,7 @@ def make_codes(path, level_dbfs):
             clipped = int(match.group(1)) + int(match.group(2))
         elif line.strip():
             fail(f"modulator at {level_dbfs:g} dBFS: unexpected message '{line.strip()}'")
-    return clipped, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return clipped, cpu
 
 
 def tone_run(work, name, settings, codes, level_dbfs, offset, extra_noise_v, keep=False):

@@ -76,3 +76,26 @@ def test_model_refuses_a_garbled_code_file(tmp_path):
     codes.write_text("16 16 16\n")
     with pytest.raises(bench.BenchError, match="not four codes"):
         bench.run_model(tmp_path, "garbled", SETTINGS, codes, 0, 10)
+
+
+# NGSPICE RUNS
+
+def test_unsettled_output_keeps_its_cpu(tmp_path):
+    (tmp_path / "run.sp").write_text("drift guard\n.control\necho \"output: the outputs drift 41.5 mV across the "
+                                     "window; run make settle for this circuit\"\nquit 1\n.endc\n.end\n")
+    with pytest.raises(bench.UnsettledError, match="drift 41.5 mV") as caught:
+        bench.run_ngspice("output", tmp_path, ["pos_v"])
+    assert caught.value.cpu >= 0
+
+
+def test_failed_run_is_not_unsettled(tmp_path):
+    (tmp_path / "run.sp").write_text("failing deck\n.control\necho \"pos_v = 1.4\"\nquit 1\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="ngspice exited with 1") as caught:
+        bench.run_ngspice("output", tmp_path, ["pos_v"])
+    assert not isinstance(caught.value, bench.UnsettledError)
+
+
+def test_missing_figure_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("quiet deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"neg_v = 1.3\"\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="no figure pos_v"):
+        bench.run_ngspice("output", tmp_path, ["pos_v", "neg_v"])
