@@ -5,6 +5,7 @@ import math
 import shlex
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,8 +27,12 @@ SEED = 1
 
 # SPECTRUM
 SPECTRUM_POINTS = 65536
+BIN_WIDTH = CODE_RATE / SPECTRUM_POINTS  # 46.875 Hz
+SEGMENTS = 16  # Hann periodograms averaged for the out-of-band figure, not overlapping
 AUDIO_BAND = 20e3
-NOISE_BLOCK = 32  # bins averaged for the out-of-band noise level (1.5 kHz)
+FIRST_OUT_OF_BAND_BIN = int(SAMPLE_RATE / 2 / BIN_WIDTH) + 1  # 24.05 kHz, first bin above Fs/2
+END_OUT_OF_BAND_BIN = SPECTRUM_POINTS // 2  # Nyquist, not included
+SETTLE = 4096  # codes run ahead of every spectrum
 
 
 def _response(zeros, poles, omega):
@@ -111,24 +116,55 @@ def tone(frequency, level_db, samples, invert=False):
 
 # SPECTRUM FIGURES
 
-def spectrum_db(codes):
-    """Hann-windowed spectrum of the last SPECTRUM_POINTS codes, 0 dB at a full-scale sine."""
-    codes = np.asarray(codes, dtype=float)[-SPECTRUM_POINTS:]
-    if len(codes) < SPECTRUM_POINTS:
-        raise ValueError(f"the spectrum needs {SPECTRUM_POINTS} codes, got {len(codes)}")
+def _last_codes(codes, count):
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1:
+        raise ValueError(f"the codes must be a one-dimensional sequence, got shape {codes.shape}")
+    if len(codes) < count:
+        raise ValueError(f"the spectrum needs at least {count} codes, got {len(codes)}")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("the codes must be finite numbers")
+    return codes[-count:]
+
+
+def _periodograms(segments):
+    """Hann periodogram of each row, 1 at a full-scale sine on a bin."""
     window = np.hanning(SPECTRUM_POINTS + 1)[:-1]
-    transform = np.fft.rfft((codes - codes.mean()) * window)
-    magnitude = np.abs(transform) / (window.sum() / 2) / CODE_SCALE
-    return 20 * np.log10(np.maximum(magnitude, 1e-20))
+    centred = segments - segments.mean(axis=-1, keepdims=True)
+    transform = np.fft.rfft(centred * window, axis=-1)
+    return (np.abs(transform) / (window.sum() / 2 * CODE_SCALE)) ** 2
+
+
+def spectrum_db(codes):
+    """One Hann periodogram of the last SPECTRUM_POINTS codes, 0 dB at a full-scale sine."""
+    power = _periodograms(_last_codes(codes, SPECTRUM_POINTS))
+    return 10 * np.log10(np.maximum(power, 1e-40))
+
+
+def averaged_spectrum_db(codes):
+    """Mean of the Hann periodograms of the last SEGMENTS blocks of SPECTRUM_POINTS codes, 0 dB at a full-scale sine."""
+    segments = _last_codes(codes, SEGMENTS * SPECTRUM_POINTS).reshape(SEGMENTS, SPECTRUM_POINTS)
+    power = _periodograms(segments).mean(axis=0)
+    return 10 * np.log10(np.maximum(power, 1e-40))
+
+
+class OutOfBand(NamedTuple):
+    peak_db: float  # highest bin of the averaged spectrum, held below -60 dB
+    peak_hz: float
+    mean_db: float  # mean of the averaged spectrum over the band
+    single_peak_db: float  # highest bin of one periodogram of the last SPECTRUM_POINTS codes
 
 
 def out_of_band_peak(codes):
-    """Highest out-of-band noise level, per bin averaged over NOISE_BLOCK bins, and the highest single bin."""
-    power = 10 ** (spectrum_db(codes) / 10)
-    first = int(SAMPLE_RATE / 2 / CODE_RATE * SPECTRUM_POINTS) + 1
-    band = power[first:SPECTRUM_POINTS // 2]
-    blocks = band[:len(band) // NOISE_BLOCK * NOISE_BLOCK].reshape(-1, NOISE_BLOCK).mean(axis=1)
-    return 10 * math.log10(blocks.max()), 10 * math.log10(band.max())
+    """Out-of-band figures from just above Fs/2 to below the Nyquist frequency."""
+    band = slice(FIRST_OUT_OF_BAND_BIN, END_OUT_OF_BAND_BIN)
+    averaged = 10 ** (averaged_spectrum_db(codes)[band] / 10)
+    single = spectrum_db(codes)[band]
+    peak = int(averaged.argmax())
+    return OutOfBand(peak_db=10 * math.log10(averaged[peak]),
+                     peak_hz=(FIRST_OUT_OF_BAND_BIN + peak) * BIN_WIDTH,
+                     mean_db=10 * math.log10(averaged.mean()),
+                     single_peak_db=float(single.max()))
 
 
 def in_band_sqnr(codes, frequency):
@@ -195,15 +231,19 @@ def main(arguments=None):
     _check_level(parser, options.level)
 
     if options.command == "figures":
-        frequency = options.bin * CODE_RATE / SPECTRUM_POINTS
-        if not 1 <= options.bin < AUDIO_BAND / CODE_RATE * SPECTRUM_POINTS:
+        frequency = options.bin * BIN_WIDTH
+        if not 1 <= options.bin < AUDIO_BAND / BIN_WIDTH:
             parser.error(f"--bin must put the tone inside the audio band, got {options.bin}")
-        settle = 4096
-        codes, clipped = modulate(tone(frequency, options.level, SPECTRUM_POINTS + settle))
-        noise_level, single_bin = out_of_band_peak(codes)
+        codes, clipped = modulate(tone(frequency, options.level, SEGMENTS * SPECTRUM_POINTS + SETTLE))
+        figures = out_of_band_peak(codes)
         print(f"tone_hz = {frequency:.3f}")
-        print(f"oob_noise_db = {noise_level:.2f}")
-        print(f"oob_bin_db = {single_bin:.2f}")
+        print(f"spectrum = {SEGMENTS} Hann-windowed segments of {SPECTRUM_POINTS} codes, not overlapping, "
+              f"power spectra averaged, {BIN_WIDTH:.3f} Hz bins")
+        print(f"oob_band_hz = {FIRST_OUT_OF_BAND_BIN * BIN_WIDTH:.3f} to {(END_OUT_OF_BAND_BIN - 1) * BIN_WIDTH:.3f}")
+        print(f"oob_averaged_peak_db = {figures.peak_db:.2f}")
+        print(f"oob_averaged_peak_hz = {figures.peak_hz:.3f}")
+        print(f"oob_averaged_mean_db = {figures.mean_db:.2f}")
+        print(f"oob_single_periodogram_peak_db = {figures.single_peak_db:.2f}")
         print(f"sqnr_db = {in_band_sqnr(codes, frequency):.2f}")
         print(f"clipped_codes = {clipped}")
         return 0

@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import shlex
@@ -15,12 +16,74 @@ SETTLE = 4096
 TONE_FILE = os.path.join(ROOT, "tests", "cases", "tone_12k_codes.txt")
 TONE_HZ = 12000
 
+# OUT-OF-BAND SPECTRUM
+# Set here from the definition and not read from the model, so that a change
+# to the model's band, segment count or scale shows up as a failure.
+POINTS = 65536
+SEGMENTS = 16
+CODE_HZ = 3.072e6
+BIN_HZ = CODE_HZ / POINTS
+FIRST_BIN = 513  # 24 kHz is bin 512 exactly
+LAST_BIN = POINTS // 2 - 1
+BAND_BINS = LAST_BIN - FIRST_BIN + 1
+FULL_SCALE = 13.5
+# Uniform rounding noise (variance 1/12) a bin under a Hann window (ENBW 1.5 bins)
+WHITE_DB = 10 * math.log10(4 * (1 / 12) * 1.5 / (FULL_SCALE ** 2 * POINTS))
+FALSE_FAIL = 1e-4  # chance that a bound rejects a correct spectrum
+SPUR_CODES = 0.3  # -33.1 dB
 
-def bin_tone(tone_bin, level_db):
+
+@functools.lru_cache(maxsize=None)
+def bin_tone(tone_bin, level_db, segments=1):
     frequency = tone_bin * modulator.CODE_RATE / modulator.SPECTRUM_POINTS
     codes, clipped = modulator.modulate(
-        modulator.tone(frequency, level_db, modulator.SPECTRUM_POINTS + SETTLE))
+        modulator.tone(frequency, level_db, segments * modulator.SPECTRUM_POINTS + SETTLE))
+    codes.flags.writeable = False
     return frequency, codes, clipped
+
+
+def white_noise(seed=5):
+    return np.random.default_rng(seed).random(SEGMENTS * POINTS) - 0.5
+
+
+def averaged_bin_tail(ratio):
+    """Chance that one bin of the averaged white-noise spectrum exceeds ratio times its mean."""
+    # The mean of SEGMENTS independent exponential powers is gamma distributed.
+    x = SEGMENTS * ratio
+    term = total = math.exp(-x)
+    for index in range(1, SEGMENTS):
+        term *= x / index
+        total += term
+    return total
+
+
+def solve_ratio(holds):
+    """Smallest ratio from 1 to 10 at which holds(ratio) becomes true."""
+    low, high = 1.0, 10.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if holds(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def highest_bin_bounds_db():
+    """Range in dB, about the mean, that holds the highest averaged white-noise bin of the band."""
+    # The union bound over every bin gives the top. Hann bins three or more
+    # apart are uncorrelated, hence independent for Gaussian bins, so the
+    # highest of every third bin alone gives the bottom.
+    top = solve_ratio(lambda ratio: BAND_BINS * averaged_bin_tail(ratio) < FALSE_FAIL)
+    bottom = solve_ratio(lambda ratio: (1 - averaged_bin_tail(ratio)) ** (BAND_BINS // 3) > FALSE_FAIL)
+    return 10 * math.log10(bottom), 10 * math.log10(top)
+
+
+def hann_scallop_db(offset):
+    """Level of a sine read offset bins away from its frequency under a Hann window."""
+    if offset == 0:
+        return 0.0
+    return 20 * math.log10(math.sin(math.pi * offset) / (math.pi * offset) / (1 - offset ** 2))
 
 
 def read_code_file(path):
@@ -70,17 +133,90 @@ def test_noise_transfer_function():
     assert response[omega <= band_edge].max() < 10 ** (-50 / 20)
 
 
+# OUT-OF-BAND FIGURE
+
+def test_white_noise_reads_its_level():
+    figures = modulator.out_of_band_peak(white_noise())
+    assert WHITE_DB == pytest.approx(-73.8, abs=0.05)
+    # The band mean of 16 x 32255 bins scatters by 0.01 dB rms.
+    assert figures.mean_db == pytest.approx(WHITE_DB, abs=0.05)
+    bottom, top = highest_bin_bounds_db()
+    assert WHITE_DB + bottom < figures.peak_db < WHITE_DB + top
+
+
+@pytest.mark.parametrize("spur_bin", [FIRST_BIN, 8000.5, 24000.25, LAST_BIN])
+def test_planted_spur_is_found(spur_bin):
+    frequency = spur_bin * BIN_HZ
+    spur = SPUR_CODES * np.sin(2 * math.pi * frequency / CODE_HZ * np.arange(SEGMENTS * POINTS) + 0.3)
+    figures = modulator.out_of_band_peak(white_noise() + spur)
+    expected = 20 * math.log10(SPUR_CODES / FULL_SCALE) + hann_scallop_db(spur_bin - round(spur_bin))
+    # The noise, 40 dB below the spur, moves it by 0.02 dB rms after averaging.
+    assert figures.peak_db == pytest.approx(expected, abs=0.1)
+    assert abs(figures.peak_hz - frequency) <= BIN_HZ / 2 + 1e-6
+
+
+def test_spur_below_the_band_edge_is_not_counted():
+    # Bin 511 leaks into bin 512 only, and 512 (24 kHz) is not out of band.
+    frequency = (FIRST_BIN - 2) * BIN_HZ
+    spur = SPUR_CODES * np.sin(2 * math.pi * frequency / CODE_HZ * np.arange(SEGMENTS * POINTS))
+    figures = modulator.out_of_band_peak(white_noise() + spur)
+    bottom, top = highest_bin_bounds_db()
+    assert WHITE_DB + bottom < figures.peak_db < WHITE_DB + top
+
+
+def test_single_periodogram_is_kept_beside():
+    figures = modulator.out_of_band_peak(white_noise())
+    power = np.abs(np.fft.rfft(white_noise()[-POINTS:] * np.hanning(POINTS + 1)[:-1])) ** 2
+    single = 10 * np.log10(power[FIRST_BIN:LAST_BIN + 1].max() / (POINTS / 4 * FULL_SCALE) ** 2)
+    assert figures.single_peak_db == pytest.approx(single, abs=0.01)
+
+
+@pytest.mark.parametrize("codes, message", [
+    (None, "one-dimensional"),
+    ([], "at least 1048576 codes, got 0"),
+    (np.zeros(SEGMENTS * POINTS - 1), "at least 1048576 codes, got 1048575"),
+    (np.zeros((SEGMENTS, POINTS)), r"one-dimensional sequence, got shape \(16, 65536\)"),
+    (np.where(np.arange(SEGMENTS * POINTS) == 1000, np.nan, 16.0), "finite"),
+])
+def test_garbled_codes_fail_clearly(codes, message):
+    with pytest.raises(ValueError, match=message):
+        modulator.out_of_band_peak(codes)
+
+
 # SPECTRUM AT FULL SCALE
 
 @pytest.mark.parametrize("tone_bin", [21, 129])
 def test_out_of_band_noise_below_60_db(tone_bin):
-    frequency, codes, clipped = bin_tone(tone_bin, 0.0)
-    noise_level, single_bin = modulator.out_of_band_peak(codes)
+    frequency, codes, clipped = bin_tone(tone_bin, 0.0, SEGMENTS)
+    figures = modulator.out_of_band_peak(codes)
     assert clipped == 0
-    assert noise_level < -60
-    # No spur may stand far above the random spread of the noise bins.
-    assert single_bin < noise_level + 12
+    assert figures.peak_db < -60
+
+    # No spur: the peak stands no further above its 64 neighbours than the
+    # highest white-noise bin would, with 1 dB for the neighbours' own spread.
+    power = 10 ** (modulator.averaged_spectrum_db(codes) / 10)
+    peak = round(figures.peak_hz / BIN_HZ)
+    neighbours = np.concatenate([power[peak - 33:peak - 1], power[peak + 2:peak + 34]]).mean()
+    assert 10 * math.log10(power[peak] / neighbours) < highest_bin_bounds_db()[1] + 1
     assert modulator.in_band_sqnr(codes, frequency) > 110
+
+
+def test_figures_command_prints_both_readings():
+    frequency, codes, clipped = bin_tone(21, 0.0, SEGMENTS)
+    figures = modulator.out_of_band_peak(codes)
+    result = run_command("figures", "--bin", "21")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ", 1) for line in result.stdout.splitlines())
+    assert printed["spectrum"] == ("16 Hann-windowed segments of 65536 codes, not overlapping, "
+                                   "power spectra averaged, 46.875 Hz bins")
+    assert printed["oob_band_hz"] == "24046.875 to 1535953.125"
+    assert float(printed["oob_averaged_peak_db"]) == pytest.approx(figures.peak_db, abs=0.005)
+    assert float(printed["oob_averaged_peak_hz"]) == pytest.approx(figures.peak_hz, abs=0.001)
+    assert float(printed["oob_averaged_mean_db"]) == pytest.approx(figures.mean_db, abs=0.005)
+    assert float(printed["oob_single_periodogram_peak_db"]) == pytest.approx(figures.single_peak_db, abs=0.005)
+    assert float(printed["sqnr_db"]) == pytest.approx(modulator.in_band_sqnr(codes, frequency), abs=0.005)
+    assert int(printed["clipped_codes"]) == clipped
+    assert float(printed["tone_hz"]) == frequency
 
 
 # RANGE AND STABILITY
@@ -159,6 +295,20 @@ def test_bad_output_path_fails_clearly(tmp_path):
                          "--output", str(tmp_path / "missing" / "codes.txt"))
     assert result.returncode != 0
     assert "cannot write the code file" in result.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--bin", "0"], "--bin must put the tone inside the audio band, got 0"),
+    (["--bin", "427"], "--bin must put the tone inside the audio band, got 427"),
+    (["--bin", "21.5"], "invalid int value: '21.5'"),
+    (["--level", "3"], "--level must be a finite number of dBFS at most 0"),
+    (["--level", "nan"], "--level must be a finite number of dBFS at most 0"),
+])
+def test_bad_figures_arguments_fail_clearly(arguments, message):
+    result = run_command("figures", *arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr.splitlines()[-1]
 
 
 def test_missing_argument_fails_clearly(tmp_path):

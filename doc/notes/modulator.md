@@ -21,20 +21,29 @@ The dither comes from numpy's default generator with a fixed seed (1 for the lef
 
 ## Spectrum figures
 
-Every figure uses the last 65536 codes of a run, after 4096 codes to settle, in a Hann-windowed spectrum scaled so that a full-scale sine (13.5 codes) reads 0 dB. Out of band means above 24 kHz.
+Every figure is read from Hann-windowed spectra of 65536 codes (46.875 Hz bins), scaled so that a full-scale sine (13.5 codes) on one bin reads 0 dB. Out of band means from 24.05 kHz to just below the Nyquist frequency.
 
-- The out-of-band noise level is the power per bin averaged over blocks of 32 bins (1.5 kHz), and its peak must be below -60 dB.
-- The single highest bin is reported as well. A white floor puts its highest bin about 10 dB above its mean, so no 33-level quantizer keeps every bin below -60 dB at this full scale: the floor alone is at least -73.8 dB per bin.
+- The out-of-band noise peak is the highest bin of the power spectra of 16 segments of 65536 codes, averaged with no overlap, after 4096 codes to settle. It must be below -60 dB at full scale. modulator_out_of_band.md gives the definition and the readings.
+- The highest out-of-band bin of one periodogram of the last 65536 codes is printed beside it. It is a draw about 10 dB above the noise mean and is not held to -60 dB.
 - In-band SQNR is taken from 20 Hz to 20 kHz, with the tone's seven bins as the signal.
 
 `python3 model/modulator.py figures --level L --bin B` prints them for a tone on bin B (21 is 984.4 Hz).
 
-| Tone | Out-of-band noise peak | Highest out-of-band bin | In-band SQNR | Clipped codes |
-| --- | --- | --- | --- | --- |
-| 984.4 Hz, 0 dBFS | -65.45 dB | -58.46 dB | 117.6 dB | 0 |
-| 6046.9 Hz, 0 dBFS | -65.40 dB | -58.66 dB | 117.3 dB | 0 |
-| 984.4 Hz, -1.5 dBFS | -65.43 dB | -58.25 dB | 116.3 dB | 0 |
-| 984.4 Hz, -60 dBFS | -65.04 dB | -59.13 dB | 57.4 dB | 0 |
+| Tone | Out-of-band noise peak (averaged) | Highest out-of-band bin of one periodogram |
+| --- | --- | --- |
+| 984.4 Hz, 0 dBFS | -64.68 dB | -57.87 dB |
+| 6046.9 Hz, 0 dBFS | -64.48 dB | -57.16 dB |
+| 984.4 Hz, -1.5 dBFS | -64.93 dB | -58.52 dB |
+| 984.4 Hz, -60 dBFS | -65.17 dB | -58.92 dB |
+
+The in-band figures below were taken from runs of 69632 codes, before the out-of-band figure was averaged. The command now runs 1052672 codes and reads the SQNR from the last 65536 of them.
+
+| Tone | In-band SQNR | Clipped codes |
+| --- | --- | --- |
+| 984.4 Hz, 0 dBFS | 117.6 dB | 0 |
+| 6046.9 Hz, 0 dBFS | 117.3 dB | 0 |
+| 984.4 Hz, -1.5 dBFS | 116.3 dB | 0 |
+| 984.4 Hz, -60 dBFS | 57.4 dB | 0 |
 
 The -60 dBFS run puts the modulator's own unweighted dynamic range at about 117 dB.
 
@@ -48,7 +57,7 @@ The model takes about 2 s of one core for 1.5 million codes (0.5 s of audio) a c
 
 ## Tests
 
-`python3 -m pytest -q tests/test_modulator.py` runs 22 tests in about 3 s. They need numpy and pytest.
+`python3 -m pytest -q tests/test_modulator.py` runs 40 tests in about 6 s. They need numpy and pytest.
 
 | Test | Check |
 | --- | --- |
@@ -56,7 +65,8 @@ The model takes about 2 s of one core for 1.5 million codes (0.5 s of audio) a c
 | Fundamental | 13.5 x 10^(L/20) codes within 0.2% at 0, -1.5 and -20 dBFS |
 | Sign | a positive half sine raises the codes |
 | NTF | highest gain 1.5, poles inside the unit circle, in-band gain below -50 dB |
-| Out of band | noise peak below -60 dB at 0 dBFS for 984 Hz and 6047 Hz, highest bin within 12 dB of it, SQNR above 110 dB |
+| Out-of-band figure | white noise of variance 1/12 reads -73.8 dB a bin (band mean within 0.05 dB, highest bin 2.9 to 5.0 dB above it), a planted -33.1 dB spur is found at its level within 0.1 dB and within half a bin, on a bin at both ends of the band and half and a quarter of a bin off, a spur at 23.95 kHz is not counted, the single-periodogram reading is kept, garbled codes fail |
+| Out of band | averaged noise peak below -60 dB at 0 dBFS for 984 Hz and 6047 Hz, the peak within the white-noise spread of its neighbours, SQNR above 110 dB, the figures command prints what the model computes |
 | Range | no clipping at -1.5 dBFS over 200,000 codes, codes within 0 to 32 through a 1.4x overload and back to normal after it |
 | Code file | the committed file is reproduced by its header command, covers 222 us, right channel in antiphase, fundamental within 2% |
-| Errors | bad or missing level, odd sample count, frequency out of range and a missing output folder fail with a clear message |
+| Errors | bad or missing level, odd sample count, frequency out of range, a missing output folder and a figures tone bin outside the audio band fail with a clear message |
