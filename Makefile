@@ -42,14 +42,16 @@ extract: layout
 	signoff extract layout/extract.toml hd_chan
 	python3 layout/merge_fingers.py build/extracted/hd_chan.spice build/extracted/hd_chan_merged.spice
 
-bench-config: build
+# Every bench of the configuration simulates the drawn channel, so its extraction comes first.
+bench-config: build extract
 	mkdir -p build
 	cp $(CONFIG) $(BENCH_CONFIG)
 	printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.spice"\nminutes = 30\n' \
 	    deadtime_idle deadtime_idle cosim_check cosim_check settle settle >> $(BENCH_CONFIG)
 
 # MAIN JOB
-# The whole circuit at one corner, every bench side by side, each printing its figures as it ends.
+# The whole circuit at one corner, every bench side by side, each printing its figures as it ends. The
+# rows that miss and the runs that give no figure follow as one table, and the target then fails.
 typical: bench-config
 	$(RUN) build/typical/$(CORNER) "$(CORNER)" $(TOP_BENCHES)
 
