@@ -15,8 +15,8 @@ Acontrol [rst_in en_in pvdd_ok_in] [rst_d en_d pvdd_ok_d] control_bridge
 .model control_bridge adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p)
 
 * LOGIC
-* The master clock runs inside the cosim image. Status bits in order:
-* pwm_l pwm_r off pump_clk soft1 soft0 clip take.
+* The master clock runs inside the cosim image, with ramp low. Status bits in order:
+* pwm_l pwm_r off_l pump_clk soft1 soft0 clip take.
 Alogic [rst_d en_d pvdd_ok_d] [pwm_l_d pwm_r_d off_d pump_clk_d soft1_d soft0_d clip_d take_d b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7] hd_pwm_logic
 .model hd_pwm_logic d_cosim simulation="ivlng" delay=0.1n
 + sim_args=["$ROOT/build/cosim/hd_pwm_cosim.vvp" "+codes0:$ROOT/tests/cases/cosim_check_codes.txt" "+offset:16"]

@@ -6,7 +6,7 @@ hd_chan dead time at the output gates over ten carriers at 32 ticks, inside hd_t
 * BOARD
 * Both channels idle at 32 ticks with the pump running from a pre-charged rail; the left channel is measured.
 .param vneg0={-vdd+0.06}
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0}
 * Only capacitor terminals are set, because a set node with nothing but inductors on it stops the first step.
 .ic v(xa.xhold.m2)={vneg0} v(xa.xfly.m2)=0 v(xa.cfn_b)={vneg0} v(xa.loadl)=0 v(xa.loadr)=0
 

@@ -7,7 +7,7 @@ hd_chan dead time at the output gates in the first carriers after enable, VNEG s
 * Every capacitor starts discharged and the logic comes out of reset enabled, both channels at 32 ticks.
 * With VNEG near ground the shifters' rising edges come later than their falling ones (1.08 ns at tt), and
 * this run shows what that does to the break-before-make.
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0
 .ic v(xa.xhold.m2)=0 v(xa.xfly.m2)=0 v(xa.cfn_b)=0 v(xa.loadl)=0 v(xa.loadr)=0
 
 * EDGES

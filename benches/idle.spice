@@ -6,7 +6,7 @@ idle power, both channels at 32 ticks into 32 ohm
 
 * BOARD
 * The settled idle state (benches/settled.spice)
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
 .ic v(xa.xhold.m2)={idle_hold} v(xa.xfly.m2)=0 v(xa.cfn_b)={idle_hold}
 + v(xa.loadl)={idle_load_l} v(xa.outl)={idle_out_l} v(xa.loadr)={idle_load_r} v(xa.outr)={idle_out_r}
 

@@ -7,7 +7,7 @@ hd_chan edge delays, dead times, on-resistances and body-diode drop for the beha
 * BOARD
 * The loaded board of the dead-time bench: left channel at 59 ticks and right at 5, so that each output
 * device carries its load current and each edge type is seen once hard and once soft.
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={split_hold}
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={split_hold}
 .ic v(xa.xhold.m2)={split_hold} v(xa.xfly.m2)=0 v(xa.cfn_b)={split_hold}
 + v(xa.loadl)={split_load_l} v(xa.outl)={split_out_l} v(xa.loadr)={split_load_r} v(xa.outr)={split_out_r}
 

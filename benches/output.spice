@@ -7,8 +7,8 @@ DC output at 59 and at 5 of 64 ticks into 32 ohm, with efficiency
 * BOARDS
 * Both boards start from their settled states at the record's first carrier boundary (benches/settled.spice),
 * board a with both channels at 59 ticks and board b with both at 5.
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={pos_hold}
-Xb pl1 pr1 off1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={neg_hold}
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={pos_hold}
+Xb pl1 pr1 ol1 or1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={neg_hold}
 .ic v(xa.xhold.m2)={pos_hold} v(xa.xfly.m2)=0 v(xa.cfn_b)={pos_hold}
 + v(xa.loadl)={pos_load_l} v(xa.outl)={pos_out_l} v(xa.loadr)={pos_load_r} v(xa.outr)={pos_out_r}
 .ic v(xb.xhold.m2)={neg_hold} v(xb.xfly.m2)=0 v(xb.cfn_b)={neg_hold}

@@ -9,7 +9,7 @@ PVDD dropping out for 7 us with en high, then coming back
 * board capacitor follows it about 0.5 us later. Without the PVDD-present detector the pump would come back
 * at full size (design review case C1).
 .param vneg0={-vdd+0.06}
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0} pdrop=33.41u pback=40.4u prise=2u
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0} pdrop=33.41u pback=40.4u prise=2u
 .ic v(xa.xhold.m2)={vneg0} v(xa.xfly.m2)=0 v(xa.cfn_b)={vneg0} v(xa.loadl)=0 v(xa.loadr)=0
 
 .control

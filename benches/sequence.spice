@@ -8,9 +8,9 @@ PVDD up with DVDD 5 us late, shifter latches preset three ways
 * then. The codec's power-on reset holds the logic until 10.5 us, so its soft count starts with DVDD. Board a
 * presets every latch high, board b low, and board c requests all four pump switches at once with both
 * channels enabled.
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0 ddelay=5u
-Xb pl1 pr1 off1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn=0 ddelay=5u
-Xc pl2 pr2 off2 ck2 s0_2 s1_2 en_in top_board vp={vdd} vd={dvdd} vn=0 ddelay=5u
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0 ddelay=5u
+Xb pl1 pr1 ol1 or1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn=0 ddelay=5u
+Xc pl2 pr2 ol2 or2 ck2 s0_2 s1_2 en_in top_board vp={vdd} vd={dvdd} vn=0 ddelay=5u
 * Only capacitor terminals are set, because a set node with nothing but inductors on it stops the first step.
 .ic v(xa.xhold.m2)=0 v(xa.xfly.m2)=0 v(xa.cfn_b)=0 v(xa.loadl)=0 v(xa.loadr)=0
 .ic v(xb.xhold.m2)=0 v(xb.xfly.m2)=0 v(xb.cfn_b)=0 v(xb.loadl)=0 v(xb.loadr)=0

@@ -7,10 +7,10 @@ settled state of one board in each of four steady states, for the initial condit
 * BOARDS
 * One board a state: both channels at 32 ticks, both at 59, both at 5, and the left at 59 with the right at 5.
 * Each starts from the table that this deck made last, and prints the next one.
-Xidle pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
-Xpos pl1 pr1 off1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={pos_hold}
-Xneg pl2 pr2 off2 ck2 s0_2 s1_2 en_in top_board vp={vdd} vd={dvdd} vn={neg_hold}
-Xsplit pl3 pr3 off3 ck3 s0_3 s1_3 en_in top_board vp={vdd} vd={dvdd} vn={split_hold}
+Xidle pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
+Xpos pl1 pr1 ol1 or1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={pos_hold}
+Xneg pl2 pr2 ol2 or2 ck2 s0_2 s1_2 en_in top_board vp={vdd} vd={dvdd} vn={neg_hold}
+Xsplit pl3 pr3 ol3 or3 ck3 s0_3 s1_3 en_in top_board vp={vdd} vd={dvdd} vn={split_hold}
 .ic v(xidle.xhold.m2)={idle_hold} v(xidle.xfly.m2)=0 v(xidle.cfn_b)={idle_hold}
 + v(xidle.loadl)={idle_load_l} v(xidle.outl)={idle_out_l} v(xidle.loadr)={idle_load_r} v(xidle.outr)={idle_out_r}
 .ic v(xpos.xhold.m2)={pos_hold} v(xpos.xfly.m2)=0 v(xpos.cfn_b)={pos_hold}

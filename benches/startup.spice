@@ -5,7 +5,7 @@ pump start-up from a discharged rail with the logic from reset, then disable
 
 * BOARD
 * Every capacitor starts discharged, and the logic comes out of reset with en rising at 0.5 us.
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0
 .ic v(xa.xhold.m2)=0 v(xa.xfly.m2)=0 v(xa.cfn_b)=0 v(xa.loadl)=0 v(xa.loadr)=0
 
 .control

@@ -13,7 +13,7 @@ whole circuit with the PWM logic, a 12 kHz tone at -1.5 dBFS, right channel inve
 .param tone_sw={0.70993*(vdd - idle_hold)/2}
 .param tone_load={-0.052001*tone_sw}
 .param tone_out={tone_load + 0.3*0.081346*tone_sw}
-Xa pl0 pr0 off0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
 .ic v(xa.xhold.m2)={idle_hold} v(xa.xfly.m2)=0 v(xa.cfn_b)={idle_hold}
 + v(xa.loadl)={tone_load} v(xa.outl)={tone_out} v(xa.loadr)={-tone_load} v(xa.outr)={-tone_out}
 

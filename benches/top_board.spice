@@ -2,7 +2,7 @@
 .include ../cells/hd_top.spice
 * Parameters give the initial charge of the board capacitors and inductors near the run's end point.
 
-.subckt top_board pwm_l_in pwm_r_in off_in clk_in soft0_in soft1_in en_in
+.subckt top_board pwm_l_in pwm_r_in off_l_in off_r_in clk_in soft0_in soft1_in en_in
 + vp=1.8 vd=1.8 vn=-1.7 voutl=0 voutr=0 ioutl=0 ioutr=0 pdelay=-1 ddelay=-1 prise=5u pdrop=-1 pback=-1
 
 * SUPPLIES AND PINS
@@ -34,14 +34,15 @@ Xear_r loadr 0 board_earpiece iout={voutr/32}
 * The PWM logic sits on DVDD beside the IP, so its outputs reach hd_top through kit buffers.
 Xbuf_pl pwm_l_in gnd gnd dvdd dvdd pwm_l sky130_fd_sc_hd__buf_4
 Xbuf_pr pwm_r_in gnd gnd dvdd dvdd pwm_r sky130_fd_sc_hd__buf_4
-Xbuf_off off_in gnd gnd dvdd dvdd off sky130_fd_sc_hd__buf_4
+Xbuf_offl off_l_in gnd gnd dvdd dvdd off_l sky130_fd_sc_hd__buf_4
+Xbuf_offr off_r_in gnd gnd dvdd dvdd off_r sky130_fd_sc_hd__buf_4
 Xbuf_clk clk_in gnd gnd dvdd dvdd pump_clk sky130_fd_sc_hd__buf_4
 Xbuf_s0 soft0_in gnd gnd dvdd dvdd soft0 sky130_fd_sc_hd__buf_2
 Xbuf_s1 soft1_in gnd gnd dvdd dvdd soft1 sky130_fd_sc_hd__buf_2
 Xbuf_en en_in gnd gnd dvdd dvdd en sky130_fd_sc_hd__buf_2
 
 * CHIP
-Xchip dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off pump_clk soft0 soft1 en
+Xchip dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off_l off_r pump_clk soft0 soft1 en
 + pvdd_ok hd_top
 * The logic input that the detector drives
 Xbuf_pok pvdd_ok gnd gnd dvdd dvdd pvdd_ok_logic sky130_fd_sc_hd__buf_1

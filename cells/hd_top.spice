@@ -1,9 +1,10 @@
-.subckt hd_top dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off pump_clk soft0 soft1 en
-+ pvdd_ok
+.subckt hd_top dvdd pvdd gnd vneg pvddp gndp vnegp cfp cfn outl outr pwm_l pwm_r off_l off_r pump_clk soft0 soft1
++ en pvdd_ok
 
 * CHANNELS
-Xleft pwm_l off outl dvdd pvdd vneg gnd hd_chan
-Xright pwm_r off outr dvdd pvdd vneg gnd hd_chan
+* Each channel has its own off, so that each starts and stops at its own carrier boundary.
+Xleft pwm_l off_l outl dvdd pvdd vneg gnd hd_chan
+Xright pwm_r off_r outr dvdd pvdd vneg gnd hd_chan
 
 * CHARGE PUMP
 Xclock pump_clk en phi1 phi1b phi2 phi2b dvdd gnd hd_nov

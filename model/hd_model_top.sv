@@ -86,7 +86,7 @@ module hd_model_top (
 
   // LOGIC
   logic rst_n = 1'b0;
-  logic take, pwm_l, pwm_r, off, pump_clk, clip;
+  logic take, pwm_l, pwm_r, off_l, off_r, pump_clk, clip;
   logic [1:0] soft;
   int clocks = 0;
 
@@ -94,6 +94,7 @@ module hd_model_top (
       .clk(clk),
       .rst_n(rst_n),
       .en(1'b1),
+      .ramp(1'b0),  // the records start at once; the ramp bench runs the mute ramp on transistors
       .pvdd_ok(1'b1),
       .offset(5'(offset)),
       .left_a(left_a),
@@ -103,7 +104,8 @@ module hd_model_top (
       .take(take),
       .pwm_l(pwm_l),
       .pwm_r(pwm_r),
-      .off(off),
+      .off_l(off_l),
+      .off_r(off_r),
       .pump_clk(pump_clk),
       .soft(soft),
       .clip(clip),
@@ -114,7 +116,7 @@ module hd_model_top (
   real v_pvdd_pad, v_vneg_pad, v_load_l, v_load_r, i_pvdd_l, i_pvdd_r, i_vneg_l, i_vneg_r;
 
   hd_channel_model left (
-      .clk(clk), .pwm(pwm_l), .off(off), .v_pvdd(v_pvdd_pad), .v_vneg(v_vneg_pad),
+      .clk(clk), .pwm(pwm_l), .off(off_l), .v_pvdd(v_pvdd_pad), .v_vneg(v_vneg_pad),
       .rise_delay(rise_delay_ns * 1e-9), .rise_dead(rise_dead_ns * 1e-9),
       .fall_delay(fall_delay_ns * 1e-9), .fall_dead(fall_dead_ns * 1e-9),
       .ron_p(ron_p), .ron_n(ron_n), .diode_v(diode_v),
@@ -122,7 +124,7 @@ module hd_model_top (
   );
 
   hd_channel_model right (
-      .clk(clk), .pwm(pwm_r), .off(off), .v_pvdd(v_pvdd_pad), .v_vneg(v_vneg_pad),
+      .clk(clk), .pwm(pwm_r), .off(off_r), .v_pvdd(v_pvdd_pad), .v_vneg(v_vneg_pad),
       .rise_delay(rise_delay_ns * 1e-9), .rise_dead(rise_dead_ns * 1e-9),
       .fall_delay(fall_delay_ns * 1e-9), .fall_dead(fall_dead_ns * 1e-9),
       .ron_p(ron_p), .ron_n(ron_n), .diode_v(diode_v),

@@ -15,9 +15,11 @@ package hd_pwm_edges;
   localparam int SAMPLE_TICK      = 62;  // the clock edge that starts this tick takes the inputs
   localparam int PVDD_SYNC_CLOCKS = 2;
 
-  // SOFT START
+  // SOFT START AND MUTE RAMP
   localparam int SOFT_QUARTER_START = 24;
   localparam int SOFT_FULL_START    = 48;
+  localparam int READY_CARRIERS     = 80;
+  localparam int MID_CODE           = 16;
 
   // CODES AND EDGES
   function automatic int clipped(input int code);
@@ -48,10 +50,11 @@ package hd_pwm_edges;
     return (tick - offset + CARRIER_TICKS) % CARRIER_TICKS;
   endfunction
 
-  // After enable the right channel waits for its first whole carrier
+  // The right channel starts and stops at its own carrier boundary, each carrier following the left
+  // carrier in which it starts.
   function automatic bit right_running(input int tick, input int offset, input bit running,
                                        input bit running_before);
-    return running && (running_before || right_started(tick, offset));
+    return right_started(tick, offset) ? running : running_before;
   endfunction
 
   // PUMP CLOCK
@@ -64,6 +67,20 @@ package hd_pwm_edges;
     if (enabled_carrier < SOFT_QUARTER_START) return 2'b00;
     if (enabled_carrier < SOFT_FULL_START) return 2'b01;
     return 2'b11;
+  endfunction
+
+  // With ramp high a channel switches from enabled carrier READY_CARRIERS on, and plays the pair
+  // (MID_CODE, MID_CODE) in that first carrier whatever its codes.
+  function automatic bit channel_running(input int enabled_carrier, input bit ramp);
+    return !ramp || enabled_carrier >= READY_CARRIERS;
+  endfunction
+
+  function automatic bit channel_start(input int enabled_carrier, input bit ramp);
+    return ramp && enabled_carrier == READY_CARRIERS;
+  endfunction
+
+  function automatic int played_code(input int code, input bit start);
+    return start ? MID_CODE : code;
   endfunction
 
   // ENABLE AND PVDD

@@ -17,11 +17,14 @@ iverilog -g2012 -s hd_pwm_record -o "$root/build/cosim/hd_pwm_record.vvp" $recor
 iverilog -g2012 -s hd_pwm_record -Phd_pwm_record.SOFT_QUARTER_START=0 -Phd_pwm_record.SOFT_FULL_START=1 \
     -o "$root/build/cosim/hd_pwm_record_settled.vvp" $record_sources
 
+# The benches of the specification's rows run with ramp low, the channels switching from enable. A bench
+# that wants the mute ramp passes +ramp:1, which comes first on the line and so wins.
 record() {
     image=$1
     bench=$2
     shift 2
-    vvp -N "$root/build/cosim/$image.vvp" +offset:16 "+out:$root/build/stim/$bench.spice" "$@" > "$root/build/stim/$bench.log"
+    vvp -N "$root/build/cosim/$image.vvp" +offset:16 "+out:$root/build/stim/$bench.spice" "$@" +ramp:0 \
+        > "$root/build/stim/$bench.log"
 }
 
 # STIMULI

@@ -67,7 +67,7 @@ module hd_pwm_cosim #(
     parameter int SOFT_FULL_START    = 48
 ) (
     input  logic [0:2]  control,  // rst_n, en, pvdd_ok
-    output logic [0:23] status    // each board: pwm_l, pwm_r, off, pump_clk, soft[1], soft[0], clip, take
+    output logic [0:23] status    // each board: pwm_l, pwm_r, off_l, pump_clk, soft[1], soft[0], clip, take
 );
 
   localparam real CLOCK_HALF_NS = 1.0e3 / 98.304 / 2.0;
@@ -96,7 +96,7 @@ module hd_pwm_cosim #(
   // Icarus image can run only one transient in an ngspice process.
   for (genvar board = 0; board < 3; board++) begin : boards
     logic [5:0] left_a, left_b, right_a, right_b;
-    logic       pwm_l, pwm_r, off, pump_clk, clip, take;
+    logic       pwm_l, pwm_r, off_l, pump_clk, clip, take;
     logic [1:0] soft;
 
     hd_code_player #(.BOARD(board)) player (
@@ -115,6 +115,7 @@ module hd_pwm_cosim #(
         .clk(clk),
         .rst_n(control[0]),
         .en(control[1]),
+        .ramp(1'b0),
         .pvdd_ok(control[2]),
         .offset(offset),
         .left_a(left_a),
@@ -124,14 +125,15 @@ module hd_pwm_cosim #(
         .take(take),
         .pwm_l(pwm_l),
         .pwm_r(pwm_r),
-        .off(off),
+        .off_l(off_l),
+        .off_r(),
         .pump_clk(pump_clk),
         .soft(soft),
         .clip(clip),
         .clip_clear(1'b0)
     );
 
-    assign status[8*board +: 8] = {pwm_l, pwm_r, off, pump_clk, soft, clip, take};
+    assign status[8*board +: 8] = {pwm_l, pwm_r, off_l, pump_clk, soft, clip, take};
   end
 
 endmodule

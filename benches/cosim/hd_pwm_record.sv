@@ -12,7 +12,8 @@ module hd_pwm_record #(
   localparam real CLOCK_TO_OUT_NS = 0.1;  // registered outputs
   localparam real EDGE_NS = 0.2;          // edge of the PWL sources
   localparam int BOARDS = 4;
-  localparam int EN_SIGNAL = 6 * BOARDS;
+  localparam int BOARD_SIGNALS = 7;
+  localparam int EN_SIGNAL = BOARD_SIGNALS * BOARDS;
 
   // CLOCK
   logic clk = 1'b0;
@@ -20,6 +21,7 @@ module hd_pwm_record #(
 
   // SETTINGS
   int    offset_value;
+  int    ramp_value;
   real   stop_ns, enable_ns, disable_ns;
   real   reset_ns;  // the power-on reset holds the logic until here
   real   start_ns;  // recording starts here, and its times count from here
@@ -32,6 +34,11 @@ module hd_pwm_record #(
 
   initial begin
     if (!$value$plusargs("offset:%d", offset_value)) offset_value = 16;
+    if (!$value$plusargs("ramp:%d", ramp_value)) ramp_value = 1;
+    if (ramp_value != 0 && ramp_value != 1) begin
+      $display("hd_pwm_record: +ramp:%0d must be 0 or 1", ramp_value);
+      $fatal(1);
+    end
     if (!$value$plusargs("enable_ns:%f", enable_ns)) enable_ns = 0.0;
     if (!$value$plusargs("reset_ns:%f", reset_ns)) reset_ns = 20.0;
     if (!$value$plusargs("disable_ns:%f", disable_ns)) disable_ns = -1.0;
@@ -91,11 +98,11 @@ module hd_pwm_record #(
 
   // GENERATORS
   logic [0:BOARDS-1] used;
-  logic [5:0] status[BOARDS];  // pwm_l, pwm_r, off, pump_clk, soft[0], soft[1]
+  logic [BOARD_SIGNALS-1:0] status[BOARDS];  // pwm_l, pwm_r, off_l, off_r, pump_clk, soft[0], soft[1]
 
   for (genvar board = 0; board < BOARDS; board++) begin : boards
     logic [5:0] left_a, left_b, right_a, right_b;
-    logic       pwm_l, pwm_r, off, pump_clk, clip, take;
+    logic       pwm_l, pwm_r, off_l, off_r, pump_clk, clip, take;
     logic [1:0] soft;
 
     initial used[board] = $test$plusargs($sformatf("codes%0d:", board));
@@ -116,6 +123,7 @@ module hd_pwm_record #(
         .clk(clk),
         .rst_n(rst_n),
         .en(en),
+        .ramp(1'(ramp_value)),
         .pvdd_ok(pvdd_ok),
         .offset(5'(offset_value)),
         .left_a(left_a),
@@ -125,20 +133,21 @@ module hd_pwm_record #(
         .take(take),
         .pwm_l(pwm_l),
         .pwm_r(pwm_r),
-        .off(off),
+        .off_l(off_l),
+        .off_r(off_r),
         .pump_clk(pump_clk),
         .soft(soft),
         .clip(clip),
         .clip_clear(1'b0)
     );
 
-    assign status[board] = {pwm_l, pwm_r, off, pump_clk, soft[0], soft[1]};
+    assign status[board] = {pwm_l, pwm_r, off_l, off_r, pump_clk, soft[0], soft[1]};
   end
 
   // EDGE RECORD
   // Each signal keeps its list of (time, level) corners; a change at a clock edge
   // becomes a ramp of EDGE_NS starting CLOCK_TO_OUT_NS later.
-  localparam int SIGNALS = EN_SIGNAL + 1;  // six a board, and en
+  localparam int SIGNALS = EN_SIGNAL + 1;  // seven a board, and en
   string names[SIGNALS];
   string points[SIGNALS];
   logic  level[SIGNALS];
@@ -147,16 +156,17 @@ module hd_pwm_record #(
     return $sformatf("\n+ %.4fn %0s", time_ns, value === 1'b1 ? "{dvdd}" : "0");
   endfunction
 
-  string labels[6] = '{"pl", "pr", "off", "ck", "s0_", "s1_"};
+  string labels[BOARD_SIGNALS] = '{"pl", "pr", "ol", "or", "ck", "s0_", "s1_"};
 
   initial begin
     for (int board = 0; board < BOARDS; board++)
-      for (int index = 0; index < 6; index++) names[6 * board + index] = $sformatf("%s%0d", labels[index], board);
+      for (int index = 0; index < BOARD_SIGNALS; index++)
+        names[BOARD_SIGNALS * board + index] = $sformatf("%s%0d", labels[index], board);
     names[EN_SIGNAL] = "en_in";
     // After the asynchronous reset has set the outputs, or at the start of the record.
     #(start_ns > 1.0 ? start_ns : 1.0);
     for (int signal = 0; signal < SIGNALS; signal++) begin
-      level[signal] = signal == EN_SIGNAL ? en : status[signal / 6][5 - signal % 6];
+      level[signal] = signal == EN_SIGNAL ? en : status[signal / BOARD_SIGNALS][BOARD_SIGNALS - 1 - signal % BOARD_SIGNALS];
       points[signal] = corner(0.0, level[signal]);
     end
   end
@@ -165,7 +175,7 @@ module hd_pwm_record #(
     #(CLOCK_TO_OUT_NS);
     if ($realtime > start_ns) for (int signal = 0; signal < SIGNALS; signal++) begin
       logic value;
-      value = signal == EN_SIGNAL ? en : status[signal / 6][5 - signal % 6];
+      value = signal == EN_SIGNAL ? en : status[signal / BOARD_SIGNALS][BOARD_SIGNALS - 1 - signal % BOARD_SIGNALS];
       if (value !== level[signal]) begin
         points[signal] = {points[signal], corner($realtime - start_ns, level[signal]),
                           corner($realtime - start_ns + EDGE_NS, value)};
@@ -178,7 +188,7 @@ module hd_pwm_record #(
   initial begin
     #(start_ns + stop_ns);
     for (int signal = 0; signal < SIGNALS; signal++) begin
-      if (signal < EN_SIGNAL && !used[signal / 6]) continue;
+      if (signal < EN_SIGNAL && !used[signal / BOARD_SIGNALS]) continue;
       $fdisplay(out_file, "V%s %s 0 pwl(%s\n+ )", names[signal], names[signal], points[signal]);
     end
     $fclose(out_file);

@@ -17,11 +17,12 @@ module hd_pwm_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       en = 1'b0;
+  logic       ramp = 1'b0;
   logic       pvdd_ok = 1'b1;
   logic [4:0] offset = 5'd16;
   logic [5:0] left_a = 6'd16, left_b = 6'd16, right_a = 6'd16, right_b = 6'd16;
   logic       clip_clear = 1'b0;
-  logic       take, pwm_l, pwm_r, off, pump_clk, clip;
+  logic       take, pwm_l, pwm_r, off_l, off_r, pump_clk, clip;
   logic [1:0] soft;
 
   hd_pwm #(
@@ -31,6 +32,7 @@ module hd_pwm_tb;
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .ramp(ramp),
       .pvdd_ok(pvdd_ok),
       .offset(offset),
       .left_a(left_a),
@@ -40,7 +42,8 @@ module hd_pwm_tb;
       .take(take),
       .pwm_l(pwm_l),
       .pwm_r(pwm_r),
-      .off(off),
+      .off_l(off_l),
+      .off_r(off_r),
       .pump_clk(pump_clk),
       .soft(soft),
       .clip(clip),
@@ -53,7 +56,7 @@ module hd_pwm_tb;
   int passed = 0;
   int failed = 0;
   int unknown_outputs = 0;
-  logic [7:0] unknown_seen = '0;
+  logic [8:0] unknown_seen = '0;
   bit   watch_unknown = 1'b0;
 
   task automatic check(input bit condition, input string what);
@@ -74,8 +77,8 @@ module hd_pwm_tb;
 
   always @(negedge clk) begin
     if (watch_unknown) begin
-      logic [7:0] now;
-      now = {$isunknown(take), $isunknown(pwm_l), $isunknown(pwm_r), $isunknown(off),
+      logic [8:0] now;
+      now = {$isunknown(take), $isunknown(pwm_l), $isunknown(pwm_r), $isunknown(off_l), $isunknown(off_r),
              $isunknown(pump_clk), $isunknown(soft), $isunknown(clip), 1'b0};
       if (now & ~unknown_seen) begin
         $display("FAIL %t: unknown output after reset (mask %b)", $realtime, now);
@@ -110,11 +113,12 @@ module hd_pwm_tb;
   bit         model_live = 1'b0;
   int         model_carrier, model_tick;
   int         model_enabled;       // enabled carriers in a row before this one
-  bit         model_en[4], model_lost[4];
+  bit         model_en[4], model_lost[4], model_ramp[4];
+  bit         model_on[4], model_start[4];  // channel switching, first carrier after a mute ramp
   int         model_offset[4];
   int         model_codes[4][4];   // left_a, left_b, right_a, right_b
   bit         model_clip;
-  logic       expect_take, expect_pwm_l, expect_pwm_r, expect_off, expect_pump, expect_clip;
+  logic       expect_take, expect_pwm_l, expect_pwm_r, expect_off_l, expect_off_r, expect_pump, expect_clip;
   logic [1:0] expect_soft;
 
   function automatic int slot(input int carrier);
@@ -128,25 +132,30 @@ module hd_pwm_tb;
   task automatic clear_slot(input int carrier);
     model_en[slot(carrier)] = 1'b0;
     model_lost[slot(carrier)] = 1'b0;
+    model_ramp[slot(carrier)] = 1'b0;
+    model_on[slot(carrier)] = 1'b0;
+    model_start[slot(carrier)] = 1'b0;
     model_offset[slot(carrier)] = 0;
     for (int input_index = 0; input_index < 4; input_index++) model_codes[slot(carrier)][input_index] = 0;
   endtask
 
   task automatic model_predict;
     int now, previous, right;
-    bit run_now, run_before;
+    bit run_now, right_on;
     now = slot(model_carrier);
     previous = slot(model_carrier - 1);
     run_now = model_run(model_carrier);
-    run_before = model_run(model_carrier - 1);
     right = right_started(model_tick, model_offset[now]) ? now : previous;
+    right_on = right_running(model_tick, model_offset[now], model_on[now], model_on[previous]);
 
     expect_take  = model_tick == 0 && model_carrier > 0;
-    expect_off   = !run_now;
-    expect_pwm_l = run_now && level(model_tick, model_codes[now][0], model_codes[now][1]);
-    expect_pwm_r = right_running(model_tick, model_offset[now], run_now, run_before) &&
-                   level(right_position(model_tick, model_offset[right]), model_codes[right][2],
-                         model_codes[right][3]);
+    expect_off_l = !model_on[now];
+    expect_off_r = !right_on;
+    expect_pwm_l = model_on[now] && level(model_tick, played_code(model_codes[now][0], model_start[now]),
+                                          played_code(model_codes[now][1], model_start[now]));
+    expect_pwm_r = right_on && level(right_position(model_tick, model_offset[right]),
+                                     played_code(model_codes[right][2], model_start[right]),
+                                     played_code(model_codes[right][3], model_start[right]));
     expect_pump  = run_now && pump_level(model_tick);
     expect_soft  = run_now ? soft_code(model_enabled) : 2'b00;
     expect_clip  = model_clip;
@@ -173,6 +182,7 @@ module hd_pwm_tb;
         int next;
         next = slot(model_carrier + 1);
         model_en[next] = en;
+        model_ramp[next] = ramp;
         model_offset[next] = offset;
         model_codes[next][0] = left_a;
         model_codes[next][1] = left_b;
@@ -188,6 +198,10 @@ module hd_pwm_tb;
         model_tick = 0;
         model_carrier++;
         model_enabled = model_run(model_carrier - 1) ? model_enabled + 1 : 0;
+        model_on[slot(model_carrier)] = model_run(model_carrier) &&
+                                        channel_running(model_enabled, model_ramp[slot(model_carrier)]);
+        model_start[slot(model_carrier)] = model_run(model_carrier) &&
+                                           channel_start(model_enabled, model_ramp[slot(model_carrier)]);
         clear_slot(model_carrier + 2);
       end
       model_predict();
@@ -196,8 +210,8 @@ module hd_pwm_tb;
 
   // OUTPUT COMPARISON
   // Every output is compared with the model at every falling edge and judged once a carrier.
-  logic [63:0] compared, seen_take, seen_l, seen_r, seen_off, seen_pump, seen_clip;
-  logic [63:0] model_take, model_l, model_r, model_off, model_pump, model_clip_trace;
+  logic [63:0] compared, seen_take, seen_l, seen_r, seen_off_l, seen_off_r, seen_pump, seen_clip;
+  logic [63:0] model_take, model_l, model_r, model_off_l, model_off_r, model_pump, model_clip_trace;
   int          soft_miss = -1;
   logic [1:0]  soft_seen, soft_model;
   int          carriers_compared = 0;
@@ -238,7 +252,8 @@ module hd_pwm_tb;
     check_trace("take", seen_take, model_take);
     check_trace("pwm_l", seen_l, model_l);
     check_trace("pwm_r", seen_r, model_r);
-    check_trace("off", seen_off, model_off);
+    check_trace("off_l", seen_off_l, model_off_l);
+    check_trace("off_r", seen_off_r, model_off_r);
     check_trace("pump_clk", seen_pump, model_pump);
     check_trace("clip", seen_clip, model_clip_trace);
     check(soft_miss < 0, $sformatf("soft carrier %0d: %b at tick %0d, model %b", model_carrier, soft_seen,
@@ -256,13 +271,15 @@ module hd_pwm_tb;
       seen_take[model_tick]        = take;
       seen_l[model_tick]           = pwm_l;
       seen_r[model_tick]           = pwm_r;
-      seen_off[model_tick]         = off;
+      seen_off_l[model_tick]       = off_l;
+      seen_off_r[model_tick]       = off_r;
       seen_pump[model_tick]        = pump_clk;
       seen_clip[model_tick]        = clip;
       model_take[model_tick]       = expect_take;
       model_l[model_tick]          = expect_pwm_l;
       model_r[model_tick]          = expect_pwm_r;
-      model_off[model_tick]        = expect_off;
+      model_off_l[model_tick]      = expect_off_l;
+      model_off_r[model_tick]      = expect_off_r;
       model_pump[model_tick]       = expect_pump;
       model_clip_trace[model_tick] = expect_clip;
       if (soft !== expect_soft && soft_miss < 0) begin
@@ -278,8 +295,8 @@ module hd_pwm_tb;
   // One carrier of every output, from take (position 0) to position 63.
   logic [63:0] level_l, level_r, level_pump;
 
-  task automatic capture;
-    wait_take();
+  task automatic capture(input bit at_take = 1'b0);
+    if (!at_take) wait_take();
     for (int p = 0; p < 64; p++) begin
       if (p > 0) @(negedge clk);
       level_l[p]    = pwm_l;
@@ -540,7 +557,7 @@ module hd_pwm_tb;
     quiet = 1'b1;
     repeat (128) begin
       @(negedge clk);
-      quiet &= off && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00;
+      quiet &= off_l && off_r && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00;
     end
     check(quiet, "outputs quiet while disabled");
 
@@ -551,21 +568,21 @@ module hd_pwm_tb;
     quiet = 1'b1;
     while (position != 63) begin
       @(negedge clk);
-      quiet &= off && !pwm_l && !pwm_r && !pump_clk;
+      quiet &= off_l && off_r && !pwm_l && !pwm_r && !pump_clk;
     end
     check(quiet, "enable waits for the carrier boundary");
     @(negedge clk);
-    check(take && !off, "off falls with take");
+    check(take && !off_l, "off_l falls with take");
 
     // The right channel starts with its own first whole carrier
     quiet = 1'b1;
     while (position != offset - 1) begin
-      quiet &= !pwm_r;
+      quiet &= !pwm_r && off_r;
       @(negedge clk);
     end
-    quiet &= !pwm_r;
+    quiet &= !pwm_r && off_r;
     @(negedge clk);
-    check(quiet && pwm_r, "pwm_r starts at the right carrier after enable");
+    check(quiet && pwm_r && !off_r, "the right channel starts at its own carrier after enable");
 
     // Soft steps, counted from the first enabled carrier
     for (carrier = 0; carrier < FULL + 4; carrier++) begin
@@ -579,17 +596,26 @@ module hd_pwm_tb;
     quiet = 1'b1;
     while (position != 63) begin
       @(negedge clk);
-      quiet &= !off && soft == 2'b11;
+      quiet &= !off_l && soft == 2'b11;
     end
     check(quiet, "disable waits for the carrier boundary");
     @(negedge clk);
-    check(take && off && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00, "disable at take");
+    check(take && off_l && !pwm_l && !pump_clk && soft == 2'b00 && !off_r, "disable at take, left first");
+
+    // The right channel ends its own carrier
+    quiet = 1'b1;
+    while (position != offset - 1) begin
+      quiet &= !off_r;
+      @(negedge clk);
+    end
+    @(negedge clk);
+    check(quiet && off_r && !pwm_r, "the right channel stops at its own carrier boundary");
 
     // Enable again restarts the sequence
     wait_position(10);
     en = 1'b1;
     wait_take();
-    check(!off && soft == soft_code(0), "second enable starts at soft 00");
+    check(!off_l && soft == soft_code(0), "second enable starts at soft 00");
     wait_take(QUARTER);
     check(soft == soft_code(QUARTER), "second enable reaches soft 01");
   endtask
@@ -600,7 +626,7 @@ module hd_pwm_tb;
     bit quiet;
     en = 1'b1;
     wait_take(FULL + 2);
-    check(!off && soft == 2'b11, "full size before the PVDD tests");
+    check(!off_l && soft == 2'b11, "full size before the PVDD tests");
 
     // A glitch of three clocks between samples still stops the next carrier
     wait_position(20);
@@ -610,13 +636,13 @@ module hd_pwm_tb;
     quiet = 1'b1;
     while (position != 63) begin
       @(negedge clk);
-      quiet &= !off && soft == 2'b11;
+      quiet &= !off_l && soft == 2'b11;
     end
     check(quiet, "a PVDD glitch acts at the carrier boundary");
     @(negedge clk);
-    check(take && off && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00, "a PVDD glitch stops one carrier");
+    check(take && off_l && !pwm_l && !pump_clk && soft == 2'b00, "a PVDD glitch stops one carrier");
     wait_take();
-    check(!off && soft == 2'b00, "after a PVDD glitch the soft count starts again");
+    check(!off_l && soft == 2'b00, "after a PVDD glitch the soft count starts again");
 
     // PVDD missing for several carriers
     wait_position(30);
@@ -625,7 +651,7 @@ module hd_pwm_tb;
     quiet = 1'b1;
     repeat (128) begin
       @(negedge clk);
-      quiet &= off && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00;
+      quiet &= off_l && off_r && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00;
     end
     check(quiet, "outputs and pump quiet while PVDD is missing");
 
@@ -634,9 +660,9 @@ module hd_pwm_tb;
     wait_position(10);
     pvdd_ok = 1'b1;
     wait_take();
-    check(off && soft == 2'b00, "PVDD must be present through a whole sample window");
+    check(off_l && soft == 2'b00, "PVDD must be present through a whole sample window");
     wait_take();
-    check(!off && soft == soft_code(0), "PVDD back starts at soft 00");
+    check(!off_l && soft == soft_code(0), "PVDD back starts at soft 00");
     for (int carrier = 1; carrier <= FULL; carrier++) begin
       wait_take();
       check(soft == soft_code(carrier), $sformatf("soft %b in carrier %0d after PVDD is back", soft, carrier));
@@ -656,8 +682,8 @@ module hd_pwm_tb;
     do begin
       wait_take();
       carriers++;
-    end while (off == value && carriers < 4);
-    check(off == !value && carriers == en_acts_after(tick),
+    end while (off_l == value && carriers < 4);
+    check(off_l == !value && carriers == en_acts_after(tick),
           $sformatf("en %s in tick %0d acts after %0d carriers, model %0d", direction, tick, carriers,
                     en_acts_after(tick)));
   endtask
@@ -691,13 +717,13 @@ module hd_pwm_tb;
       begin
         for (int boundary = 1; boundary <= last + 1; boundary++) begin
           wait_take();
-          seen[boundary] = off;
+          seen[boundary] = off_l;
         end
       end
     join
     check(seen === expected, $sformatf("PVDD lost for %0d clocks from tick %0d: off at boundaries %s, model %s",
                                        clocks, tick, boundaries(seen, last + 1), boundaries(expected, last + 1)));
-    check(!off && soft == soft_code(0), $sformatf("PVDD lost for %0d clocks from tick %0d: restart at soft %b",
+    check(!off_l && soft == soft_code(0), $sformatf("PVDD lost for %0d clocks from tick %0d: restart at soft %b",
                                                  clocks, tick, soft));
   endtask
 
@@ -712,27 +738,121 @@ module hd_pwm_tb;
     for (int tick = 0; tick < CARRIER_TICKS; tick++) pvdd_loss(tick, 101);
   endtask
 
-  // RESET
-  // The first carrier after reset only samples en, so enable lands 64 clocks on.
-  task automatic test_reset;
-    int clocks;
+  // MUTE RAMP
+  // With ramp high the pump starts at enable and the channels READY_CARRIERS later, each at its own
+  // carrier boundary with one carrier of mid code, whatever the codes. Disable stops each channel at
+  // its own boundary.
+  function automatic logic [63:0] mid_trace(input int shift);
+    logic [63:0] trace;
+    for (int p = 0; p < 64; p++) trace[p] = p >= shift && level(p - shift, MID_CODE, MID_CODE);
+    return trace;
+  endfunction
+
+  task automatic test_ramp(input int shift);
     bit quiet;
+    logic [63:0] right_first, left_codes;
+    en = 1'b0;
+    offset = 5'(shift);
+    wait_take(3);
+    ramp = 1'b1;
+    present(29, 30, 2, 3);
+
+    // Pump alone until ready
+    wait_position(30);
+    en = 1'b1;
+    wait_take();
+    quiet = 1'b1;
+    for (int carrier = 0; carrier < READY_CARRIERS; carrier++) begin
+      for (int p = 0; p < 64; p++) begin
+        quiet &= off_l && !pwm_l && pump_clk == pump_level(p) && soft == soft_code(carrier);
+        if (carrier > 0 || p >= shift) quiet &= off_r && !pwm_r;
+        @(negedge clk);
+      end
+    end
+    check(quiet && take, $sformatf("ramp, offset %0d: channels off and pump running for %0d carriers", shift,
+                                   READY_CARRIERS));
+
+    // First carrier at mid code, then the codes
+    capture(1'b1);
+    right_first = mid_trace(shift);
+    check(level_l === mid_trace(0), $sformatf("ramp, offset %0d: left starts with a mid-code carrier, high %s",
+                                               shift, spans(level_l, '1)));
+    check((level_r & ~('1 >> (64 - shift))) === right_first,
+          $sformatf("ramp, offset %0d: right starts at its boundary with a mid-code carrier, high %s", shift,
+                    spans(level_r, '1)));
+    capture();
+    for (int p = 0; p < 64; p++) left_codes[p] = level(p, 29, 30);
+    check(level_l === left_codes, $sformatf("ramp, offset %0d: the codes play from the second carrier", shift));
+
+    // Disable
+    wait_position(20);
+    en = 1'b0;
+    wait_take();
+    check(off_l && !pwm_l && !pump_clk && (shift == 0 ? off_r : !off_r),
+          $sformatf("ramp, offset %0d: left and pump stop at take", shift));
+    quiet = 1'b1;
+    for (int p = 1; p < 64; p++) begin
+      @(negedge clk);
+      quiet &= p < shift ? !off_r : off_r && !pwm_r;
+    end
+    check(quiet, $sformatf("ramp, offset %0d: right stops at its own boundary", shift));
+    ramp = 1'b0;
+    offset = 5'd16;
+  endtask
+
+  // A PVDD loss while the channels wait restarts the count.
+  task automatic test_ramp_pvdd;
+    int carriers;
+    en = 1'b0;
+    wait_take(3);
+    ramp = 1'b1;
+    en = 1'b1;
+    wait_take(READY_CARRIERS / 2);
+    wait_position(30);
+    pvdd_ok = 1'b0;
+    @(negedge clk);
+    pvdd_ok = 1'b1;
+    wait_take(2);
+    carriers = 1;
+    while (off_l && carriers < 2 * READY_CARRIERS) begin
+      wait_take();
+      carriers++;
+    end
+    check(carriers == READY_CARRIERS + 1, $sformatf("ramp after a PVDD loss: channels start %0d carriers on",
+                                                     carriers));
+    ramp = 1'b0;
+  endtask
+
+  // RESET
+  // The first carrier after reset only samples en, so enable lands 64 clocks on. With ramp high the
+  // pump starts there and the channels READY_CARRIERS carriers later.
+  task automatic test_reset(input bit ramp_level);
+    int clocks, pump_at, left_at;
+    bit quiet;
+    ramp = ramp_level;
     wait_position(40);
     rst_n = 1'b0;
     #1;
-    check(off && !take && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00 && !clip,
-          "asynchronous reset clears the outputs");
+    check(off_l && off_r && !take && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00 && !clip,
+          $sformatf("asynchronous reset clears the outputs, ramp %0d", ramp_level));
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     clocks = 0;
+    pump_at = -1;
     quiet = 1'b1;
-    while (off && clocks < 200) begin
+    while (off_l && clocks < 64 * (READY_CARRIERS + 2)) begin
       @(negedge clk);
       clocks++;
-      quiet &= off ? !pwm_l && !pwm_r && !pump_clk && !take : take;
+      if (pump_clk && pump_at < 0) pump_at = clocks;
+      if (off_l) quiet &= !pwm_l && !pwm_r && off_r && (clocks < 64 ? !pump_clk && !take : 1'b1);
+      else quiet &= take;
     end
-    check(quiet && clocks == 64, $sformatf("enable after reset at clock %0d", clocks));
+    left_at = ramp_level ? 64 * (READY_CARRIERS + 1) : 64;
+    if (!ramp_level) pump_at = 64 + PUMP_RISE_TICK;
+    check(quiet && clocks == left_at && pump_at == 64 + PUMP_RISE_TICK,
+          $sformatf("ramp %0d: pump after reset at clock %0d, channels at clock %0d", ramp_level, pump_at, clocks));
     wait_take(2);
+    ramp = 1'b0;
   endtask
 
   // MAIN
@@ -743,7 +863,7 @@ module hd_pwm_tb;
     rst_n = 1'b0;
     watch_unknown = 1'b1;
     #1;
-    check(off && !take && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00 && !clip, "reset values");
+    check(off_l && off_r && !take && !pwm_l && !pwm_r && !pump_clk && soft == 2'b00 && !clip, "reset values");
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
 
@@ -757,7 +877,12 @@ module hd_pwm_tb;
     test_sequence();
     test_pvdd();
     test_every_tick();
-    test_reset();
+    test_ramp(16);
+    test_ramp(0);
+    test_ramp(31);
+    test_ramp_pvdd();
+    test_reset(1'b0);
+    test_reset(1'b1);
 
     unknown_outputs = $countones(unknown_seen);
     check(unknown_outputs == 0, "no unknown output after reset");
