@@ -6,12 +6,14 @@ Xoffn offb off vneg vneg sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 ad=0.29 as=0.29 
 
 * GATE SENSE
 * Both sense inverters are skewed toward the off side, so each one reports its gate as off only
-* near the power device's threshold. The chain delay that follows covers the rest of the swing. Each
-* drives about 20 fF of wiring in the drawn channel besides its gate load, so the weak side is 1.26 um.
-Xsenpp pgsense pg pvdd pvdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16 ; trip high: 12/0.5 against 1.26/1
-Xsenpn pgsense pg vneg vneg sky130_fd_pr__nfet_g5v0d10v5 l=1 w=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xsennp ngsense ng pvdd pvdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xsennn ngsense ng vneg vneg sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; trip low: 6/0.5 against 1.26/0.5
+* near the power device's threshold. The chain delay that follows covers the rest of the swing.
+* The skew is held to about 3:1 so that the incoming device turns on soon after the node has swung on a
+* soft edge. At 10:1 the node reached the other rail 0.5 ns before the incoming gate, overshot by up to
+* 1.4 V and put 5.18 V on the NMOS gate at ff_cold (doc/notes/device_voltages.md).
+Xsenpp pgsense pg pvdd pvdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=12 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16 ; trip high: 12/0.5 against 3.8/1
+Xsenpn pgsense pg vneg vneg sky130_fd_pr__nfet_g5v0d10v5 l=1 w=3.8 ad=1.102 as=1.102 pd=8.18 ps=8.18
+Xsennp ngsense ng pvdd pvdd sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=3.8 ad=1.102 as=1.102 pd=8.18 ps=8.18
+Xsennn ngsense ng vneg vneg sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; trip low: 6/0.5 against 3.8/0.5
 
 * PMOS REQUEST
 * preq falls only with in high, off low and the NMOS gate sensed off.

@@ -12,7 +12,7 @@ SIZE = {
     "detn": (0.42, 3.0, 1), "detp": (0.42, 4.0, 1), "detinvp": (1.0, 0.5, 1), "detinvn": (1.0, 0.5, 1),
     "holdp": (4.0, 0.5, 1), "holdn": (0.5, 0.5, 1), "orp": (2.0, 0.5, 1), "orn": (2.0, 0.5, 1),
     "offp": (2.0, 0.5, 1), "offn": (1.0, 0.5, 1),
-    "senpp": (12.0, 0.5, 2), "senpn": (1.26, 1.0, 1), "sennp": (1.26, 0.5, 1), "sennn": (6.0, 0.5, 1),
+    "senpp": (12.0, 0.5, 2), "senpn": (3.8, 1.0, 1), "sennp": (3.8, 0.5, 1), "sennn": (6.0, 0.5, 1),
     "nandp": (4.0, 0.5, 1), "nandn": (6.0, 0.5, 1), "norp": (6.0, 0.5, 1), "norn": (2.0, 0.5, 1),
     "pdrv1p": (6.0, 0.5, 1), "pdrv1n": (2.0, 0.5, 1), "pdrv2p": (12.0, 0.5, 2), "pdrv2n": (4.0, 0.5, 1),
     "pdrv3p": (60.0, 0.5, 6), "pdrv3n": (20.0, 0.5, 2), "pdrv4p": (300.0, 0.5, 30), "pdrv4n": (80.0, 0.5, 8),
@@ -139,26 +139,62 @@ def ring(x0, y0, x1, y1, kind, width=0.41):
     tap(x0 - width, y1, x1 + width, y1 + width, kind, (x0 + 0.3, x1 - 0.3))
 
 
-def well_ring(boxes):
-    """Deep n-well over the union of boxes, with its n-well ring and n tap ring."""
+def well_ring(boxes, planes, crossing):
+    """Deep n-well over the union of boxes with its n-well ring and n tap ring, a pvdd ring of met2 to met4
+    over the taps, via4 up wherever one of the planes lies above, and a gnd ring of p tap round it all.
+    met4 keeps out of the crossing boxes. Returns the box that HVI must cover, 0.4 um beyond the gnd ring."""
     region = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or")
 
     def grown(distance):
         return gdstk.offset(region, distance, join="miter", use_union=True)
 
+    def sides(distance, half, trim):
+        """Boxes of half width across each straight side of the outline grown by distance, trim short at both ends."""
+        for polygon in grown(distance):
+            points = list(polygon.points)
+            for (ax, ay), (bx, by) in zip(points, points[1:] + points[:1]):
+                if abs(ay - by) < 1e-6 and abs(ax - bx) > 2 * trim + 0.5:
+                    yield min(ax, bx) + trim, ay - half, max(ax, bx) - trim, ay + half
+                elif abs(ax - bx) < 1e-6 and abs(ay - by) > 2 * trim + 0.5:
+                    yield ax - half, min(ay, by) + trim, ax + half, max(ay, by) - trim
+
+    # DEEP N-WELL AND ITS N TAP RING
     shape("dnwell", region)
     shape("nwell", gdstk.boolean(grown(0.4), grown(-1.03), "not"))
     taps = gdstk.boolean(grown(-0.1), grown(-0.51), "not")
     for layer in ("tap", "met1"):
         shape(layer, taps)
     shape("nsdm", gdstk.boolean(grown(0.025), grown(-0.635), "not"))
-    for polygon in grown(-0.305):
-        points = list(polygon.points)
-        for (ax, ay), (bx, by) in zip(points, points[1:] + points[:1]):
-            if abs(ay - by) < 1e-6 and abs(ax - bx) > 1.5:
-                strip_cuts(min(ax, bx) + 0.5, ay - 0.205, max(ax, bx) - 0.5, ay + 0.205)
-            elif abs(ax - bx) < 1e-6 and abs(ay - by) > 1.5:
-                strip_cuts(ax - 0.205, min(ay, by) + 0.5, ax + 0.205, max(ay, by) - 0.5)
+    for x0, y0, x1, y1 in sides(-0.305, 0.205, 0.5):
+        strip_cuts(x0, y0, x1, y1)
+        cuts("via1", x0, y0, x1, y1)
+
+    # PVDD RING
+    # Every side of the tap ring reaches pvdd through 2 um of met2, met3 and met4, since met5 above
+    # it is out or vneg over most of its length.
+    band = gdstk.boolean(grown(1.1), grown(-0.9), "not")
+    keep_out = [gdstk.rectangle(b[:2], b[2:]) for b in crossing]
+    shape("met2", band)
+    shape("met3", band)
+    shape("met4", gdstk.boolean(band, keep_out, "not"))
+    for side in sides(0.1, 1.0, 1.05):
+        cuts("via2", *side)
+        for part in gdstk.boolean(gdstk.rectangle(side[:2], side[2:]), keep_out, "not"):
+            (x0, y0), (x1, y1) = part.bounding_box()
+            cuts("via3", x0, y0, x1, y1)
+            for px0, py0, px1, py1 in planes:
+                vx0, vy0, vx1, vy1 = max(x0, px0), max(y0, py0), min(x1, px1), min(y1, py1)
+                if vx1 - vx0 > 1.5 and vy1 - vy0 > 1.5:
+                    cuts("via4", vx0, vy0, vx1, vy1)
+
+    # GND RING
+    ring_gnd = gdstk.boolean(grown(1.11), grown(0.7), "not")
+    for layer in ("tap", "met1"):
+        shape(layer, ring_gnd)
+    shape("psdm", gdstk.boolean(grown(1.235), grown(0.575), "not"))
+    for x0, y0, x1, y1 in sides(0.905, 0.205, 0.5):
+        strip_cuts(x0, y0, x1, y1)
+    return [tuple(corner) for corner in gdstk.Polygon(grown(1.51)[0].points).bounding_box()]
 
 
 def fingers(key, source, gate, drain):
@@ -239,7 +275,7 @@ class Stack:
     """P strips above two tap strips, N strips below, each row with its channel of met2 tracks beyond it.
     Tracks and rails are drawn once the lanes are placed, since each reaches its lanes."""
 
-    def __init__(self, x0, y0, prow, nrow, rails, hv=True, nwell=None, width=0.0):
+    def __init__(self, x0, y0, prow, nrow, rails, hv=True, nwell=None, width=0.0, ring=False):
         self.rails, self.tracks, self.edge, extent = rails, {}, {}, {}
         self.rail_y = {"p": (y0 + 0.3, y0 + 0.95), "n": (y0 - 0.95, y0 - 0.3)}
         for side, row, s, gap in (("p", prow, 1, 1.11), ("n", nrow, -1, 1.21)):
@@ -266,11 +302,21 @@ class Stack:
         # TAPS AND WELLS
         px0, px1, pb, pt = extent["p"]
         nx0, nx1, nb, nt = extent["n"]
-        self.x0, self.x1 = min(px0, nx0) - 0.3, max(max(px1, nx1) + 0.3, x0 + width)
+        end = 0.71 if ring else 0.3
+        self.x0, self.x1 = min(px0 - end, nx0 - 0.3), max(px1 + end, nx1 + 0.3, x0 + width)
         tap(px0 - 0.3, y0 + 0.4, px1 + 0.3, y0 + 0.81, "n")
         tap(nx0 - 0.3, y0 - 0.81, nx1 + 0.3, y0 - 0.4, "p")
         self.rail_x = {side: [self.x0, self.x1] for side in "pn"}
-        box("nwell", *(nwell or (px0 - 0.7, y0, px1 + 0.7, pt + 0.4)))
+        well = (px0 - 0.7, y0, px1 + 0.7, pt + 0.4)
+        if ring:
+            # n tap ring round the P row, closed beyond its channel
+            far = self.edge["p"] + 0.45
+            tap(px0 - 0.71, far, px1 + 0.71, far + 0.41, "n", (px0, px1))
+            for x in (px0 - 0.71, px1 + 0.3):
+                tap(x, y0 + 0.4, x + 0.41, far + 0.41, "n", (y0 + 1.11, far - 0.3))
+            well = (px0 - 1.11, y0, px1 + 1.11, far + 0.81)
+            self.edge["p"] = far + 0.81
+        box("nwell", *(nwell or well))
         box("psdm", px0 - 0.125, pb - 0.125, px1 + 0.125, pt + 0.125)
         box("nsdm", nx0 - 0.125, nt - 0.125, nx1 + 0.125, nb + 0.125)
         if hv:
@@ -434,18 +480,23 @@ def straps(rows, bands):
             y += 3.2
 
 
+def guarded(x0, ys, counts, kind, reach):
+    """Rows of one device in a guard ring of its own, a tap strip under each row. Returns the ring's inner box."""
+    gap = 0.3 if kind == "p" else 0.4
+    x1 = x0 + max(counts) * 0.79 + 0.29
+    inner = (x0 - gap, ys[0] - 0.4, x1 + gap, ys[-1] + 10.785)
+    for y, count in zip(ys, counts):
+        power_row(x0, y, count, kind, (inner[0] - 0.41, inner[2] + 0.41), reach, (inner[0] + 0.3, inner[2] - 0.3))
+    ring(*inner, "n" if kind == "p" else "p")
+    return inner
+
+
 def power_array(x0, key, kind, gate_reach, bands):
     """An output device: rows of fingers in their own guard ring, gate bars out to one side."""
-    gap = 0.3 if kind == "p" else 0.4
     counts = ROWS[key]
-    x1 = x0 + max(counts) * 0.79 + 0.29
-    rows = [(r * ROW_PITCH, x0, x0 + count * 0.79 + 0.29) for r, count in enumerate(counts)]
-    inner = (x0 - gap, -0.4, x1 + gap, rows[-1][0] + 10.785)
-    for (y, _, _), count in zip(rows, counts):
-        power_row(x0, y, count, kind, (inner[0] - 0.41, inner[2] + 0.41), {"g": gate_reach},
-                  (inner[0] + 0.3, inner[2] - 0.3))
-    ring(*inner, "n" if kind == "p" else "p")
-    straps([(y, rx0 - 0.1, rx1 + 0.1) for y, rx0, rx1 in rows], bands)
+    ys = [r * ROW_PITCH for r in range(len(counts))]
+    inner = guarded(x0, ys, counts, kind, {"g": gate_reach})
+    straps([(y, x0 - 0.1, x0 + count * 0.79 + 0.39) for y, count in zip(ys, counts)], bands)
     return inner
 
 
@@ -503,7 +554,7 @@ NEEDS_TRACK = defaultdict(bool, {net: count > 1 or net in ("p3", "n3") for net, 
 def build():
     # OUTPUT DEVICES AND THE DRIVER'S LAST STAGES
     # From west to east: PMOS array, pg trunk, pdrv4 column, supply trunk, ndrv4 column, ng trunk,
-    # NMOS array, all on the 12 um row grid
+    # NMOS array, each device in its own guard ring
     top = (len(ROWS["power_p"]) - 1) * ROW_PITCH
     xa0 = 0.0
     xa1 = xa0 + max(ROWS["power_p"]) * 0.79 + 0.29
@@ -511,7 +562,7 @@ def build():
     west0 = pg[1] + 1.0
     west1 = west0 + max(ROWS["pdrv4p"]) * 0.79 + 0.29
     mid = (west1 + 1.0, west1 + 3.0)
-    east0 = mid[1] + 1.0
+    east0 = mid[1] + 1.25     # pdrv4p and ndrv4p wells 2 um apart
     east1 = east0 + max(ROWS["ndrv4p"]) * 0.79 + 0.29
     ng = (east1 + 1.0, east1 + 3.0)
     xc0 = ng[1] + 1.81
@@ -521,33 +572,43 @@ def build():
     dn_top = ring_a[3] + 2.2
     box("nwell", ring_a[0] - 0.81, -1.6, ring_a[2] + 0.81, dn_top - 0.5)
 
+    # pdrv4n and ndrv4n sit 1 um below the row grid, which leaves room for pdrv4n's ring under pdrv4p's well.
     bars = defaultdict(list)
-    rows_b = {"pdrv4p": [top, top - ROW_PITCH], "pdrv4n": [top - 2 * ROW_PITCH],
-              "ndrv4p": [top], "ndrv4n": [top - 2 * ROW_PITCH]}
+    low = top - 2 * ROW_PITCH - 1.0
+    rows_b = {"pdrv4p": [top - ROW_PITCH, top], "pdrv4n": [low], "ndrv4p": [top], "ndrv4n": [low]}
+    rings = {}
     # drains to the pg or ng trunk, sources to the supply trunk, gates to the p3 or n3 lane
     for key, kind, gate, side in (("pdrv4p", "p", "p3", "west"), ("pdrv4n", "n", "p3", "west"),
                                   ("ndrv4p", "p", "n3", "east"), ("ndrv4n", "n", "n3", "east")):
-        for y, count in zip(rows_b[key], ROWS[key]):
-            x0 = west0 if side == "west" else east1 - count * 0.79 - 0.29
-            x1 = x0 + count * 0.79 + 0.29
-            spread = {"d": (pg[0], x1 + 0.1), "s": (x0 - 0.1, mid[1])} if side == "west" else \
-                     {"d": (x0 - 0.1, ng[1]), "s": (mid[0], x1 + 0.1)}
-            power_row(x0, y, count, kind, (x0 - 0.3, x1 + 0.3), spread)
-            bars[gate].append(y + 10.15)
-            if kind == "p":
-                box("nwell", x0 - 0.7, y - 1.21, x1 + 0.7, dn_top - 0.5)
+        width = max(ROWS[key]) * 0.79 + 0.29
+        x0 = west0 if side == "west" else east1 - width
+        spread = {"d": (pg[0], x0 + width + 0.1), "s": (x0 - 0.1, mid[1])} if side == "west" else \
+                 {"d": (x0 - 0.1, ng[1]), "s": (mid[0], x0 + width + 0.1)}
+        inner = rings[key] = guarded(x0, rows_b[key], ROWS[key], kind, spread)
+        bars[gate] += [y + 10.15 for y in rows_b[key]]
+        if kind == "p":
+            box("nwell", inner[0] - 0.81, inner[1] - 0.81, inner[2] + 0.81, inner[3] + 0.81)
     # pdrv4p sits in the output PMOS well
-    box("nwell", ring_a[2], top - ROW_PITCH - 1.21, west0, dn_top - 0.5)
+    well_b = rings["pdrv4p"]
+    box("nwell", ring_a[2], well_b[1] - 0.81, well_b[0], well_b[3] + 0.81)
     box("met2", pg[0], -0.8, pg[1], top + 12.0)
     box("met2", ng[0], -0.8, ng[1], top + 12.0)
     box("met2", mid[0], top - ROW_PITCH - 0.8, mid[1], top + 9.4)
-    box("met2", mid[0], top - 2 * ROW_PITCH - 0.8, mid[1], top - 2 * ROW_PITCH + 9.4)
+    box("met2", mid[0], low - 0.8, mid[1], low + 9.4)
+
+    # VNEG TAPS BETWEEN THE ARRAYS
+    # Along the PMOS well, 0.76 um from its ring, and along the south edge, into pdrv4n's ring and the NMOS ring
+    pocket = rings["pdrv4n"]
+    west_tap = ring_a[2] + 1.21
+    tap(west_tap, -0.81, west_tap + 0.41, pocket[3] + 0.41, "p", (-0.1, pocket[3] - 0.3))
+    tap(west_tap, -0.81, ring_c[0], -0.4, "p", (west_tap + 0.71, ring_c[0] - 0.71))
+    tap(west_tap, pocket[3], pocket[0], pocket[3] + 0.41, "p", (west_tap + 0.71, pocket[0] - 0.71))
     label("pg", "met2", sum(pg) / 2, 40.0)
     label("ng", "met2", sum(ng) / 2, 40.0)
 
     # OUTPUT STRAPS
     # met5 carries out below the band across the whole width, pvdd to the west and vneg to the east above it
-    west_edge, east_edge = ring_a[0] - 3.5, ring_c[2] + 3.5
+    west_edge, east_edge = ring_a[0] - 3.5, ring_c[2] + 3.65
     split_w, split_e = sum(pg) / 2, sum(ng) / 2
     north = ring_a[3] + 6.0
     south = -4.5
@@ -557,7 +618,7 @@ def build():
     box("met5", split_e + 0.8, BAND + 0.8, east_edge, north)
     box("met5", split_w + 0.8, BAND + 0.8, split_e + 0.8, top - ROW_PITCH - 1.8)
     via_stack(mid[0], top - ROW_PITCH, mid[1], top + 9.0, "met2", "met5")
-    via_stack(mid[0], top - 2 * ROW_PITCH + 0.2, mid[1], top - 2 * ROW_PITCH + 9.0, "met2", "met5")
+    via_stack(mid[0], low + 0.2, mid[1], low + 9.0, "met2", "met5")
     label("out", "met5", (west_edge + east_edge) / 2, south + 2.0)
     label("pvdd", "met5", west_edge + 2.0, (BAND + north) / 2)
     label("vneg", "met5", east_edge - 2.0, (BAND + north) / 2)
@@ -577,9 +638,10 @@ def build():
     # The grounded stack's n-well stays 4.5 um from the deep n-well, the 1.8 V n-well 2 um from that one.
     x_grounded = arm[0] - 20.5
     grounded = Stack(x_grounded, band_bottom + reach(GROUNDED[1], "gnd", 1.21), *GROUNDED, {"p": "pvdd", "n": "gnd"},
-                     width=15.0)
+                     width=15.0, ring=True)
     x_core = x_grounded - 12.5
-    core = Stack(x_core, band_bottom + reach(CORE[1], "gnd", 1.21), *CORE, {"p": "dvdd", "n": "gnd"}, hv=False, width=9.0)
+    core = Stack(x_core, band_bottom + reach(CORE[1], "gnd", 1.21), *CORE, {"p": "dvdd", "n": "gnd"}, hv=False,
+                 width=9.0, ring=True)
     stacks = [latches, driver, grounded, core]
     for west, east in ((core, grounded), (grounded, latches), (latches, driver)):
         if west.x1 + 2.0 > east.x0:
@@ -599,13 +661,17 @@ def build():
                 box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     # WELLS
-    well_ring([(ring_a[0] - 1.6, -2.2, ring_c[2] + 2.11, dn_top), tuple(arm)])
-    y = BAND + 2.0
-    while y + 2.0 < north - 1.0:
-        via_stack(ring_a[0] - 3.1, y, ring_a[0] - 1.09, y + 1.6, "met1", "met5")
-        y += 6.0
-    box("hvi", ring_a[0] - 2.6, -3.2, ring_c[2] + 3.2, band_bottom - 0.8)
-    box("hvi", x_grounded - 2.0, band_bottom - 1.0, ring_c[2] + 3.2, arm[3] + 1.0)
+    # The arm's p-well is tapped along its south edge too, and joined to the NMOS ring.
+    tap(arm[0] + 1.35, dn_top - 0.2, arm[2] - 1.35, dn_top + 0.21, "p")
+    tap(xc0 + 1.0, ring_c[3], xc0 + 1.41, dn_top + 0.21, "p", (ring_c[3] + 0.71, dn_top - 0.5))
+    planes = [(west_edge, BAND + 0.8, split_w - 0.8, north),
+              (split_w - 0.8, top - ROW_PITCH - 0.2, split_e - 0.8, north)]    # pvdd met5
+    crossing = [(arm[0] - 1.2, band_bottom + 0.2, arm[0] + 1.2, band_top - 0.2)]     # buses over the band
+    edge = well_ring([(ring_a[0] - 1.6, -2.2, ring_c[2] + 2.11, dn_top), tuple(arm)], planes, crossing)
+    ry0, ry1 = grounded.rail_y["n"]
+    box("met1", grounded.rail_x["n"][1] - 0.5, ry0, arm[0] - 0.7, ry1)
+    box("hvi", edge[0][0], edge[0][1], edge[1][0], band_bottom - 0.8)
+    box("hvi", x_grounded - 2.0, band_bottom - 1.0, edge[1][0], edge[1][1])
 
     # PORTS
     for net in ("in", "off"):
