@@ -6,13 +6,13 @@ CHANNEL_CONFIG := signoff/hd_chan.toml
 BENCH_CONFIG := build/benches.toml
 CORNER ?= tt
 TOP_BENCHES := output idle tone isolation isolation_48 isolation_16 startup sequence hold deadtime \
-    deadtime_start pvdd_late pvdd_drop deadtime_idle cosim_check
+    deadtime_start pvdd_late pvdd_drop ramp ramp_off deadtime_idle cosim_check
 OTHER_CORNERS := ss_cold ss_hot ff_cold
 ALL_CORNERS := tt $(OTHER_CORNERS)
 RUN := sh benches/run_benches.sh $(BENCH_CONFIG)
 
 .PHONY: all build cosim model flow model-records datasheet-plots layout extract bench-config settle typical pvdd-corners sequence-corners \
-    isolation-corners crossings test unit rtl-test signoff pending tone-codes layout-plot clean
+    isolation-corners ramp-corners crossings test unit rtl-test signoff pending tone-codes layout-plot clean
 
 all: build
 
@@ -65,6 +65,9 @@ sequence-corners: bench-config
 
 isolation-corners: bench-config
 	$(RUN) build/corners "ss_cold ff_cold" isolation_48 isolation_16
+
+ramp-corners: bench-config
+	$(RUN) build/corners "$(OTHER_CORNERS)" ramp ramp_off
 
 # SETTLED START
 # The short benches start from the settled state of their board at each corner (benches/settled.spice).

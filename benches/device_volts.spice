@@ -5,7 +5,8 @@
 *   v(B.xchip.xright.ng)
 * and with volt_pump:
 *   v(B.pvddp) v(B.gndp) v(B.vnegp) v(B.cfp) v(B.cfn) v(B.xchip.xpump.g1a) ... g1c, g2, g3a ... g3c, g4
-* Each figure is the worst over the boards, both channels and every segment of a switch.
+* Each figure is the worst over the boards, both channels and every segment of a switch, and the gate and
+* drain figures of the stage and of the pump are the worst of their devices.
 
 .csparam volt_start={volt_from}
 
@@ -55,6 +56,10 @@ echo "p_vds_v = $&p_vds"
 echo "n_vgs_v = $&n_vgs"
 echo "n_vgd_v = $&n_vgd"
 echo "n_vds_v = $&n_vds"
+let stage_gate_v = max(max(p_vgs, p_vgd), max(n_vgs, n_vgd))
+let stage_drain_v = max(p_vds, n_vds)
+echo "stage_gate_v = $&stage_gate_v"
+echo "stage_drain_v = $&stage_drain_v"
 
 * PUMP SWITCHES
 * S1 pvddp to cfp (PMOS), S2 gndp to cfn, S3 gndp to cfp, S4 vnegp to cfn, each segment on its own gate.
@@ -100,5 +105,9 @@ if $?volt_pump
   echo "s4_vgs_v = $&s4_vgs"
   echo "s4_vgd_v = $&s4_vgd"
   echo "s4_vds_v = $&s4_vds"
+  let pump_gate_v = max(max(max(s1_vgs, s1_vgd), max(s2_vgs, s2_vgd)), max(max(s3_vgs, s3_vgd), max(s4_vgs, s4_vgd)))
+  let pump_drain_v = max(max(s1_vds, s2_vds), max(s3_vds, s4_vds))
+  echo "pump_gate_v = $&pump_gate_v"
+  echo "pump_drain_v = $&pump_drain_v"
 end
 .endc

@@ -139,6 +139,75 @@ def isolation_figures(folder, level, reference, start, stop):
     return figures
 
 
+# CLICK
+# IEC 61672-1 A-weighting, the poles of model/audio.py, 0 dB at 1 kHz
+A_POLES_HZ = (20.598997, 107.65265, 737.86223, 12194.217)
+CLICK_RATE = 2e6  # samples a second of the carrier-averaged earpiece voltage
+CLICK_PAD = 0.2  # s of constant extension, far longer than the 7.7 ms of the lowest pole
+CLICK_MARGIN = 10e-6  # the peak must come at least this long before the end of the record
+
+
+def a_weighting(frequency):
+    """Complex A-weighting response at `frequency` (Hz), 1 at 1 kHz."""
+    def response(f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        low, second, third, high = (2 * math.pi * pole for pole in A_POLES_HZ)
+        return high ** 2 * s ** 4 / ((s + low) ** 2 * (s + second) * (s + third) * (s + high) ** 2)
+    return response(frequency) / abs(response(1000.0))
+
+
+def carrier_average(time, value, rate=CLICK_RATE):
+    """Mean over the last carrier at each point of a uniform grid, which nulls the carrier and its harmonics."""
+    if time[-1] - time[0] < 2 * CARRIER:
+        raise MeasureError(f"the record is {time[-1] - time[0]:g} s long, shorter than two carriers")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    grid = np.arange(time[0] + CARRIER, time[-1], 1 / rate)
+    return grid, (np.interp(grid, time, integral) - np.interp(grid - CARRIER, time, integral)) / CARRIER
+
+
+def a_weighted(samples, rate=CLICK_RATE):
+    """A-weighted samples, the record held at its first value before and its last value after."""
+    pad = int(CLICK_PAD * rate)
+    padded = np.concatenate((samples, np.full(pad, samples[-1]), np.full(pad, samples[0])))
+    spectrum = np.fft.rfft(padded - samples[0])
+    weighted = np.fft.irfft(spectrum * a_weighting(np.fft.rfftfreq(len(padded), 1 / rate)), len(padded))
+    return weighted[:len(samples)]
+
+
+def click_peak(time, value, start):
+    """Peak of the A-weighted, carrier-averaged voltage from `start` on, and its time."""
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the earpiece voltage holds a value that is not a number")
+    grid, averaged = carrier_average(time, value)
+    weighted = np.abs(a_weighted(averaged))
+    inside = grid >= start
+    if not np.any(inside):
+        raise MeasureError(f"no samples after {start:g} s")
+    index = np.nonzero(inside)[0][np.argmax(weighted[inside])]
+    if grid[-1] - grid[index] < CLICK_MARGIN:
+        raise MeasureError(f"the A-weighted click still grows {(grid[-1] - grid[index]) * 1e6:.1f} us before the "
+                           f"end of the record: the run is too short to hold its peak")
+    return float(weighted[index]), float(grid[index])
+
+
+def click_figures(path, start, paired=False):
+    """Click of both earpieces, the worse one as click_mv. A paired record holds a reference board's
+    earpieces after the bench's own, and the click is then that of the difference, which cancels what
+    both boards carry from their common start."""
+    if paired:
+        time, (left, right, reference_left, reference_right) = read_wrdata(path, 4)
+        left, right = left - reference_left, right - reference_right
+    else:
+        time, (left, right) = read_wrdata(path, 2)
+    figures = {}
+    for side, value in (("l", left), ("r", right)):
+        peak, moment = click_peak(time, value, start)
+        figures[f"click_mv_{side}"] = peak * 1e3
+        figures[f"click_us_{side}"] = moment * 1e6
+    figures["click_mv"] = max(figures["click_mv_l"], figures["click_mv_r"])
+    return figures
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -154,11 +223,16 @@ def main(argv=None):
     iso.add_argument("--reference", type=float, required=True, help="first time of the settled carriers, s")
     iso.add_argument("--start", type=float, required=True, help="the step, s")
     iso.add_argument("--stop", type=float, required=True)
+    click = sub.add_parser("click")
+    click.add_argument("--start", type=float, required=True, help="first time counted, s")
+    click.add_argument("--paired", action="store_true", help="the record holds a reference board too")
     args = parser.parse_args(argv)
 
     try:
         if args.figure == "tone":
             figures = tone_figures(os.path.join(args.dir, "tone.txt"), args.frequency, args.level, args.start)
+        elif args.figure == "click":
+            figures = click_figures(os.path.join(args.dir, "click.txt"), args.start, args.paired)
         else:
             figures = isolation_figures(args.dir, args.level, args.reference, args.start, args.stop)
     except MeasureError as error:

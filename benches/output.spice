@@ -14,6 +14,9 @@ Xb pl1 pr1 ol1 or1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={neg_hold
 .ic v(xb.xhold.m2)={neg_hold} v(xb.xfly.m2)=0 v(xb.cfn_b)={neg_hold}
 + v(xb.loadl)={neg_load_l} v(xb.outl)={neg_out_l} v(xb.loadr)={neg_load_r} v(xb.outr)={neg_out_r}
 
+* Device voltages from carrier 1 on, on both boards, the pump switches included (benches/device_volts.spice)
+.param volt_from=651n
+
 .control
 set num_threads=1
 
@@ -33,6 +36,16 @@ save v(xa.loadl) v(xa.loadr) v(xb.loadl) v(xb.loadr) v(xa.xear_l.mid) v(xa.xear_
 + v(xa.xfilter_l.cm) v(xa.xfilter_r.cm) i(l.xa.xfilter_l.lf) i(l.xa.xfilter_r.lf) i(l.xa.xear_l.lload)
 + i(l.xa.xear_r.lload) v(xa.xhold.m2) v(xa.xfly.m2) v(xa.cfn_b) v(xa.pvdd_b) v(xa.xsupply_p.mid)
 + v(xa.dvdd_b) v(xa.xsupply_d.mid) v(xb.cfn) v(xb.vnegp)
+set volt_boards = ( xa xb )
+set volt_pump
+foreach board xa xb
+  save v({$board}.pvdd) v({$board}.vneg) v({$board}.outl) v({$board}.outr) v({$board}.xchip.xleft.pg)
+  save v({$board}.xchip.xleft.ng) v({$board}.xchip.xright.pg) v({$board}.xchip.xright.ng) v({$board}.pvddp)
+  save v({$board}.gndp) v({$board}.vnegp) v({$board}.cfp) v({$board}.cfn)
+  foreach gate g1a g1b g1c g2 g3a g3b g3c g4
+    save v({$board}.xchip.xpump.{$gate})
+  end
+end
 * 24 carriers, the last 20 measured
 let carrier = 1/1.536e6
 let stop = 24*carrier
@@ -107,4 +120,6 @@ echo "vneg_neg_v = $&vneg_neg_v"
 echo "drift_mv = $&drift_mv"
 echo "cfn_margin_v = $&cfn_margin_v"
 .endc
+
+.include device_volts.spice
 .end

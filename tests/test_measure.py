@@ -131,3 +131,98 @@ def test_short_record_fails(tmp_path):
     write_wrdata(tmp_path / "tone.txt", time, time, time, time)
     with pytest.raises(measure.MeasureError):
         measure.tone_amplitude(time, time, 6e3, periods=1)
+
+
+# CLICK
+
+def direct_a_weighting(time, value):
+    """A-weighting by first-order sections stepped exactly over each sample, as a check of the FFT filter."""
+    poles = [2 * math.pi * pole for pole in measure.A_POLES_HZ]
+    step = time[1] - time[0]
+    signal = np.array(value, dtype=float)
+    for pole, high_pass in ((poles[0], True), (poles[0], True), (poles[1], True), (poles[2], True),
+                            (poles[3], False), (poles[3], False)):
+        decay = math.exp(-pole * step)
+        low = np.empty_like(signal)
+        state = 0.0
+        for index, sample in enumerate(signal):
+            state = state * decay + (1 - decay) * sample
+            low[index] = state
+        signal = signal - low if high_pass else low
+    s = 2j * math.pi * 1000.0
+    gain = abs(poles[3] ** 2 * s ** 4 / ((s + poles[0]) ** 2 * (s + poles[1]) * (s + poles[2]) * (s + poles[3]) ** 2))
+    return signal / gain
+
+
+@pytest.mark.parametrize("frequency, expected_mv", [(1e3, 10.0), (10e3, 7.51), (100.0, 1.10)])
+def test_click_tone_known_answer(frequency, expected_mv):
+    # IEC 61672-1 gives -2.5 dB at 10 kHz and -19.1 dB at 100 Hz
+    time = np.linspace(0, 40e-3, 800001)
+    value = 0.01 * np.sin(2 * math.pi * frequency * time)
+    peak, _ = measure.click_peak(time, value, 30e-3)
+    assert peak * 1e3 == pytest.approx(expected_mv, rel=0.03)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_click_step_matches_direct_filter(sign):
+    time = np.linspace(0, 200e-6, 20001)
+    value = np.where(time > 20e-6, sign * 1e-3, 0.0)
+    peak, moment = measure.click_peak(time, value, 0)
+    reference = np.abs(direct_a_weighting(time, value))
+    assert peak == pytest.approx(reference.max(), rel=0.02)
+    assert peak == pytest.approx(0.97e-3, rel=0.02)
+    assert moment == pytest.approx(time[np.argmax(reference)], abs=3e-6)
+
+
+def test_click_rejects_the_carrier():
+    time = np.linspace(0, 120e-6, 240001)
+    carrier = np.where(np.mod(time, CARRIER) < CARRIER / 2, 1.0, -1.0)
+    peak, _ = measure.click_peak(time, carrier, 0)
+    assert peak < 0.01
+
+
+def test_click_settled_start_is_quiet():
+    time = np.linspace(0, 120e-6, 12001)
+    peak, _ = measure.click_peak(time, np.full_like(time, 5e-3), 0)
+    assert peak < 1e-6
+
+
+@pytest.mark.parametrize("order", ["l_first", "r_first"])
+def test_click_worse_side_in_both_orders(tmp_path, order):
+    time = np.linspace(0, 150e-6, 15001)
+    small = np.where(time > 20e-6, 0.4e-3, 0.0)
+    large = np.where(time > 20e-6, -1.5e-3, 0.0)
+    pair = (small, large) if order == "l_first" else (large, small)
+    write_wrdata(tmp_path / "click.txt", time, *pair)
+    figures = measure.click_figures(str(tmp_path / "click.txt"), 0)
+    assert figures["click_mv"] == pytest.approx(1.5 * 0.97, rel=0.02)
+    assert min(figures["click_mv_l"], figures["click_mv_r"]) == pytest.approx(0.4 * 0.97, rel=0.02)
+
+
+def test_click_cut_short_fails():
+    time = np.linspace(0, 40e-6, 4001)
+    with pytest.raises(measure.MeasureError, match="still grows"):
+        measure.click_peak(time, np.where(time > 20e-6, 1e-3, 0.0), 0)
+
+
+def test_click_bad_input_fails(tmp_path):
+    time = np.linspace(0, 150e-6, 15001)
+    value = np.where(time > 20e-6, 1e-3, 0.0)
+    value[500] = np.nan
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.click_peak(time, value, 0)
+    assert measure.main(["--dir", str(tmp_path), "click", "--start", "0"]) == 1
+    (tmp_path / "click.txt").write_text("0 1 0\n" * 10)
+    assert measure.main(["--dir", str(tmp_path), "click", "--start", "0"]) == 1
+
+
+def test_click_paired_takes_the_difference(tmp_path):
+    time = np.linspace(0, 150e-6, 15001)
+    common = 2e-3 * np.exp(-time / 30e-6) * np.cos(2 * math.pi * 34e3 * time)
+    step = np.where(time > 20e-6, -0.8e-3, 0.0)
+    write_wrdata(tmp_path / "click.txt", time, common + step, common, common, common)
+    figures = measure.click_figures(str(tmp_path / "click.txt"), 0, paired=True)
+    assert figures["click_mv_l"] == pytest.approx(0.8 * 0.97, rel=0.02)
+    assert figures["click_mv_r"] < 1e-6
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.click_figures(str(tmp_path / "click.txt"), 0)

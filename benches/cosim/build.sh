@@ -11,11 +11,12 @@ iverilog -g2012 -Wall -s hd_pwm_cosim -o "$root/build/cosim/hd_pwm_cosim.vvp" $s
 
 # RECORDERS
 # The settled recorder serves benches that start with charged rails: the pump takes one
-# carrier at 1/4 size and then runs at full size, as it does long after enable.
+# carrier at 1/4 size and then runs at full size, and with ramp high the channels start in the first
+# carrier, as they do long after enable.
 record_sources="$sources $root/benches/cosim/hd_pwm_record.sv"
 iverilog -g2012 -s hd_pwm_record -o "$root/build/cosim/hd_pwm_record.vvp" $record_sources
 iverilog -g2012 -s hd_pwm_record -Phd_pwm_record.SOFT_QUARTER_START=0 -Phd_pwm_record.SOFT_FULL_START=1 \
-    -o "$root/build/cosim/hd_pwm_record_settled.vvp" $record_sources
+    -Phd_pwm_record.READY_CARRIERS=0 -o "$root/build/cosim/hd_pwm_record_settled.vvp" $record_sources
 
 # The benches of the specification's rows run with ramp low, the channels switching from enable. A bench
 # that wants the mute ramp passes +ramp:1, which comes first on the line and so wins.
@@ -52,6 +53,10 @@ record hd_pwm_record deadtime_start +stop_ns:3300 "+codes0:$cases/codes_idle.txt
 settled tone 84700 "+codes0:$cases/tone_12k_codes.txt"
 record hd_pwm_record startup +stop_ns:86000 +enable_ns:500 +disable_ns:80500 \
     "+codes0:$cases/codes_idle.txt"
+# Mute ramp: enable from reset with discharged rails, and disable from the settled idle state
+record hd_pwm_record ramp +ramp:1 +stop_ns:150000 +enable_ns:500 "+codes0:$cases/codes_idle.txt"
+settled ramp_off 70000 +ramp:1 +disable_ns:3320 +steady:1 "+codes0:$cases/codes_idle.txt" \
+    "+codes1:$cases/codes_idle.txt"
 # PVDD order (design review case C1): the detector's output as recorded here is checked by the decks
 # against the real detector, which must switch inside the same sample window.
 record hd_pwm_record pvdd_late +stop_ns:80000 +enable_ns:500 +pvdd_low_ns:0 +pvdd_high_ns:42000 \
@@ -61,3 +66,6 @@ record hd_pwm_record pvdd_drop +stop_ns:80000 +enable_ns:500 +pvdd_low_ns:34820 
 # The power-on reset holds the logic until DVDD is up, as in the codec (design review finding R16).
 record hd_pwm_record sequence +stop_ns:15000 +reset_ns:10500 "+codes0:$cases/codes_idle.txt" \
     "+codes1:$cases/codes_idle.txt" "+codes2:$cases/codes_idle.txt"
+# PVDD held below the detector's trip and then above it (design review finding R23)
+record hd_pwm_record low_pvdd +stop_ns:74000 +enable_ns:500 +pvdd_low_ns:0 +pvdd_high_ns:20500 \
+    "+codes0:$cases/codes_idle.txt"

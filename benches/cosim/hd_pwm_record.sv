@@ -5,7 +5,8 @@
 
 module hd_pwm_record #(
     parameter int SOFT_QUARTER_START = 24,
-    parameter int SOFT_FULL_START    = 48
+    parameter int SOFT_FULL_START    = 48,
+    parameter int READY_CARRIERS     = 80
 );
 
   localparam real CLOCK_HALF_NS = 1.0e3 / 98.304 / 2.0;
@@ -14,6 +15,7 @@ module hd_pwm_record #(
   localparam int BOARDS = 4;
   localparam int BOARD_SIGNALS = 7;
   localparam int EN_SIGNAL = BOARD_SIGNALS * BOARDS;
+  localparam int STEADY_SIGNAL = EN_SIGNAL + 1;
 
   // CLOCK
   logic clk = 1'b0;
@@ -30,11 +32,18 @@ module hd_pwm_record #(
   int    out_file;
   logic  rst_n = 1'b1;
   logic  en = 1'b0;
+  logic  en_steady = 1'b0;  // en without the disable, for the reference board of a disable bench
+  int    steady_board;
   logic  pvdd_ok = 1'b1;
 
   initial begin
     if (!$value$plusargs("offset:%d", offset_value)) offset_value = 16;
     if (!$value$plusargs("ramp:%d", ramp_value)) ramp_value = 1;
+    if (!$value$plusargs("steady:%d", steady_board)) steady_board = -1;
+    if (steady_board >= BOARDS) begin
+      $display("hd_pwm_record: +steady:%0d names no board", steady_board);
+      $fatal(1);
+    end
     if (ramp_value != 0 && ramp_value != 1) begin
       $display("hd_pwm_record: +ramp:%0d must be 0 or 1", ramp_value);
       $fatal(1);
@@ -93,6 +102,7 @@ module hd_pwm_record #(
 
   initial begin
     #(enable_ns) en = 1'b1;
+    en_steady = 1'b1;
     if (disable_ns > enable_ns) #(disable_ns - enable_ns) en = 1'b0;
   end
 
@@ -104,7 +114,9 @@ module hd_pwm_record #(
     logic [5:0] left_a, left_b, right_a, right_b;
     logic       pwm_l, pwm_r, off_l, off_r, pump_clk, clip, take;
     logic [1:0] soft;
+    logic       board_en;
 
+    assign board_en = steady_board == board ? en_steady : en;
     initial used[board] = $test$plusargs($sformatf("codes%0d:", board));
 
     hd_code_player #(.BOARD(board)) player (
@@ -118,11 +130,12 @@ module hd_pwm_record #(
 
     hd_pwm #(
         .SOFT_QUARTER_START(SOFT_QUARTER_START),
-        .SOFT_FULL_START(SOFT_FULL_START)
+        .SOFT_FULL_START(SOFT_FULL_START),
+        .READY_CARRIERS(READY_CARRIERS)
     ) generator (
         .clk(clk),
         .rst_n(rst_n),
-        .en(en),
+        .en(board_en),
         .ramp(1'(ramp_value)),
         .pvdd_ok(pvdd_ok),
         .offset(5'(offset_value)),
@@ -147,13 +160,19 @@ module hd_pwm_record #(
   // EDGE RECORD
   // Each signal keeps its list of (time, level) corners; a change at a clock edge
   // becomes a ramp of EDGE_NS starting CLOCK_TO_OUT_NS later.
-  localparam int SIGNALS = EN_SIGNAL + 1;  // seven a board, and en
+  localparam int SIGNALS = EN_SIGNAL + 2;  // seven a board, en and the steady board's en
   string names[SIGNALS];
   string points[SIGNALS];
   logic  level[SIGNALS];
 
   function automatic string corner(real time_ns, logic value);
     return $sformatf("\n+ %.4fn %0s", time_ns, value === 1'b1 ? "{dvdd}" : "0");
+  endfunction
+
+  function automatic logic pin_level(input int signal);
+    if (signal == EN_SIGNAL) return en;
+    if (signal == STEADY_SIGNAL) return en_steady;
+    return status[signal / BOARD_SIGNALS][BOARD_SIGNALS - 1 - signal % BOARD_SIGNALS];
   endfunction
 
   string labels[BOARD_SIGNALS] = '{"pl", "pr", "ol", "or", "ck", "s0_", "s1_"};
@@ -163,19 +182,20 @@ module hd_pwm_record #(
       for (int index = 0; index < BOARD_SIGNALS; index++)
         names[BOARD_SIGNALS * board + index] = $sformatf("%s%0d", labels[index], board);
     names[EN_SIGNAL] = "en_in";
+    names[STEADY_SIGNAL] = "en_steady";
     // After the asynchronous reset has set the outputs, or at the start of the record.
     #(start_ns > 1.0 ? start_ns : 1.0);
     for (int signal = 0; signal < SIGNALS; signal++) begin
-      level[signal] = signal == EN_SIGNAL ? en : status[signal / BOARD_SIGNALS][BOARD_SIGNALS - 1 - signal % BOARD_SIGNALS];
+      level[signal] = pin_level(signal);
       points[signal] = corner(0.0, level[signal]);
     end
   end
 
-  always @(posedge clk or en) begin
+  always @(posedge clk or en or en_steady) begin
     #(CLOCK_TO_OUT_NS);
     if ($realtime > start_ns) for (int signal = 0; signal < SIGNALS; signal++) begin
       logic value;
-      value = signal == EN_SIGNAL ? en : status[signal / BOARD_SIGNALS][BOARD_SIGNALS - 1 - signal % BOARD_SIGNALS];
+      value = pin_level(signal);
       if (value !== level[signal]) begin
         points[signal] = {points[signal], corner($realtime - start_ns, level[signal]),
                           corner($realtime - start_ns + EDGE_NS, value)};
@@ -189,6 +209,7 @@ module hd_pwm_record #(
     #(start_ns + stop_ns);
     for (int signal = 0; signal < SIGNALS; signal++) begin
       if (signal < EN_SIGNAL && !used[signal / BOARD_SIGNALS]) continue;
+      if (signal == STEADY_SIGNAL && steady_board < 0) continue;
       $fdisplay(out_file, "V%s %s 0 pwl(%s\n+ )", names[signal], names[signal], points[signal]);
     end
     $fclose(out_file);
