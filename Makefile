@@ -48,6 +48,8 @@ bench-config: build extract
 	cp $(CONFIG) $(BENCH_CONFIG)
 	printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.spice"\nminutes = 30\n' \
 	    deadtime_idle deadtime_idle cosim_check cosim_check settle settle >> $(BENCH_CONFIG)
+	printf '\n[[bench]]\nname = "ramp_off"\ndeck = "benches/ramp_off.spice"\nminutes = 30\n%s\n' \
+	    'post = "python3 benches/measure.py click --start 2e-6 --paired"' >> $(BENCH_CONFIG)
 
 # MAIN JOB
 # The whole circuit at one corner, every bench side by side, each printing its figures as it ends. The
@@ -64,10 +66,12 @@ sequence-corners: bench-config
 	$(RUN) build/corners "$(OTHER_CORNERS)" sequence
 
 isolation-corners: bench-config
-	$(RUN) build/corners "ss_cold ff_cold" isolation_48 isolation_16
+	$(RUN) build/corners "$(OTHER_CORNERS)" isolation_48 isolation_16
 
+# The disable bench runs two boards for 160 us, about 14 minutes of one core, so it runs here at every corner.
 ramp-corners: bench-config
-	$(RUN) build/corners "$(OTHER_CORNERS)" ramp ramp_off
+	status=0; $(RUN) build/corners "$(OTHER_CORNERS)" ramp || status=1; \
+	    $(RUN) build/corners "$(ALL_CORNERS)" ramp_off || status=1; exit $$status
 
 # SETTLED START
 # The short benches start from the settled state of their board at each corner (benches/settled.spice).

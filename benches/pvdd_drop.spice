@@ -5,11 +5,11 @@ PVDD dropping out for 7 us with en high, then coming back
 
 * BOARD
 * The rails start charged and the logic comes out of reset with en high, so the pump is at full size from
-* 31 us. The PVDD source falls to 0 V from 33.41 us over 2 us, and ramps up again from 40.4 us over 2 us; the
+* 31 us. The PVDD source falls to 0 V from 33.61 us over 2 us, and ramps up again from 40.1 us over 2 us; the
 * board capacitor follows it about 0.5 us later. Without the PVDD-present detector the pump would come back
 * at full size (design review case C1).
 .param vneg0={-vdd+0.06}
-Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0} pdrop=33.41u pback=40.4u prise=2u
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={vneg0} pdrop=33.61u pback=40.1u prise=2u
 .ic v(xa.xhold.m2)={vneg0} v(xa.xfly.m2)=0 v(xa.cfn_b)={vneg0} v(xa.loadl)=0 v(xa.loadr)=0
 
 .control

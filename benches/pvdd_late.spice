@@ -4,11 +4,11 @@ PVDD arriving 40 us after DVDD and enable, from discharged rails
 .include ../build/stim/pvdd_late.spice
 
 * BOARD
-* DVDD is up from the start and en rises at 0.5 us, but the PVDD source stays at 0 V until 40.4 us and then
+* DVDD is up from the start and en rises at 0.5 us, but the PVDD source stays at 0 V until 40.1 us and then
 * ramps up over 2 us; the board capacitor follows it about 0.5 us later. Without the PVDD-present detector
 * the soft count would reach full size at 31 us, and the pump would start at full size into a discharged rail
 * (design review case C1).
-Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0 pdelay=40.4u prise=2u
+Xa pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn=0 pdelay=40.1u prise=2u
 .ic v(xa.xhold.m2)=0 v(xa.xfly.m2)=0 v(xa.cfn_b)=0 v(xa.loadl)=0 v(xa.loadr)=0
 
 .control

@@ -18,9 +18,10 @@ option reltol=3e-3
 * As in the startup bench: bypass and these tolerances, with the default time-step control.
 option bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 save v(xa.loadl) v(xa.loadr) v(xa.vneg) v(xa.pvdd) v(xa.outl) v(xa.outr) i(v.xa.xsupply_p.vsrc)
-* The A-weighted click of a step peaks about 57 us after it, and the filter's ring (about 38 kHz, time
-* constant near 64 us) adds to it for longer, so the run holds 97 us after the start.
-tran 0.2n 150u 0 5n
+* The A-weighted click of a step peaks about 57 us after it, but the filter's ring (about 38 kHz, time
+* constant near 64 us) put the peak 56 to 98 us after the start in 210 us runs at the four corners, so
+* the run holds 117 us after the start.
+tran 0.2n 170u 0 5n
 rusage time
 
 * RECORD FOR THE POST SCRIPT
@@ -43,12 +44,12 @@ let early_from = start - 11u
 let early_to = start - 10u
 meas tran vneg_start_v avg v(xa.vneg) from=$&before_from to=$&start
 meas tran vneg_early_v avg v(xa.vneg) from=$&early_from to=$&early_to
-meas tran vneg_end_v avg v(xa.vneg) from=140u to=150u
-meas tran pvdd_end_v avg v(xa.pvdd) from=140u to=150u
+meas tran vneg_end_v avg v(xa.vneg) from=160u to=170u
+meas tran pvdd_end_v avg v(xa.pvdd) from=160u to=170u
 let rail_offset_mv = 0.5e3*(pvdd_end_v + vneg_end_v)
 let vneg_settle_mv = 1e3*abs(vneg_start_v - vneg_early_v)
 let vneg_step_mv = 1e3*(vneg_end_v - vneg_start_v)
-meas tran ipeak min i(v.xa.xsupply_p.vsrc) from=0.5u to=150u
+meas tran ipeak min i(v.xa.xsupply_p.vsrc) from=0.5u to=170u
 let peak_ma = -1e3*ipeak
 
 echo "ready_us = $&ready_us"

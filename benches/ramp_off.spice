@@ -30,7 +30,8 @@ option klu
 option reltol=3e-3
 option bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 save v(xa.loadl) v(xa.loadr) v(xa.outl) v(xa.outr) v(xb.loadl) v(xb.loadr)
-tran 0.2n 70u 0 5n
+* The disable's A-weighted click peaks 60 to 100 us later, with the reference board's ring in it.
+tran 0.2n 160u 0 5n
 rusage time
 
 * RECORD FOR THE POST SCRIPT
@@ -40,8 +41,8 @@ wrdata click.txt v(xa.loadl) v(xa.loadr) v(xb.loadl) v(xb.loadr)
 let half = -0.5*vdd_level
 meas tran left_last when v(xa.outl)=$&half fall=1 td=2.3u
 meas tran right_last when v(xa.outr)=$&half fall=1 td=2.45u
-meas tran out_l_end_v avg v(xa.outl) from=60u to=70u
-meas tran out_r_end_v avg v(xa.outr) from=60u to=70u
+meas tran out_l_end_v avg v(xa.outl) from=150u to=160u
+meas tran out_r_end_v avg v(xa.outr) from=150u to=160u
 echo "out_l_end_v = $&out_l_end_v"
 echo "out_r_end_v = $&out_r_end_v"
 .endc

@@ -15,7 +15,11 @@ shift 3
 [ -f "$config" ] || { echo "run_benches: no configuration $config" >&2; exit 2; }
 jobs=${JOBS:-$(nproc)}
 mkdir -p "$out"
-rm -f "$out"/*.log "$out"/*.status
+for corner in $corners; do
+    for bench in "$@"; do
+        rm -f "$out/${bench}_$corner.log" "$out/${bench}_$corner.status"
+    done
+done
 
 # RUNS
 for corner in $corners; do

@@ -4,17 +4,20 @@
 
 * PVDD SENSE
 * A high-voltage NMOS with PVDD on its gate pulls the sense node down against a starved pull-up from DVDD.
-* Trip where the NMOS carries the pull-up current: about its threshold plus sqrt(2 I / beta) of overdrive,
-* with I near 1 uA and beta near 50 uA/V^2 x W/L, so W/L = 1/2 puts the trip about 0.2 V above threshold,
-* near 1.0 V at tt, well under the lowest PVDD (1.65 V) at every corner.
-XNs sense pvdd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* It trips where the NMOS carries the pull-up current. The release must wait until the output PMOS passes
+* 1 uA/um with its gate at ground, 1.16 V at ss_cold. At 1.10 V neither output gate reached its threshold,
+* the pump did not start, and it started at full size once PVDD rose (design review finding R23). The sense
+* runs near weak inversion, so the trip moves only about 0.1 V for each halving of W/L. W/L = 1/7 puts it
+* near 1.20 V at ss_cold and at most 1.32 V at any corner, well under the lowest PVDD (1.65 V).
+XNs sense pvdd gnd gnd sky130_fd_pr__nfet_g5v0d10v5 l=7 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * About 1 uA from DVDD: 0.42/10 is the weakest short device that stays in one row.
 XPu sense gnd dvdd dvdd sky130_fd_pr__pfet_01v8 l=10 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HYSTERESIS
 * Once ok is high a second sense device joins, so PVDD must fall further before ok drops: a slow ramp or
-* the ripple on PVDD cannot make ok chatter near the trip.
-XNh sense pvdd hyst gnd sky130_fd_pr__nfet_g5v0d10v5 l=2 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the ripple on PVDD cannot make ok chatter near the trip. Half the sense width gives 75 to 112 mV, and
+* keeps the falling trip above 1.10 V at ss_cold.
+XNh sense pvdd hyst gnd sky130_fd_pr__nfet_g5v0d10v5 l=7 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNhs hyst ok gnd gnd sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT

@@ -54,8 +54,8 @@ settled tone 84700 "+codes0:$cases/tone_12k_codes.txt"
 record hd_pwm_record startup +stop_ns:86000 +enable_ns:500 +disable_ns:80500 \
     "+codes0:$cases/codes_idle.txt"
 # Mute ramp: enable from reset with discharged rails, and disable from the settled idle state
-record hd_pwm_record ramp +ramp:1 +stop_ns:150000 +enable_ns:500 "+codes0:$cases/codes_idle.txt"
-settled ramp_off 70000 +ramp:1 +disable_ns:3320 +steady:1 "+codes0:$cases/codes_idle.txt" \
+record hd_pwm_record ramp +ramp:1 +stop_ns:170000 +enable_ns:500 "+codes0:$cases/codes_idle.txt"
+settled ramp_off 160000 +ramp:1 +disable_ns:3320 +steady:1 "+codes0:$cases/codes_idle.txt" \
     "+codes1:$cases/codes_idle.txt"
 # PVDD order (design review case C1): the detector's output as recorded here is checked by the decks
 # against the real detector, which must switch inside the same sample window.
