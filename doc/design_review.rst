@@ -236,3 +236,72 @@ Review of the revised plan
      - The output bench reports cfn_margin_v on its 5-tick board, held by the own row output_cfn_margin.
      - output_cfn_margin at every corner: -0.142 V at tt and -0.163 V at worst (ss_cold), extracted,
        CI of af3bcda; no mend was needed.
+
+Review of the built design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R22
+     - On the deadtime deck at ff_cold a soft edge overshot PVDD by 1.4 V during its dead time and put
+       5.18 V on the output NMOS gate, against its 5.0 V rating; no bench measured device voltages.
+     - high
+     - benches/device_volts.spice on the deadtime and output decks, with own rows at every corner. The
+       gate senses of hd_drv were skewed 3:1 in place of 10:1, so the incoming device meets the node as
+       it arrives; the channel was redrawn (doc/notes/device_voltages.md).
+     - deadtime_stage_gate, deadtime_stage_drain, output_stage_gate, output_stage_drain,
+       output_pump_gate and output_pump_drain at every corner; figures and runs in the README. The
+       hard edge's body-diode conduction stays the worst case, about 4.9 V at ff_cold.
+   * - R23
+     - hd_pdet released at 0.90 to 1.06 V of PVDD, below the 1.16 V that the output PMOS needs at
+       ss_cold, and no bench ran the circuit between 1.0 and 1.65 V of PVDD.
+     - medium
+     - The low_pvdd bench holds PVDD at 1.10 V and then 1.30 V. At 1.10 V with the old detector no gate
+       edge was whole and the pump drew 517 mA at 1.30 V, so the detector now trips at 1.15 to 1.31 V
+       (doc/notes/low_pvdd.md), and pvdd_late and pvdd_drop ramp PVDD 0.3 us earlier to stay in their
+       sample windows.
+     - low_pvdd rows at ss_cold: 320 mA, -0.192 V, 2.80 ns, all met (24 December, before CI); the
+       pump's stall at 1.30 V and ss_cold is listed in signoff/pending.
+   * - R26
+     - The modulator's out-of-band peak was one periodogram's highest bin (-58.5 dB), a draw about 10 dB
+       above the noise mean, and three wrong changes to its function passed the tests.
+     - medium
+     - The figure is the highest out-of-band bin of the mean of 16 Hann periodograms of 65536 codes, one
+       periodogram's highest bin recorded beside it; known-answer tests (white noise, planted spurs,
+       wrong band, mean in place of peak, single periodogram, wrong reference, no window).
+     - tests/test_modulator.py: -64.68 dB at 984 Hz and -64.48 dB at 6047 Hz against -60 dB (one
+       periodogram -57.9 and -57.2 dB); the row left signoff/pending.
+   * - R27
+     - Driver rows of the drawn channel were tapped on one side only, ndrv4p's n-well faced the output
+       NMOS across 0.41 um, pdrv4n's pocket was tapped 10.4 um away and the deep n-well ring was tied on
+       one side only.
+     - medium
+     - Rings or strips on every well, a vneg strip in the pdrv4n pocket, the deep n-well ring strapped in
+       met2 to met4 all round, a gnd ring round the deep n-well.
+     - drc and lvs of hd_chan pass on the redrawn cell (24,281 um2); the tap table in
+       doc/notes/hd_chan_layout.md gives the longest diffusion-to-tap distance of every well (10.4 um at
+       most, 5.8 um in the power arrays); the layout fault still fails lvs.
+   * - R29
+     - The channels switched at their codes from enable while VNEG rose, a step of about 1 V on the
+       earpieces.
+     - high
+     - The mute ramp in hd_pwm: with ramp high the channels wait 80 carriers, then each starts at its
+       own carrier boundary with one mid-code carrier, half-way through its low phase; each channel has
+       its own off (doc/notes/mute_ramp.md).
+     - ramp bench: ready 52.25 us, click on enable 1.81 to 2.54 mV over the corners against 1 mV,
+       unmet and listed; the click is the channels' mid-code DC offset, 1.1 to 1.4 mV of it the pump's
+       droop. The logic bench checks the sequence, and the fault ramp_early_release fails it.
+   * - R33
+     - A ramp bench of about 125 us at four corners did not fit the CPU left.
+     - high
+     - The enable bench runs at tt in CI (170 us of one board, mostly with the channels off), the
+       disable bench with its reference board at every corner by make ramp-corners, and the isolation
+       steps to 48 and 16 ticks at tt only in CI.
+     - CPU of each run in the README, summed.

@@ -93,3 +93,11 @@ The inrush peaks when the soft count steps to full size (53.8 us), and CFN dips 
 - At 1.30 V and ss_cold the pump stops. From about 58 us it skips phases, and after 66 us S4 stays on and S2 off while its requests keep toggling, so VNEG rests near -0.99 V. No row sees this. It happens at every time step tried (5, 1 and 0.5 ns) and not at tt, where VNEG reaches -1.288 V.
 - The later trip moves the detector's edges in the PVDD-order benches, which were recorded for the old trip. pvdd_late rose at 42.275 us at tt (limit 42.278 us) and at 42.359 us at ss_cold, which fails its run. pvdd_drop rose at 42.271 us at tt and at 42.370 us at ss_cold (fails), and fell at 34.519 us at ss_cold (window from 34.500 us). The edges at tt and ss_cold fall on either side of the sample at 42.313 us, so these benches need their PVDD ramp moved about 0.2 us earlier rather than a new recorded edge.
 - The whole-circuit benches that take the 5 ns step (startup, pvdd_late, pvdd_drop) may move by as much as this one did.
+
+## Open: the pump stalls at 1.30 V at ss_cold
+
+In the ss_cold run after the fix the pump skips phases from about 58 us, and after 66 us S4 stays on and
+S2 off while the requests keep toggling, so VNEG rests near -0.99 V. It happened at every time step tried
+(0.5, 1 and 5 ns) and not at tt. No row catches it: no current flows through two switches and CFN stays
+within its margin. It is listed in signoff/pending until the pump's shifters and interlock are checked at
+1.2 to 1.3 V of PVDDP, where the release now lets them run.
