@@ -6,7 +6,7 @@ CHANNEL_CONFIG := signoff/hd_chan.toml
 BENCH_CONFIG := build/benches.toml
 CORNER ?= tt
 TOP_BENCHES := output idle tone isolation isolation_48 isolation_16 startup sequence hold deadtime \
-    deadtime_start pvdd_late pvdd_drop ramp ramp_off deadtime_idle cosim_check
+    deadtime_start pvdd_late pvdd_drop low_pvdd ramp ramp_off deadtime_idle cosim_check
 OTHER_CORNERS := ss_cold ss_hot ff_cold
 ALL_CORNERS := tt $(OTHER_CORNERS)
 RUN := sh benches/run_benches.sh $(BENCH_CONFIG)

@@ -9,19 +9,20 @@ hd_pwm turns two modulator codes into one pulse per channel and carrier, the asy
 | clk | in | 1 | 98.304 MHz master clock |
 | rst_n | in | 1 | asynchronous reset, active low |
 | en | in | 1 | enable, takes effect at the next carrier boundary |
+| ramp | in | 1 | mute ramp, tied high in normal use; sampled with en |
 | pvdd_ok | in | 1 | PVDD present, from hd_pdet; asynchronous, low acts as en low |
 | offset | in | 5 | right carrier delay k in ticks, 0 to 31 (16 in the benches) |
 | left_a, left_b | in | 6 | left pair, codes 0 to 32 |
 | right_a, right_b | in | 6 | right pair, codes 0 to 32 |
 | take | out | 1 | high for the clock of tick 0 of the left carrier |
 | pwm_l, pwm_r | out | 1 | channel pulses |
-| off | out | 1 | high while disabled, turns off every output device |
+| off_l, off_r | out | 1 each | high while a channel is stopped, turn off both of its output devices |
 | pump_clk | out | 1 | pump clock, high for ticks 8 to 39 |
 | soft | out | 2 | pump segment size (thermometer) |
 | clip | out | 1 | sticky, set by a code above 32 |
 | clip_clear | in | 1 | synchronous clear of clip |
 
-Every output comes straight from a flip-flop, and reset gives off = 1 with every other output low.
+Every output comes straight from a flip-flop, and reset gives off_l = off_r = 1 with every other output low.
 
 ## Carrier timing
 
@@ -56,6 +57,14 @@ While en is low, off is high, both channels and the pump clock are low and soft 
 | SOFT_QUARTER_START to SOFT_FULL_START - 1 (24 to 47) | 01 | 1/4 |
 | SOFT_FULL_START (48) on | 11 | full size |
 
+### Mute ramp
+
+With ramp high the pump starts at enable as above, but both channels stay off for READY_CARRIERS (80) carriers while VNEG settles. Each channel then starts at its own carrier boundary, the left at tick 0 and the right at tick k, and plays one carrier of (16, 16) whatever its codes; its codes play from the next carrier. A mid-code carrier starts half-way through its low phase, where the steady inductor current passes its mean, so the filter starts on its steady state (doc/notes/mute_ramp.md). The codec holds its codes at mid scale until the channels have started, 52 us after enable, and then fades in.
+
+In both modes each channel stops at its own carrier boundary when en is taken low or PVDD is lost, the right channel k ticks after the left and the pump, so each stops at the same point of its carrier as it started. The right channel's last k ticks run on the hold capacitor. With ramp low the channels start at the first carrier after enable, as the specification's start-up row states, the right channel at its first whole carrier.
+
+ramp is sampled with en, so it should be set before enable and held. The model's edge equations (model/hd_pwm_edges.sv) give channel_running, channel_start and played_code for the sequence, and the logic bench checks it at offsets 16, 0 and 31, after a PVDD loss while the channels wait, and from reset.
+
 ### PVDD presence
 
 pvdd_ok comes from the PVDD-present detector hd_pdet and is asynchronous, so it passes a two-flop synchronizer. A flag records any clock since the last sample at which the synchronized pvdd_ok was low, and the sample takes en as `en && pvdd_ok && !lost`. A missing PVDD therefore acts exactly as en low at the next tick 0, however short it was: the channels and the pump stop and the soft count returns to 00. Once PVDD is back for a whole sample window, the next tick 0 starts the enable sequence again from 00 (design review case C1). Through reset the synchronizer reads PVDD as present; it shows the real pin two clocks later, long before the first sample.
@@ -79,9 +88,10 @@ Points to note in use:
 | use_right_a, use_right_b | 2 x 6 | right pair being played |
 | hold_offset, hold_en | 5, 1 | offset and en sampled at tick 62 |
 | pvdd_sync, pvdd_lost | 2, 1 | pvdd_ok synchronizer, and PVDD seen missing since the last sample |
-| run, run_r | 1, 1 | enabled, and the right channel inside a whole carrier since enable |
-| carriers | 6 | carriers since enable, saturating at SOFT_FULL_START |
-| take, pwm_l, pwm_r, off, pump_clk, soft, clip | 9 | outputs |
+| hold_ramp | 1 | ramp sampled at tick 62 |
+| run, run_l, run_r, start_l | 4 | pump enabled, each channel switching, first carrier of the left channel after a mute ramp |
+| carriers | 7 | carriers since enable, saturating at READY_CARRIERS + 1 |
+| take, pwm_l, pwm_r, off_l, off_r, pump_clk, soft, clip | 10 | outputs |
 
 Yosys (read_slang, synth) maps the block to 85 flip-flops and no latches, and `verilator --lint-only -Wall rtl/hd_pwm.sv` prints no warning.
 
@@ -94,11 +104,12 @@ tests/rtl/hd_pwm_tb.sv drives hd_pwm like a code source and reads every output h
 | Edges | rising and falling tick and pulse width of both channels for (16,16), (29,30), (2,3), (0,0), (32,32), (0,32), (10,27) and (27,10) at offsets 0, 8, 16 and 31, with different pairs on the two channels |
 | Pump and take | pump_clk edges at ticks 8 and 40, one take a carrier |
 | Clipping | 33 and 63 on each of the four inputs play as 32, set clip, clip stays set, clip_clear clears it |
-| Sequence | quiet while disabled, enable and disable only at take, pwm_r starting at tick k, soft at every carrier up to 51, restart at 00 |
-| Reset | reset values, asynchronous reset in mid carrier, first enabled carrier 64 clocks after reset |
+| Sequence | quiet while disabled, enable and disable only at take, the right channel starting and stopping at tick k, soft at every carrier up to 51, restart at 00 |
+| Mute ramp | at offsets 16, 0 and 31: both channels off and the pump running for 80 carriers, a mid-code first carrier on each channel at its own boundary, the codes from the next, each channel stopping at its own boundary; a PVDD loss while waiting restarts the count |
+| Reset | reset values with ramp low and high, asynchronous reset in mid carrier, first enabled carrier 64 clocks after reset, with ramp high the pump at clock 72 and the channels 80 carriers later |
 | Unknowns | every output checked for x or z at every clock from reset on |
 
-The run gives `315 passed, 0 failed`, with failures = 0 and unknown_outputs = 0. The fault tests/rtl/faults/swapped_pair.patch swaps the left pair and makes 44 checks fail.
+Besides these directed checks, a reference model built from the package equations predicts every output at every clock, and each carrier is judged against it. `sh tests/rtl/run.sh` on 24 December gave `27461 passed, 0 failed`, with failures = 0 and unknown_outputs = 0. The fault tests/rtl/faults/swapped_pair.patch swaps the left pair and makes 1115 checks fail, and tests/rtl/faults/ramp_early_release.patch releases the channels at carrier 48 and makes 412 fail.
 
 ## Cosimulation in ngspice
 
@@ -107,7 +118,7 @@ benches/cosim/hd_pwm_cosim.sv wraps hd_pwm for d_cosim with Icarus (simulation="
 | Vector | Elements |
 | --- | --- |
 | control[0:1] | rst_n, en |
-| status[0:7] | pwm_l, pwm_r, off, pump_clk, soft[1], soft[0], clip, take |
+| status[0:7] | pwm_l, pwm_r, off_l, pump_clk, soft[1], soft[0], clip, take (ramp tied low) |
 
 The wrapper makes the 98.304 MHz clock itself. A clock from ngspice would put four breakpoints a tick into every transistor run, and on the hook alone it took 2.4 times the CPU (table below). No transistor sees clk, so nothing is lost.
 
