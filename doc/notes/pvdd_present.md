@@ -28,20 +28,27 @@ PVDD ramps 0 to PVDD over 20 us and back, then steps up.
 
 | Corner | Trip up, V | Trip down, V | Hysteresis, mV | Delay on a step, ns | DVDD current, uA |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.007 | 0.930 | 77 | 8.5 | 1.11 |
-| ss_cold | 1.035 | 0.974 | 61 | 10.0 | 0.67 |
-| ss_hot | 0.943 | 0.865 | 79 | 9.7 | 0.68 |
-| ff_cold | 1.055 | 0.976 | 79 | 8.1 | 1.76 |
+| tt | 1.240 | 1.136 | 103 | 12.9 | 1.11 |
+| ss_cold | 1.197 | 1.122 | 76 | 14.6 | 0.67 |
+| ss_hot | 1.151 | 1.055 | 96 | 15.5 | 0.68 |
+| ff_cold | 1.312 | 1.200 | 112 | 11.2 | 1.76 |
 
-With PVDD at 0 V the detector draws 25 pA or less from DVDD.
+These are the sizes of 24 December (sense W/L 1/7, hysteresis 0.5/7, doc/notes/low_pvdd.md). The first
+sizes (1/2 and 1/2) tripped at 1.007, 1.035, 0.943 and 1.055 V, below the output PMOS's threshold at
+ss_cold.
+
+With PVDD at 0 V the detector with its first sizes drew 25 pA or less from DVDD; this was not measured again.
 
 ## Whole circuit
 
 Two benches replay the logic recorded with pvdd_ok switching at a chosen time, and each fails its run
 unless the real detector switches inside the same sample window of the logic:
 
-- pvdd_late: DVDD and en up from the start, PVDD ramping from 40.4 us over 2 us, discharged rails.
-- pvdd_drop: charged rails, full size from 31 us, PVDD falling from 33.41 us and back from 40.4 us.
+- pvdd_late: DVDD and en up from the start, PVDD ramping from 40.1 us over 2 us, discharged rails.
+- pvdd_drop: charged rails, full size from 31 us, PVDD falling from 33.61 us and back from 40.1 us.
+
+The ramps started 0.3 us later (40.4 and 33.41 us) until the detector's trip was raised to about 1.2 V
+(doc/notes/low_pvdd.md), which put its edges outside their windows at ss_cold.
 
 The first pvdd_late run gave a peak of 8.7 A at the PVDD source: the source charging the 10 uF board
 capacitor while PVDD ramps (10 uF x 0.9 V/us), not the chip. Both benches now take peak_ma at the source
@@ -50,19 +57,24 @@ as chip_peak_ma.
 
 ## Results
 
-signoff sim of pvdd_late and pvdd_drop at each corner (tt in CI; the others from `make pvdd-corners`):
+signoff sim of pvdd_late and pvdd_drop at the four corners on 24 December, with the raised trip, the
+redrawn channel and the ramps above (`sh benches/run_benches.sh build/benches.toml build/pvdd_check ...`,
+the decks of `make pvdd-corners`):
 
 | Bench | Corner | Detector, us | peak_ma | chip_peak_ma | cfn_margin_v |
 | --- | --- | --- | --- | --- | --- |
-| pvdd_late | tt | up 41.999 | 407 | 849 | -0.179 |
-| pvdd_late | ss_cold | up 42.148 | 353 | 726 | -0.194 |
-| pvdd_late | ss_hot | up 42.031 | 307 | 625 | -0.156 |
-| pvdd_late | ff_cold | up 41.956 | 478 | 1083 | -0.193 |
-| pvdd_drop | tt | down 34.849, up 42.001 | 196 | 351 | -0.176 |
-| pvdd_drop | ss_cold | down 34.709, up 42.153 | 193 | 510 | -0.221 |
-| pvdd_drop | ss_hot | down 34.836, up 42.033 | 98 | 104 | -0.134 |
-| pvdd_drop | ff_cold | down 34.879, up 41.957 | 249 | 474 | -0.223 |
+| pvdd_late | tt | up 41.979 | 407 | 848 | -0.166 |
+| pvdd_late | ss_cold | up 42.060 | 354 | 725 | -0.193 |
+| pvdd_late | ss_hot | up 42.004 | 308 | 625 | -0.159 |
+| pvdd_late | ff_cold | up 41.938 | 478 | 1080 | -0.198 |
+| pvdd_drop | tt | down 34.804, up 41.967 | 242 | 444 | -0.167 |
+| pvdd_drop | ss_cold | down 34.698, up 42.065 | 59 | 182 | -0.222 |
+| pvdd_drop | ss_hot | down 34.794, up 41.996 | 178 | 324 | -0.187 |
+| pvdd_drop | ff_cold | down 34.865, up 41.936 | 383 | 709 | -0.201 |
 
 Every detector edge lies inside its recorded sample window (41.662 to 42.278 us up, 34.500 to 35.116 us
-down). The late start at ff_cold peaks at 478 mA against the 500 mA of the own row, the same as the
-startup bench there (475 mA in the CI run of 22 December).
+down), at least 0.12 us from either end. The late start at ff_cold peaks at 478 mA against the 500 mA of
+the own row.
+
+The figures before the trip was raised, with the earlier channel (23 December): pvdd_late 407, 353, 307
+and 478 mA and pvdd_drop 196, 193, 98 and 249 mA at tt, ss_cold, ss_hot and ff_cold.
