@@ -66,7 +66,8 @@ sequence-corners: bench-config
 	$(RUN) build/corners "$(OTHER_CORNERS)" sequence
 
 isolation-corners: bench-config
-	$(RUN) build/corners "$(OTHER_CORNERS)" isolation_48 isolation_16
+	status=0; $(RUN) build/corners "ss_cold ff_cold" isolation_48 || status=1; \
+	    $(RUN) build/corners "$(OTHER_CORNERS)" isolation_16 || status=1; exit $$status
 
 # The disable bench runs two boards for 160 us, about 14 minutes of one core, so it runs here at every corner.
 ramp-corners: bench-config
