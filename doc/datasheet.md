@@ -3,13 +3,12 @@
 ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY130 mobile audio codec. An asymmetric PWM generator turns each pair of 64x sigma-delta codes into the two edges of one 1.536 MHz carrier. Two power channels switch each output between PVDD and VNEG, and one inverting charge pump on an external flying capacitor makes VNEG near -PVDD, so the outputs swing about ground into 32 ohm earpieces through an external LC filter.
 
 ```
- codes ──► hd_pwm (RTL, DVDD) ──pwm_l, off──► hd_chan L: hd_ls ─► hd_drv ─► hd_stage ─► OUTL ─ 22 uH ─┬─ 32 ohm
- clk 98.304 MHz      │        ──pwm_r, off──► hd_chan R (same)                         OUTR ─ ...      └─ 1 uF
- offset[4:0] ────────┤        ──pump_clk───► hd_nov ─► hd_pump (S1..S4, shifters, interlock, soft segments)
- en ─────────────────┤        ──soft[1:0]──►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
- pvdd_ok ◄───────────┘◄── hd_pdet (PVDD present) ◄── PVDD                      VNEG ─┘ (channels, joined at the capacitor)
+ codes ──► hd_pwm (RTL, DVDD) ──pwm_l, off_l──► hd_chan L: hd_ls ─► hd_drv ─► hd_stage ─► OUTL ─ 22 uH ─┬─ 32 ohm
+ clk 98.304 MHz      │        ──pwm_r, off_r──► hd_chan R (same)                         OUTR ─ ...      └─ 1 uF
+ offset[4:0] ────────┤        ──pump_clk─────► hd_nov ─► hd_pump (S1..S4, shifters, interlock, soft segments)
+ en, ramp ───────────┤        ──soft[1:0]────►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
+ pvdd_ok ◄───────────┘◄── hd_pdet (PVDD present) ◄── PVDD                        VNEG ─┘ (channels, joined at the capacitor)
 ```
-
 Full scale is 59 of 64 ticks high (modulation 0.84) and its negative is 5 ticks. The right channel runs the same carrier offset[4:0] ticks later, 16 by default, so its edges stay clear of the left channel's and of the pump's.
 
 ## Pins
@@ -22,10 +21,15 @@ Full scale is 59 of 64 ticks high (modulation 0.84) and its negative is 5 ticks.
 | pvddp, gndp, vnegp | supply | the pump's own supply, ground (double bonded) and output (double bonded) |
 | cfp, cfn | analog | 1 uF flying capacitor, double bonded |
 | outl, outr | output | switch nodes to the LC filters |
-| pwm_l, pwm_r, off, pump_clk, soft[1:0], en | input | from hd_pwm through kit sc_hd buffers |
+| pwm_l, pwm_r, off_l, off_r, pump_clk, soft[1:0], en | input | from hd_pwm through kit sc_hd buffers; each channel has its own off |
 | pvdd_ok | output | PVDD present, to hd_pwm |
 
-hd_pwm (rtl/hd_pwm.sv) has clk, rst_n, en, pvdd_ok, offset[4:0], left_a[5:0], left_b[5:0], right_a[5:0], right_b[5:0], take, pwm_l, pwm_r, off, pump_clk, soft[1:0], clip and clip_clear. Each channel latches its pair at the start of its own carrier, and a code above 32 is used as 32 and sets the sticky clip flag.
+hd_pwm (rtl/hd_pwm.sv) has clk, rst_n, en, ramp, pvdd_ok, offset[4:0], left_a[5:0], left_b[5:0], right_a[5:0], right_b[5:0], take, pwm_l, pwm_r, off_l, off_r, pump_clk, soft[1:0], clip and clip_clear. Each channel latches its pair at the start of its own carrier, and a code above 32 is used as 32 and sets the sticky clip flag.
+
+| hd_pwm pin | Function |
+| --- | --- |
+| ramp | mute ramp, tied high in normal use: the channels stay off for 80 carriers (52 us) after enable while VNEG settles, then each starts at its own carrier boundary with one carrier of mid code; low, the channels switch from enable |
+| off_l, off_r | each channel's off; a channel starts and stops at its own carrier boundary, the right one offset ticks after the left |
 
 ## Operating conditions
 
@@ -99,13 +103,13 @@ The records that are too long for CI run the model with the parameters character
 - The pump's output resistance drops only the negative half of the swing (1.453 V at 59 ticks against 1.363 V at 5 in the model at tt), which gives even order: the second harmonic is 35 dB below a 0 dBFS tone.
 - Near pair sums of 24 and 40 the mean load current passes the peak of the 25 mA ripple, so one edge turns from soft to hard and the pulse loses about a dead time. The model's output steps by 41 to 43 mV there against 52 to 54 mV elsewhere, which gives odd order once the signal crosses those codes (the third harmonic is -39.5 dB at -10 dBFS and -88 dB at -20 dBFS). The dynamic range stays between 114.55 and 115.01 dB over every channel offset from 0 to 31.
 
-The modulator's out-of-band noise peak, for a full-scale tone in a 65536-point Hann-windowed spectrum of the codes at 3.072 MHz (bins of 46.9 Hz), is -65.4 dB averaged over 32 bins, and its highest single bin is -58.5 dB against the specification's -60 dB, which stays listed as unmet.
+The modulator's out-of-band noise peak is the highest bin from 24.05 kHz to the Nyquist frequency of the averaged power spectra of 16 non-overlapping Hann-windowed segments of 65536 codes at 3.072 MHz (46.875 Hz bins, 0 dB a full-scale sine on one bin). It is -64.7 dB for a full-scale tone at 984.4 Hz and -64.5 dB at 6046.9 Hz, against the specification's -60 dB (`python3 model/modulator.py figures --bin 21` and `--bin 129`, 24 December). The highest out-of-band bin of one 65536-point Hann periodogram of the same codes is -57.9 and -57.2 dB, a draw about 10 dB above the noise mean, which is recorded beside the figure and is not the specified reading.
 
 ## Area
 
 | Block | Area, mm2 | Source |
 | --- | --- | --- |
-| hd_chan, each of two | 0.0241 (163.2 by 147.9 um) | drawn, hd_chan.area_um2 from signoff |
+| hd_chan, each of two | 0.0243 (163.6 by 148.4 um) | drawn, hd_chan.area_um2 from signoff |
 | hd_pump | 0.41 | estimate: device area 0.238 mm2 times 1.71, the drawn channel's ratio of cell to device area |
 | hd_nov, hd_pdet | under 0.001 | estimate from their kit cells and devices |
 | On-chip decoupling | 3.10 (5.2 nF of MIM) | estimate from the MIM capacitors of hd_top: 1 nF on each channel rail, 2 nF on each pump rail, 0.2 nF on DVDD |

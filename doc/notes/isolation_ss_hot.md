@@ -45,3 +45,12 @@ The steps to 16 ticks, which pull the stepped channel's current through VNEG for
 VNEG by about 120 mV at tt. The idle channel's current at its rising edge then falls to near zero, the
 soft slew stalls and the edge waits for the PMOS: 0.72 ns at tt on the schematic. This is listed in
 signoff/pending with the extracted figures.
+
+## After the gate-sense skew of 24 December
+
+The gate senses of hd_drv went from a 10:1 to a 3:1 skew (doc/notes/device_voltages.md), which takes
+about 0.2 ns out of every dead time and shortens the soft part of each idle edge. On the redrawn channel
+the step to 48 ticks then read 0.192 ns at tt and 0.436 ns at ss_hot, and the specification's step to
+59 ticks 0.340 ns at ss_hot (`signoff sim`, 24 December, settled table of the third pass), so the own
+row isolation_48 is met where it had missed. The step to 16 ticks gave no figure at tt: ngspice stopped
+at 7.4 us with "Timestep too small" at the PVDDP pin, and it stays listed.
