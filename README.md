@@ -3,68 +3,90 @@
 ikaheaddrive is the stereo, ground-referenced class-D headphone output of a SKY130 mobile audio codec, designed at transistor level. Asymmetric PWM logic turns each pair of 64x sigma-delta codes into the two edges of one 1.536 MHz carrier. Two power channels (level shifter, break-before-make driver, g5v0d10v5 output stage) switch each output between PVDD and a negative rail, and one inverting charge pump on an external flying capacitor makes that rail, so the outputs swing about ground into 32 ohm earpieces.
 
 ```
- codes ──► hd_pwm (RTL, DVDD) ──pwm_l, off──► hd_chan L: hd_ls ─► hd_drv ─► hd_stage ─► OUTL ─ 22 uH ─┬─ 32 ohm
- clk 98.304 MHz      │        ──pwm_r, off──► hd_chan R (same)                         OUTR ─ ...      └─ 1 uF
- offset[4:0] ────────┤        ──pump_clk───► hd_nov ─► hd_pump (S1..S4, shifters, interlock, soft segments)
- en ─────────────────┤        ──soft[1:0]──►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
- pvdd_ok ◄───────────┘◄── hd_pdet (PVDD present) ◄── PVDD                      VNEG ─┘ (channels, joined at the capacitor)
+ codes ──► hd_pwm (RTL, DVDD) ──pwm_l, off_l──► hd_chan L: hd_ls ─► hd_drv ─► hd_stage ─► OUTL ─ 22 uH ─┬─ 32 ohm
+ clk 98.304 MHz      │        ──pwm_r, off_r──► hd_chan R (same)                         OUTR ─ ...      └─ 1 uF
+ offset[4:0] ────────┤        ──pump_clk─────► hd_nov ─► hd_pump (S1..S4, shifters, interlock, soft segments)
+ en, ramp ───────────┤        ──soft[1:0]────►            CFP ─ 1 uF ─ CFN     VNEGP ─┬─ 2.2 uF ─ GND
+ pvdd_ok ◄───────────┘◄── hd_pdet (PVDD present) ◄── PVDD                        VNEG ─┘ (channels, joined at the capacitor)
 ```
+
+With ramp high (its normal use) the pump starts at enable and the channels wait 80 carriers (52 us) for VNEG to settle, then each starts at its own carrier boundary with one carrier of mid code, half-way through its low phase, and stops at its own boundary on disable (`doc/notes/mute_ramp.md`).
 
 ## Results
 
-The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit 55e5892 with an empty HOME, on 23 December: 37.2 minutes on 8 cores, and 206 core-minutes of ngspice analysis over 70 bench runs (the sum of the CPU column), within the 240 of the budget. The circuit is that of commit af3bcda, whose CI run gave the same figure for every row. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once; for the model bench it is the CPU time of its four ngspice runs, and its Verilator runs add 18 to 20 s.
+The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. The refreshed patch was checked alone (it fails dead_time_min at every corner, -0.307 ns at ff_cold), and the final CI run is given under Run time below. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
 
 | Row | Figure, unit | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.453 | 1.334 | 1.326 | 1.586 | extracted channel | output, 191 to 218 s |
-| output_negative | neg_v, V | at least 1.10 | 1.360 | 1.247 | 1.216 | 1.495 | extracted channel | output |
-| efficiency | eff_pct, % | at least 75 | 91.9 | | | | extracted channel | output |
-| output_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.142 | -0.163 | -0.116 | -0.153 | extracted channel | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.316 | 0.437 | 0.418 | 0.074 | extracted channel | isolation, 621 to 728 s |
-| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.387 | 0.422 (c) | **0.623, unmet** | 0.252 (c) | extracted channel | isolation_48, 533 to 543 s |
-| isolation_16 (own) | shift_ns, ns | at most 0.5 | **0.735, unmet** | no figure (c, d) | **1.315, unmet** | 0.475 (c) | extracted channel | isolation_16, 550 to 554 s |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.337 | 1.576 | 1.774 | 1.104 | extracted channel | deadtime, 21 to 30 s |
-| dead_time_max | max_ns, ns | at most 4.0 | 1.525 | 1.765 | 2.064 | 1.197 | extracted channel | deadtime |
-| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.326 to 1.348, 1.513 to 1.538 | | | | extracted channel | deadtime at tt |
-| channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.333 | 1.579 | 1.763 | 1.108 | extracted channel | deadtime, 23 to 42 s |
-| dead_time_start (own) | min_ns, ns | at least 0.5 | 4.673 | 7.548 | 7.257 | 2.981 | extracted channel | deadtime_start, 29 to 35 s |
-| startup | t90_us, us | at most 150 | 31.8 | 32.2 | 34.1 | 27.9 | extracted channel | startup, 347 to 404 s |
-| idle_power | power_mw, mW | at most 10 | 7.70 | | | | extracted channel | idle, 36 s |
-| function_typical, function | power_mw, mW | at least 10 | 28.81 | 24.24 | 23.48 | 34.58 | extracted channel | tone, 181 to 200 s |
-| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 409 | 356 (c) | 309 (c) | 480 (c) | extracted channel | pvdd_late, 155 s |
-| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.188 | -0.197 (c) | -0.157 (c) | -0.193 (c) | extracted channel | pvdd_late |
-| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 194 | 193 (c) | 98 (c) | 249 (c) | extracted channel | pvdd_drop, 237 s |
-| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.171 | -0.220 (c) | -0.135 (c) | -0.216 (c) | extracted channel | pvdd_drop |
-| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 1.58 | 1.32 (c) | 0.46 (c) | 1.66 (c) | extracted channel | sequence, 116 s |
-| sequence_inrush (own) | peak_ma, mA | at most 500 | 200 | 149 (c) | 152 (c) | 260 (c) | extracted channel | sequence |
-| sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.164 | -0.187 (c) | -0.160 (c) | -0.194 (c) | extracted channel | sequence |
-| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 109 to 281 s |
-| logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (20779 checks) | | | | logic (RTL) | logic (Icarus), 14 s |
-| drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 8826 fF | | | | layout | signoff/hd_chan.toml |
-| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, 315 to 354 s |
-| model_agreement | agree_pct, % | at most 2 | 0.24 | 0.30 | 0.62 | 0.10 | model against extracted channel | model |
-| model_pump_rout (own) | pump_rout_ohm, ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic | model |
-| model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted channel | model |
-| setup_slack, hold_slack | ns | at least 0 | 3.271, 0.209 | | | | ORFS, slow and fast corners, 5% derate | flow, about 2 minutes on 2 cores |
+| output_positive | pos_v, V | at least 1.10 | 1.462 | 1.340 | 1.330 | 1.591 | extracted channel | output, 160 to 193 s |
+| output_negative | neg_v, V | at least 1.10 | 1.363 | 1.249 | 1.220 | 1.497 | extracted channel | output |
+| efficiency | eff_pct, % | at least 75 | 92.1 | | | | extracted channel | output |
+| output_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.133 | -0.163 | -0.116 | -0.156 | extracted channel | output |
+| output_stage_gate (own) | stage_gate_v, V | at most 5.0 | 4.558 | 4.384 | 4.327 | 4.942 | extracted channel | output |
+| output_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.727 | 4.525 | 4.380 | 5.023 | extracted channel | output |
+| output_pump_gate (own) | pump_gate_v, V | at most 5.0 | 3.685 | 3.387 | 3.345 | 4.043 | pump schematic | output |
+| output_pump_drain (own) | pump_drain_v, V | at most 10.5 | 2.558 | 2.237 | 2.192 | 2.894 | pump schematic | output |
+| isolation | shift_ns, ns | at most 0.5 | 0.088 | 0.230 | 0.340 | 0.041 | extracted channel | isolation, 533 to 582 s |
+| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 455 to 495 s |
+| isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 218 s to the stop |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 19 to 37 s |
+| dead_time_max | max_ns, ns | at most 4.0 | 1.255 | 1.448 | 1.682 | 0.963 | extracted channel | deadtime |
+| dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.149 to 1.169, 1.237 to 1.256 | | | | extracted channel | deadtime at tt |
+| deadtime_stage_gate (own) | stage_gate_v, V | at most 5.0 | 4.827 | 4.718 | 4.601 | 4.929 | extracted channel | deadtime |
+| deadtime_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.962 | 4.807 | 4.729 | 4.940 | extracted channel | deadtime |
+| channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.163 | 1.324 | 1.380 | 0.932 | extracted channel | deadtime |
+| dead_time_start (own) | min_ns, ns | at least 0.5 | 3.905 | 6.144 | 6.016 | 2.483 | extracted channel | deadtime_start |
+| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 28.6 | extracted channel | startup, 271 to 346 s |
+| idle_power | power_mw, mW | at most 10 | 7.34 | | | | extracted channel | idle |
+| function_typical, function | power_mw, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted channel | tone, 182 to 198 s |
+| ramp_ready (own) | ready_us, us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted channel | ramp, 473 s |
+| ramp_click_on (own) | click_mv, mV | at most 1 | **1.886, unmet** | **1.809, unmet** (b) | **2.236, unmet** (b) | **2.535, unmet** (b) | extracted channel | ramp |
+| disable click (own limit, outside CI) | click_mv, mV | at most 1 | **1.683, unmet** (b) | **2.030, unmet** (b) | **2.330, unmet** (b) | no figure (b) | extracted channel | ramp_off, 340 to 980 s (b) |
+| low_pvdd_inrush (own) | peak_ma, mA | at most 500 | 242.9 (c) | 319.8 | | | extracted channel | low_pvdd, 326 s |
+| low_pvdd_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.174 (c) | -0.192 | | | extracted channel | low_pvdd |
+| low_pvdd_dead_time (own) | dead_ns, ns | at least 0.5 | 1.79 (c) | 2.80 | | | extracted channel | low_pvdd |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 406.7 | 353.9 (c) | 308.1 (c) | 478.3 (c) | extracted channel | pvdd_late, 178 s |
+| pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.166 | -0.193 (c) | -0.159 (c) | -0.198 (c) | extracted channel | pvdd_late |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 241.8 | 59.2 (c) | 177.7 (c) | 383.2 (c) | extracted channel | pvdd_drop, 272 s |
+| pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.167 | -0.222 (c) | -0.187 (c) | -0.201 (c) | extracted channel | pvdd_drop |
+| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 0.27 | | | | extracted channel | sequence, 112 s |
+| sequence_inrush (own) | peak_ma, mA | at most 500 | 201 | | | | extracted channel | sequence |
+| sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.169 | | | | extracted channel | sequence |
+| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 95 to 261 s |
+| logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (27461 checks) | | | | logic (RTL) | logic (Icarus) |
+| drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 9119 fF | | | | layout | signoff/hd_chan.toml |
+| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, 316 to 347 s |
+| model_agreement | agree_pct, % | at most 2 | 0.43 | 0.52 | 0.54 | 0.24 | model against extracted channel | model |
+| model_pump_rout (own) | pump_rout_ohm, ohm | at most 1.8 at ss | | 1.425 | 1.653 | | pump schematic | model |
+| model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | | | 0.921, 0.904 | | extracted channel | model |
+| setup_slack, hold_slack | ns | at least 0 | 3.887, 0.219 | | | | ORFS, slow and fast corners, 5% derate | flow |
 | route_violations | violations | 0 | 0 | | | | ORFS, routed | flow |
 
-(c) From `make pvdd-corners`, `make sequence-corners` and `make isolation-corners` (`signoff sim` at that corner) on 23 December, on the circuit of commit af3bcda before it was committed, not from CI, which holds these own rows at tt (and the isolation steps at tt and ss_hot) only. The sequence run at ss_hot was repeated once the configuration declared hold_peak_ua as printed in uA (signoff had refused 0.46 as lacking its unit's prefix).
+(a) The isolation_16 run at tt stops at 7.4 us with ngspice's "Timestep too small" at the inner node of the PVDDP pin model, and gives no figure. The row was unmet before (0.735 ns at tt, CI of af3bcda) and stays listed in `signoff/pending`.
 
-(d) At ss_cold the isolation_16 run stops at 10.0 us with ngspice's "Timestep too small" at the inner node of the PVDDP pin model, the same in two runs, and gives no figure; it is listed in `signoff/pending`.
+(b) From the decks of `make ramp-corners` (`sh benches/run_benches.sh` on the same configuration, `signoff sim` at each corner) on 24 December, with enable runs of 210 us where the deck now stops at 170 us (the tt click is the same in both). The disable bench runs two boards over 160 us and stays outside CI; at ff_cold its A-weighted peak came 8.5 us before the end of the record, inside the 10 us that `benches/measure.py` asks for, so that run gave no figure.
 
-CPU of the remaining runs in CI: deadtime 24 runs (4 corners and 20 mismatch samples, 625 s in all), the first planted circuit fault's four deadtime runs 124 s, the second fault's two model benches 747 s, and the drawn cell's own four deadtime runs 123 s. The same decks took 1.4 to 2.1 times the CPU of the CI run of af3bcda (17.0 minutes, 100.2 core-minutes), and the isolation runs (up to 12.1 minutes of one core) missed the 10-minute aim for a run; this is listed in `signoff/pending`. The whole run also took longer than the 30 minutes that CI aims at.
+(c) From `make pvdd-corners` decks and the low_pvdd runs (`signoff sim` at that corner) on 24 December, on the circuit of this commit, not from CI, which holds these own rows at one corner.
 
-The mid-code isolation rows are unmet and listed in `signoff/pending`, with their cause in `doc/notes/isolation_ss_hot.md` and `doc/notes/driver_wiring.md`. The isolation figures carry about 0.07 ns of numerical spread (`doc/notes/simulator_options.md`). The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The startup bench of the same CI run also records peak PVDD source current (407, 355, 308 and 477 mA at tt, ss_cold, ss_hot and ff_cold; through the PVDD pins, with the gate-charge spikes that the board capacitor supplies, 848, 735, 628 and 1079 mA), cfn_margin_v (-0.187, -0.202, -0.159 and -0.230 V), click_v on disable (1.4 to 2.8 mV) and click_on_v, the output step on enable (0.98, 0.88, 0.84 and 1.09 V), which the mute ramp is meant to remove. The tone runs at 12 kHz, where the filter and earpiece pass 1.21 times the power that they pass at 6 kHz (`doc/notes/simulator_options.md`), and gives carrier_mhz = 1.536 at every corner. The loaded dead time is taken with the left channel at 59 ticks and the right at 5; the idle dead time of the earlier deck stays recorded by `benches/deadtime_idle.spice` (`make typical`).
+The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
 
-The pump's DVDD hold was redrawn after `make sequence-corners` missed sequence_inrush (899 mA) and sequence_cfn_margin (-0.868 V) at ff_cold: it let go before the shifters had left their states from before DVDD (`doc/notes/pump_hold_trip.md`). The hold bench now holds the order at every corner, and `doc/crossings.md` gives it at 16 points.
+Every g5v0d10v5 device stays inside its 5.0 V gate and 10.5 V drain rating at every corner. The margin is smallest at ff_cold, 4.93 to 4.94 V on the output NMOS gate, set by the hard edge, whose body diode holds the switch node about 1.05 V beyond PVDD through the dead time. The soft edges had overshot to 5.18 V before the gate senses of hd_drv were skewed 3:1 (`doc/notes/device_voltages.md`); the same change shortened every dead time by about 0.2 ns and brought the isolation steps down (0.088 ns at tt against 0.316 ns before).
 
-The drawn channel covers 24,138 um2 (163.2 by 147.9 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 8.8 pF of wiring. The block benches' figures at the crossings of the specification's ranges are in `doc/crossings.md`.
+The detector hd_pdet now releases at 1.15 to 1.31 V of PVDD, above the 1.16 V that the output PMOS needs at ss_cold (`doc/notes/low_pvdd.md`). The low_pvdd bench holds PVDD at 1.10 V, where nothing may switch, and then at 1.30 V. At 1.30 V and ss_cold the pump stalls with S4 on, with every row held; this is listed.
+
+The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the architecture defines (16 Hann segments of 65536 codes), with one periodogram's highest bin, -57.9 dB, recorded beside it (`doc/notes/modulator_out_of_band.md`, `tests/test_modulator.py`).
+
+## Run time
+
+The CI run of f6fdd0d took 36.6 minutes on 8 cores, against the 30 minutes that CI aims at, and 181 core-minutes of ngspice analysis over 73 runs (the sum of the CPU column and of the runs below), within the 240 of the budget; no run took more than 9.7 minutes of one core (isolation at ff_cold, 582 s). The miss of the 30 minutes is listed in `signoff/pending`. CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 614 s in all), the drawn cell's own four deadtime runs 97 s, the second circuit fault's two model benches 596 s, and the first circuit fault's four deadtime runs about 120 s (not run in that CI, whose patch failed). The model bench's CPU is that of its four ngspice runs (channel, pump, noise and output deck); its Verilator runs add about 19 s.
+
+The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 
 ## Model
 
 The behavioural model (`doc/notes/model.md`) is real-number SystemVerilog driven by hd_pwm itself. It runs in Verilator rather than Icarus, because the dynamic-range tone is 51 million master clocks: Verilator takes about 20 s of one core for it, while Icarus 13 ran the same sources at 85 us a clock, over an hour. The model bench (`model/bench.py`, bench model) characterises the drawn channel's edge delays, dead times, body-diode drop and on-resistances and the pump's output resistance at its corner, runs the output deck on transistors, estimates the output network's noise with .noise, and then runs the model for 20 ms of settling and 0.5 s of a -60 dBFS 1 kHz tone. The output-network noise in dr_db is an estimate (13.9 nV A-weighted at tt), because ngspice has no periodic noise analysis. The figures are in `doc/datasheet.md`.
 
-The logic bench checks hd_pwm against the model's own edge equations (`model/hd_pwm_edges.sv`) at every clock over a tone from the modulator at five offsets, every offset, clipping, the soft sequence, and en and pvdd_ok at every position of the carrier. The flow script times hd_pwm after routing at the slow and fast corners with a 5% derate.
+The logic bench checks hd_pwm against the model's own edge equations (`model/hd_pwm_edges.sv`) at every clock over a tone from the modulator at five offsets, every offset, clipping, the soft sequence, the mute ramp at three offsets and after a PVDD loss, reset with ramp low and high, and en and pvdd_ok at every position of the carrier. The model itself runs with ramp low, because its records start at once. The flow script times hd_pwm after routing at the slow and fast corners with a 5% derate.
 
 ## Sign-off
 
@@ -76,7 +98,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 
 | Command | What it does |
 | --- | --- |
-| `make typical` | builds the logic images and stimuli, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends (5.7 minutes on 8 cores at af3bcda); it exits non-zero while a row misses at that corner, today isolation_16 at tt |
+| `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 27 minutes with JOBS=5 on a fresh clone with an empty HOME on 24 December, beside three other runs, the disable bench the longest) |
 | `make test` | builds, draws and extracts the channel, runs the unit tests and the RTL bench, prints `signoff/pending`, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` |
 
 `.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner. The other targets:
@@ -85,7 +107,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | --- | --- |
 | `make layout`, `make extract` | the GDS of hd_chan from `layout/hd_chan.py`, then Magic's extraction with the parallel fingers merged (`layout/merge_fingers.py`) |
 | `make settle` | one pass of the settled-state table `benches/settled.spice` at the four corners; two passes follow a change of the circuit (`doc/notes/settled_start.md`) |
-| `make pvdd-corners`, `make sequence-corners`, `make isolation-corners` | the own rows that CI holds at fewer corners, at the others |
+| `make pvdd-corners`, `make sequence-corners`, `make isolation-corners`, `make ramp-corners` | the own rows that CI holds at fewer corners, at the others; `make ramp-corners` also runs the disable bench at all four |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`) |
 | `make model`, `make flow` | the behavioural model's Verilator image and its -60 dBFS tone; hd_pwm through the ORFS flow |
 | `make model-records`, `make datasheet-plots` | the model's long records (`doc/model_records.md`) and the datasheet's plots, from the model bench's folder of a sign-off run (`MODEL_RUN`) |

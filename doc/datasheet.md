@@ -45,40 +45,51 @@ Nothing is trimmed, so every figure is untrimmed.
 
 ## Figures
 
-Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit 55e5892, on 23 December, unless marked. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
+Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit f6fdd0d, on 24 December, unless marked; the README gives that run and the final one. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output at 59 ticks, V | at least 1.10 (stretch 1.20) | 1.453 | 1.334 | 1.326 | 1.586 | extracted |
-| Output at 5 ticks, magnitude, V | at least 1.10 (stretch 1.20) | 1.360 | 1.247 | 1.216 | 1.495 | extracted |
-| Efficiency at 59 ticks, % | at least 75 | 91.9 | | | | extracted |
-| Isolation, 32 to 59 ticks, ns | at most 0.5 | 0.316 | 0.437 | 0.418 | 0.074 | extracted |
-| Isolation, 32 to 48 ticks (own row), ns | at most 0.5 | 0.387 | 0.422 (a) | **0.623, unmet** | 0.252 (a) | extracted |
-| Isolation, 32 to 16 ticks (own row), ns | at most 0.5 | **0.735, unmet** | no figure (a) | **1.315, unmet** | 0.475 (a) | extracted |
-| Dead time, shortest, ns | at least 0.5 | 1.337 | 1.576 | 1.774 | 1.104 | extracted |
-| Dead time, longest, ns | at most 4.0 | 1.525 | 1.765 | 2.064 | 1.197 | extracted |
-| Dead time over 20 mismatch samples, ns | 0.5 to 4.0 | 1.326 to 1.538 | | | | extracted |
-| Dead time in the first carriers (own row), ns | at least 0.5 | 4.673 | 7.548 | 7.257 | 2.981 | extracted |
-| Start-up, enable to VNEG at 90%, us | at most 150 | 31.8 | 32.2 | 34.1 | 27.9 | extracted |
-| Idle power, both channels at 32 ticks, mW | at most 10 | 7.70 | | | | extracted |
-| Tone power into each earpiece, -1.5 dBFS, mW | at least 10 | 28.81 | 24.24 | 23.48 | 34.58 | extracted |
+| Output at 59 ticks, V | at least 1.10 (stretch 1.20) | 1.462 | 1.340 | 1.330 | 1.591 | extracted |
+| Output at 5 ticks, magnitude, V | at least 1.10 (stretch 1.20) | 1.363 | 1.249 | 1.220 | 1.497 | extracted |
+| Efficiency at 59 ticks, % | at least 75 | 92.1 | | | | extracted |
+| Isolation, 32 to 59 ticks, ns | at most 0.5 | 0.088 | 0.230 | 0.340 | 0.041 | extracted |
+| Isolation, 32 to 48 ticks (own row), ns | at most 0.5 | 0.192 | | 0.436 | | extracted |
+| Isolation, 32 to 16 ticks (own row), ns | at most 0.5 | **no figure (a)** | | | | extracted |
+| Dead time, shortest, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted |
+| Dead time, longest, ns | at most 4.0 | 1.255 | 1.448 | 1.682 | 0.963 | extracted |
+| Dead time over 20 mismatch samples, ns | 0.5 to 4.0 | 1.149 to 1.256 | | | | extracted |
+| Dead time in the first carriers (own row), ns | at least 0.5 | 3.905 | 6.144 | 6.016 | 2.483 | extracted |
+| Output device gate, largest \|Vgs\| or \|Vgd\| (own rows), V | at most 5.0 | 4.827 | 4.718 | 4.601 | 4.942 | extracted |
+| Output device drain, largest \|Vds\| (own rows), V | at most 10.5 | 4.962 | 4.807 | 4.729 | 5.023 | extracted |
+| Pump switch gate and drain, largest (own rows), V | 5.0, 10.5 | 3.685, 2.558 | 3.387, 2.237 | 3.345, 2.192 | 4.043, 2.894 | pump schematic |
+| Start-up, enable to VNEG at 90%, us | at most 150 | 31.8 | 32.7 | 34.1 | 28.6 | extracted |
+| Idle power, both channels at 32 ticks, mW | at most 10 | 7.34 | | | | extracted |
+| Tone power into each earpiece, -1.5 dBFS, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted |
+| Mute ramp, enable to the first carrier (own row), us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted |
+| Mute ramp, A-weighted click on enable (own row), mV | at most 1 | **1.89, unmet** | **1.81, unmet** (b) | **2.24, unmet** (b) | **2.54, unmet** (b) | extracted |
+| Mute ramp, A-weighted click on disable, mV | at most 1 (own) | **1.68, unmet** (b) | **2.03, unmet** (b) | **2.33, unmet** (b) | no figure (b) | extracted |
+| PVDD held at 1.10 V then 1.30 V: inrush, mA, CFN margin, V, dead time, ns (own rows) | 500, -0.3, 0.5 | 243, -0.174, 1.79 (c) | 320, -0.192, 2.80 | | | extracted |
 | Dynamic range, A-weighted, -60 dBFS, 1 kHz, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, with an estimated network noise |
-| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.24 | 0.30 | 0.62 | 0.10 | model and extracted |
+| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.43 | 0.52 | 0.54 | 0.24 | model and extracted |
 | Pump output resistance at 66 mA (own row), ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic |
 | Output PMOS, NMOS on-resistance (own rows), ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted |
-| CFN below VNEGP at 5 ticks (own row), V | at least -0.3 | -0.142 | -0.163 | -0.116 | -0.153 | extracted |
+| CFN below VNEGP at 5 ticks (own row), V | at least -0.3 | -0.133 | -0.163 | -0.116 | -0.156 | extracted |
 | Pump hold margin over its shifters (own row), V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic |
-| PVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 409, -0.188 | 356, -0.197 (a) | 309, -0.157 (a) | 480, -0.193 (a) | extracted |
-| PVDD dropout, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 194, -0.171 | 193, -0.220 (a) | 98, -0.135 (a) | 249, -0.216 (a) | extracted |
-| DVDD late, hold current, uA (own row) | at most 1000 | 1.58 | 1.32 (a) | 0.46 (a) | 1.66 (a) | extracted |
-| DVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 200, -0.164 | 149, -0.187 (a) | 152, -0.160 (a) | 260, -0.194 (a) | extracted |
+| PVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 407, -0.166 | 354, -0.193 (c) | 308, -0.159 (c) | 478, -0.198 (c) | extracted |
+| PVDD dropout, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 242, -0.167 | 59, -0.222 (c) | 178, -0.187 (c) | 383, -0.201 (c) | extracted |
+| DVDD late, hold current, uA (own row) | at most 1000 | 0.27 | | | | extracted |
+| DVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 201, -0.169 | | | | extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL (Icarus) |
-| Setup slack, hold slack at 98.304 MHz, ns | at least 0 | 3.271, 0.209 | | | | ORFS flow, slow and fast corners, 5% derate |
+| Setup slack, hold slack at 98.304 MHz, ns | at least 0 | 3.887, 0.219 | | | | ORFS flow, slow and fast corners, 5% derate |
 | Routed DRC and antenna violations | 0 | 0 | | | | ORFS flow |
 
-(a) From `make pvdd-corners`, `make sequence-corners` and `make isolation-corners` on 23 December on the circuit of commit af3bcda, which this commit does not change; CI holds these own rows at tt (the isolation steps at tt and ss_hot). At ss_cold the 32 to 16 isolation run stops with ngspice's "Timestep too small" and gives no figure.
+(a) ngspice stops the run at 7.4 us with "Timestep too small" at the PVDDP pin model. The row was 0.735 ns at tt, unmet, in the CI run of commit af3bcda.
 
-The unmet rows and every open item are listed in `signoff/pending`. The mid-code isolation misses come from the stepped channel's current through VNEG, which moves the idle channel's soft edges (`doc/notes/isolation_ss_hot.md`).
+(b) From the decks of `make ramp-corners` on 24 December (doc/notes/mute_ramp.md). At ff_cold the disable run's A-weighted peak came inside the last 10 us of the record, so it gave no figure.
+
+(c) From `signoff sim` of those decks on 24 December, on the circuit of commit f6fdd0d; CI holds these own rows at one corner. The sequence rows at the other corners were not run again after the redraw.
+
+The unmet rows and every open item are listed in `signoff/pending`. The click of the mute ramp is the step of each channel's mid-code DC offset, 1.6 to 2.5 mV, of which 1.1 to 1.4 mV is the pump's droop under the gate drivers' self-load; the start itself puts no current step on the filter. With ramp low the enable step is 0.85 to 1.10 V (startup bench, click_on_v).
 
 The output-network noise in the dynamic range is an estimate: ngspice has no periodic noise analysis, so .noise of the filter and earpiece behind the characterised on-resistance (its 4kTR) gives 13.9 nV A-weighted at tt and 12.8 to 15.2 nV at the other corners, about 42 dB below the model's own noise of 1.8 uV at -60 dBFS. The dynamic range is therefore set by the modulator and the PWM, and the transistors' noise in transient is not modelled.
 
@@ -88,17 +99,17 @@ The model bench characterises these at every corner on the extracted channel and
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| PWM rise to NMOS gate off, ns | 3.737 | 4.339 | 4.943 | 2.966 |
-| Dead time at the rising edge, ns | 1.428 | 1.672 | 1.890 | 1.152 |
-| PWM fall to PMOS gate off, ns | 3.370 | 4.081 | 4.392 | 2.716 |
-| Dead time at the falling edge, ns | 1.506 | 1.724 | 2.053 | 1.165 |
-| Body-diode excursion over the dead time, V | 0.868 | 0.929 | 0.896 | 0.868 |
-| Transistor output at 59 / 5 ticks, V | 1.453 / 1.360 | 1.335 / 1.246 | 1.326 / 1.216 | 1.586 / 1.495 |
-| Model output at 59 / 5 ticks, V | 1.453 / 1.363 | 1.331 / 1.246 | 1.318 / 1.223 | 1.585 / 1.496 |
+| PWM rise to NMOS gate off, ns | 3.750 | 4.357 | 4.948 | 2.972 |
+| Dead time at the rising edge, ns | 1.175 | 1.374 | 1.489 | 0.948 |
+| PWM fall to PMOS gate off, ns | 3.370 | 4.090 | 4.395 | 2.723 |
+| Dead time at the falling edge, ns | 1.223 | 1.411 | 1.630 | 0.957 |
+| Body-diode excursion over the dead time, V | 0.857 | 0.901 | 0.885 | 0.846 |
+| Transistor output at 59 / 5 ticks, V | 1.462 / 1.363 | 1.340 / 1.249 | 1.329 / 1.220 | 1.591 / 1.497 |
+| Model output at 59 / 5 ticks, V | 1.455 / 1.365 | 1.333 / 1.249 | 1.321 / 1.226 | 1.587 / 1.498 |
 
 ## Model records
 
-The records that are too long for CI run the model with the parameters characterised at tt (`make model-records`, results in `doc/model_records.md`, from a `signoff sim` of the model bench at tt whose parameters equal those of the CI run). THD+N, A-weighted, is -54.9 dB at -60 dBFS, best at -40 dBFS (-71.4 dB) and -34.1 dB at 0 dBFS. Two effects set the large-signal distortion, and neither is bounded by the specification.
+The records that are too long for CI run the model with the parameters characterised at tt (`make model-records`, results in `doc/model_records.md`, from a `signoff sim` of the model bench at tt whose parameters equalled those of the CI run of commit 55e5892). They were not run again for the redrawn channel, whose dead times are about 0.25 ns shorter at tt. THD+N, A-weighted, is -54.9 dB at -60 dBFS, best at -40 dBFS (-71.4 dB) and -34.1 dB at 0 dBFS. Two effects set the large-signal distortion, and neither is bounded by the specification.
 
 - The pump's output resistance drops only the negative half of the swing (1.453 V at 59 ticks against 1.363 V at 5 in the model at tt), which gives even order: the second harmonic is 35 dB below a 0 dBFS tone.
 - Near pair sums of 24 and 40 the mean load current passes the peak of the 25 mA ripple, so one edge turns from soft to hard and the pulse loses about a dead time. The model's output steps by 41 to 43 mV there against 52 to 54 mV elsewhere, which gives odd order once the signal crosses those codes (the third harmonic is -39.5 dB at -10 dBFS and -88 dB at -20 dBFS). The dynamic range stays between 114.55 and 115.01 dB over every channel offset from 0 to 31.
@@ -118,7 +129,7 @@ Device area is each MOSFET's gate area plus its drain and source areas. The MIM 
 
 ## Plots
 
-The plots are made by `doc/plots.py` (`make datasheet-plots`) from the runs that each caption names, and `doc/hd_chan_layout.png` by `make layout-plot`.
+The plots are made by `doc/plots.py` (`make datasheet-plots`) from the runs that each caption names, all of the circuit of commit 55e5892 and not made again since, and `doc/hd_chan_layout.png` by `make layout-plot` from the redrawn channel.
 
 - `doc/datasheet_output.png`: DC output against code at tt, from model DC runs, with the two transistor points of the output bench.
 - `doc/datasheet_efficiency.png`: efficiency against output power at tt, an estimate from the model's DC points with the idle bench's 7.7 mW and the conduction and pump losses added, against the transistor point of 91.9% at 59 ticks, where the estimate reads 91.5%. The pump's loss is charged on each channel's current while its NMOS is on, so the codes below mid-scale, which the pump carries, are the less efficient.
