@@ -14,7 +14,7 @@ With ramp high (its normal use) the pump starts at enable and the channels wait 
 
 ## Results
 
-The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. The refreshed patch was checked alone (it fails dead_time_min at every corner, -0.307 ns at ff_cold), and the final CI run is given under Run time below. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
+The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. With the patch refreshed, the CI run of commit 9019806 on a fresh clone passed (exit 0, both configurations SIGNOFF OPEN with every failure on the pending list, all five planted faults caught) and gave the same value for every row. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
 
 | Row | Figure, unit | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -78,7 +78,7 @@ The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the a
 
 ## Run time
 
-The CI run of f6fdd0d took 36.6 minutes on 8 cores, against the 30 minutes that CI aims at, and 181 core-minutes of ngspice analysis over 73 runs (the sum of the CPU column and of the runs below), within the 240 of the budget; no run took more than 9.7 minutes of one core (isolation at ff_cold, 582 s). The miss of the 30 minutes is listed in `signoff/pending`. CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 614 s in all), the drawn cell's own four deadtime runs 97 s, the second circuit fault's two model benches 596 s, and the first circuit fault's four deadtime runs about 120 s (not run in that CI, whose patch failed). The model bench's CPU is that of its four ngspice runs (channel, pump, noise and output deck); its Verilator runs add about 19 s.
+The CI run of f6fdd0d took 36.6 minutes on 8 cores and 181 core-minutes of ngspice analysis (the sum of the CPU column and of the runs below), and the CI run of 9019806 38.4 minutes and 191 core-minutes over 71 runs, within the 240 of the budget but over the 30 minutes that CI aims at. The longest run took 9.7 minutes of one core in the first (isolation at ff_cold, 582 s) and 11.1 minutes in the second (669 s), over the 10-minute aim. Both misses are listed in `signoff/pending`. CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 614 s in all), the drawn cell's own four deadtime runs 97 s, the second circuit fault's two model benches 596 s, and the first circuit fault's four deadtime runs about 120 s (not run in that CI, whose patch failed). The model bench's CPU is that of its four ngspice runs (channel, pump, noise and output deck); its Verilator runs add about 19 s.
 
 The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 

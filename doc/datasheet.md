@@ -45,7 +45,7 @@ Nothing is trimmed, so every figure is untrimmed.
 
 ## Figures
 
-Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit f6fdd0d, on 24 December, unless marked; the README gives that run and the final one. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
+Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit f6fdd0d, on 24 December, unless marked; the CI run of commit 9019806 gave the same value for every row. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- |
