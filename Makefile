@@ -77,7 +77,7 @@ ramp-corners: bench-config
 # SETTLED START
 # The short benches start from the settled state of their board at each corner (benches/settled.spice).
 # Each pass runs the settle bench at the four corners from the table of the last pass and writes the next
-# table; two passes follow a change of the circuit.
+# table; three passes follow a change of the circuit.
 settle: bench-config
 	$(RUN) build/settle "$(ALL_CORNERS)" settle
 	python3 benches/settle.py build/settle benches/settled.spice

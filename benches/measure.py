@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from audio import A_POLES_HZ  # noqa: E402  IEC 61672-1 poles, kept in one place
+
 LOAD_OHM = 32.0
 
 
@@ -140,8 +143,7 @@ def isolation_figures(folder, level, reference, start, stop):
 
 
 # CLICK
-# IEC 61672-1 A-weighting, the poles of model/audio.py, 0 dB at 1 kHz
-A_POLES_HZ = (20.598997, 107.65265, 737.86223, 12194.217)
+# A-weighting with the poles of model/audio.py, 0 dB at 1 kHz
 CLICK_RATE = 2e6  # samples a second of the carrier-averaged earpiece voltage
 CLICK_PAD = 0.2  # s of constant extension, far longer than the 7.7 ms of the lowest pole
 CLICK_MARGIN = 10e-6  # the peak must come at least this long before the end of the record

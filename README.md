@@ -106,7 +106,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | Target | What it does |
 | --- | --- |
 | `make layout`, `make extract` | the GDS of hd_chan from `layout/hd_chan.py`, then Magic's extraction with the parallel fingers merged (`layout/merge_fingers.py`) |
-| `make settle` | one pass of the settled-state table `benches/settled.spice` at the four corners; two passes follow a change of the circuit (`doc/notes/settled_start.md`) |
+| `make settle` | one pass of the settled-state table `benches/settled.spice` at the four corners; three passes follow a change of the circuit (`doc/notes/settled_start.md`) |
 | `make pvdd-corners`, `make sequence-corners`, `make isolation-corners`, `make ramp-corners` | the own rows that CI holds at fewer corners, at the others; `make ramp-corners` also runs the disable bench at all four |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`) |
 | `make model`, `make flow` | the behavioural model's Verilator image and its -60 dBFS tone; hd_pwm through the ORFS flow |

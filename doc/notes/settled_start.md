@@ -58,3 +58,11 @@ of the earlier decks. Their idle VNEG of -(PVDD - 0.06 V) was 58 mV short of the
 
 The output deck fails its run when the halves of its window differ by more than 5 mV, which is what a
 table made for another circuit gives. After a change of the circuit, two passes of `make settle` follow.
+
+## Passes of 24 December
+
+After the gate-sense skew, the redraw and the raised detector trip, two passes of `make settle` were not
+enough: the isolation_48 and isolation_16 runs at ss_hot stopped in benches/measure.py with "the idle
+edge moves 44.3 ps a carrier before the step: the board is not settled" (limit 20 ps). A third pass moved
+the idle loads by at most 1.2 mV, and with its table the spec isolation run and isolation_48 at ss_hot
+measured (0.340 and 0.436 ns). After a change of the circuit, three passes now follow.
