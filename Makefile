@@ -95,9 +95,12 @@ unit:
 rtl-test:
 	sh tests/rtl/run.sh
 
-# Both configurations run, and a failure of either fails the target.
+# Both configurations run, and a failure of either fails the target. The channel's checks take one or
+# two cores for about two minutes, so they run beside the whole circuit's, and their log is printed after it.
 signoff: build extract
-	status=0; signoff run $(CONFIG) || status=1; signoff run $(CHANNEL_CONFIG) || status=1; exit $$status
+	@mkdir -p build
+	status=0; signoff run $(CHANNEL_CONFIG) > build/signoff_channel.log 2>&1 & channel=$$!; \
+	signoff run $(CONFIG) || status=1; wait $$channel || status=1; cat build/signoff_channel.log; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

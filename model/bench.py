@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,10 +48,14 @@ def fail(message):
     raise BenchError(message)
 
 
-def child_seconds():
-    """CPU seconds of every finished child process so far; a difference gives one run's."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def run_counted(arguments, folder, log_path):
+    """Runs one program to its end and returns its exit code and its own CPU seconds, read from its
+    rusage at wait, so that two runs at once each count only their own time."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 # DECKS
@@ -129,17 +133,14 @@ def run_deck(name, deck, work, header, netlist, wanted, extra_lines=()):
 def run_ngspice(name, folder, wanted):
     """Runs folder/run.sp in batch mode and returns its figures and the CPU seconds of its ngspice."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    before = child_seconds()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = child_seconds() - before
+    returncode, cpu = run_counted(["ngspice", "-b", "run.sp"], folder, folder / "run.log")
     output = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
+    if returncode != 0:
         drift = re.search(r"^output: the outputs drift ([0-9.]+) mV", output, re.MULTILINE)
         if drift:
             raise UnsettledError(f"{name}: the outputs drift {drift.group(1)} mV across the window, so the "
                                  f"settled table does not fit this circuit (see {folder / 'run.log'})", cpu)
-        fail(f"{name}: ngspice exited with {result.returncode} (see {folder / 'run.log'})")
+        fail(f"{name}: ngspice exited with {returncode} (see {folder / 'run.log'})")
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
@@ -165,12 +166,9 @@ def run_model(work, name, settings, codes, skip, carriers, repeat=False, offset=
     arguments += [f"+offset={offset}", f"+skip={skip}", f"+carriers={carriers}", f"+codes={codes}", f"+out={out}"]
     if repeat:
         arguments.append("+repeat")
-    before = child_seconds()
-    with open(work / f"{name}.log", "w") as log:
-        result = subprocess.run(arguments, cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    cpu = child_seconds() - before
-    if result.returncode != 0:
-        fail(f"model run {name} exited with {result.returncode}: "
+    returncode, cpu = run_counted(arguments, work, work / f"{name}.log")
+    if returncode != 0:
+        fail(f"model run {name} exited with {returncode}: "
              f"{(work / f'{name}.log').read_text(errors='replace').strip()[-300:]}")
     rate, values = audio.read_series(out)
     if len(values) != carriers or values.shape[1] != 2:
@@ -211,6 +209,18 @@ def read_parameters(path):
     return {key: settings[key] for key in SETTINGS}
 
 
+def characterise(work, header, netlist):
+    """The channel's timing and on-resistance, the pump's output resistance and the network noise."""
+    channel, channel_cpu = run_deck("channel", "benches/model_channel.spice", work, header, netlist, CHANNEL)
+    pump, pump_cpu = run_deck("pump", "benches/model_pump.spice", work, header, netlist, PUMP)
+    switch_ohm = 0.5 * (channel["ron_p"] + channel["ron_n"])
+    noise_lines = [f".param switch_ohm={switch_ohm:.6g}"]
+    noise_folder = work / "noise"
+    _, noise_cpu = run_deck("noise", "benches/model_noise.spice", work, header, netlist, [], noise_lines)
+    noise_v = audio.noise_a_rms(*audio.read_noise_table(noise_folder / "noise.txt"))
+    return channel, pump, noise_v, channel_cpu, pump_cpu, noise_cpu
+
+
 # MAIN
 
 def environment(name):
@@ -231,23 +241,23 @@ def main():
     if not TONE_CODES.is_file():
         fail(f"missing tone code file {TONE_CODES}; run make build")
 
-    # CHARACTERISATION
-    channel, channel_cpu = run_deck("channel", "benches/model_channel.spice", work, header, netlist, CHANNEL)
-    pump, pump_cpu = run_deck("pump", "benches/model_pump.spice", work, header, netlist, PUMP)
-    switch_ohm = 0.5 * (channel["ron_p"] + channel["ron_n"])
-    noise_lines = [f".param switch_ohm={switch_ohm:.6g}"]
-    noise_folder = work / "noise"
-    _, noise_cpu = run_deck("noise", "benches/model_noise.spice", work, header, netlist, [], noise_lines)
-    noise_v = audio.noise_a_rms(*audio.read_noise_table(noise_folder / "noise.txt"))
+    # TRANSISTOR OUTPUT, BESIDE THE CHARACTERISATION
+    # The output deck takes about two thirds of the bench's ngspice time, so it runs in a second process
+    # while the short characterisation decks run one after the other: two single-threaded ngspice runs at
+    # most, each counting its own CPU. A circuit that no longer fits the settled table (a planted fault,
+    # say) leaves the transistor output unmeasured: the bench then prints the characterisation and dr_db
+    # but no agreement, so that row fails.
+    def transistor_output():
+        try:
+            return (*run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT), None)
+        except UnsettledError as error:
+            return None, error.cpu, str(error)
 
-    # TRANSISTOR OUTPUT
-    # A circuit that no longer fits the settled table (a planted fault, say) leaves the transistor output
-    # unmeasured: the bench then prints the characterisation and dr_db but no agreement, so that row fails.
-    try:
-        transistor, output_cpu = run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT)
-        unsettled = None
-    except UnsettledError as error:
-        transistor, unsettled, output_cpu = None, str(error), error.cpu
+    with ThreadPoolExecutor(1) as background:
+        output_run = background.submit(transistor_output)
+        characterisation = characterise(work, header, netlist)
+        transistor, output_cpu, unsettled = output_run.result()
+    channel, pump, noise_v, channel_cpu, pump_cpu, noise_cpu = characterisation
 
     # MODEL
     settings = {"vdd": vdd, **{key: channel[key] for key in CHANNEL}, "pump_rout": pump["rout_ohm"]}

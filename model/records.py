@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import resource
 import shlex
 import subprocess
 import sys
@@ -69,15 +70,20 @@ def network_noise(table):
 
 # RUNS
 # Each runs in a worker process of its own, so the CPU that bench.run_model reads from its children
-# belongs to that run alone.
+# belongs to that run alone, and the modulator's is read the same way.
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def make_codes(path, level_dbfs):
     """Code file of the 1 kHz tone at a level; returns the clipped codes of both channels and CPU seconds."""
     command = [sys.executable, str(ROOT / "model" / "modulator.py"), "tone", "--frequency", f"{TONE_HZ:g}",
                "--level", f"{level_dbfs:g}", "--samples", str(CODE_SAMPLES), "--output", str(path)]
-    before = bench.child_seconds()
+    before = child_seconds()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    cpu = bench.child_seconds() - before
+    cpu = child_seconds() - before
     if result.returncode != 0:
         reason = (result.stderr.strip().splitlines() or ["no message"])[-1]
         fail(f"modulator at {level_dbfs:g} dBFS exited with {result.returncode}: {reason}")
