@@ -12,7 +12,7 @@ ALL_CORNERS := tt $(OTHER_CORNERS)
 RUN := sh benches/run_benches.sh $(BENCH_CONFIG)
 
 .PHONY: all build cosim model flow model-records datasheet-plots layout extract bench-config settle typical pvdd-corners sequence-corners \
-    isolation-corners ramp-corners crossings test unit rtl-test signoff pending tone-codes layout-plot clean
+    isolation-corners ramp-corners ramp-fade crossings test unit rtl-test signoff pending tone-codes layout-plot clean
 
 all: build
 
@@ -73,6 +73,16 @@ isolation-corners: bench-config
 ramp-corners: bench-config
 	status=0; $(RUN) build/corners "$(OTHER_CORNERS)" ramp || status=1; \
 	    $(RUN) build/corners "$(ALL_CORNERS)" ramp_off || status=1; exit $$status
+
+# The third click attempt: the switching of both channels faded in over 1024 carriers (benches/ramp_fade.py),
+# an 800 us run of about 40 minutes of one core at tt, outside CI
+ramp-fade: bench-config
+	vvp -N build/cosim/hd_pwm_record.vvp +offset:16 +out:build/stim/ramp_long.spice +ramp:1 +stop_ns:800000 \
+	    +enable_ns:500 +codes0:tests/cases/codes_idle.txt +ramp:0 > build/stim/ramp_long.log
+	python3 benches/ramp_fade.py build/stim/ramp_long.spice build/stim/ramp_fade.spice --carriers 1024 --stop-us 800
+	printf '\n[[bench]]\nname = "ramp_fade"\ndeck = "benches/ramp_fade.spice"\nminutes = 120\n%s\n' \
+	    'post = "python3 benches/measure.py click --start 0.5e-6"' >> $(BENCH_CONFIG)
+	$(RUN) build/corners "$(CORNER)" ramp_fade
 
 # SETTLED START
 # The short benches start from the settled state of their board at each corner (benches/settled.spice).

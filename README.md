@@ -68,7 +68,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 
 (c) From `make pvdd-corners` decks and the low_pvdd runs (`signoff sim` at that corner) on 24 December, on the circuit of this commit, not from CI, which holds these own rows at one corner.
 
-The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
+The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread. The third recorded attempt, a fade of the switching over 1024 carriers, gave 1.32 mV at tt (`make ramp-fade`, outside CI) and was not taken into the design (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
 
 Every g5v0d10v5 device stays inside its 5.0 V gate and 10.5 V drain rating at every corner. The margin is smallest at ff_cold, 4.93 to 4.94 V on the output NMOS gate, set by the hard edge, whose body diode holds the switch node about 1.05 V beyond PVDD through the dead time. The soft edges had overshot to 5.18 V before the gate senses of hd_drv were skewed 3:1 (`doc/notes/device_voltages.md`); the same change shortened every dead time by about 0.2 ns and brought the isolation steps down (0.088 ns at tt against 0.316 ns before).
 
@@ -108,6 +108,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | `make layout`, `make extract` | the GDS of hd_chan from `layout/hd_chan.py`, then Magic's extraction with the parallel fingers merged (`layout/merge_fingers.py`) |
 | `make settle` | one pass of the settled-state table `benches/settled.spice` at the four corners; three passes follow a change of the circuit (`doc/notes/settled_start.md`) |
 | `make pvdd-corners`, `make sequence-corners`, `make isolation-corners`, `make ramp-corners` | the own rows that CI holds at fewer corners, at the others; `make ramp-corners` also runs the disable bench at all four |
+| `make ramp-fade` | the third click attempt at CORNER (default tt): the channels' switching faded in over 1024 carriers, an 800 us run of about 40 minutes of one core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`) |
 | `make model`, `make flow` | the behavioural model's Verilator image and its -60 dBFS tone; hd_pwm through the ORFS flow |
 | `make model-records`, `make datasheet-plots` | the model's long records (`doc/model_records.md`) and the datasheet's plots, from the model bench's folder of a sign-off run (`MODEL_RUN`) |

@@ -57,4 +57,28 @@ listed.
    so a cancelling skew of about 0.35 ns would need a delay stage of its own, and its own spread over
    corners adds to the 1 mV spread of the offsets. Not taken further.
 
-The click rows stay listed in signoff/pending with these figures.
+3. A fade of the switching itself, so that the offset grows over many carriers instead of stepping. A
+   linear rise over T cuts the A-weighted peak of a step to 0.70 of its height at T = 200 us, 0.45 at 400
+   us and 0.27 at 667 us (the A-weighting's 738 Hz pole sets the scale), so at least 0.5 ms is needed for
+   the worst 2.5 mV offset. Each channel played mid-code carriers from its first boundary, switching only
+   in the carriers that a first-order accumulator picked, with a density rising from 1/1024 to 1 over 1024
+   carriers (667 us), and was off in the others. rtl/hd_pwm.sv was not changed: benches/ramp_fade.py
+   rewrites the channels of the recorded ramp stimulus, and `make ramp-fade` runs benches/ramp_fade.spice
+   (800 us, about 40 minutes of one core). At tt the click was 1.32 mV left and 1.09 mV right, against
+   1.63 and 1.89 mV without the fade, with the peaks at 733 and 715 us, at the end of the fade.
+
+   The carrier-averaged earpiece voltage did not follow the fade. It wandered between -0.57 and +2.17 mV
+   (-0.57 at 200 us, +0.64 at 500 us, +1.65 at 650 us, +2.17 at 720 us) where the fade alone would give 0.3
+   to 1.5 mV. Each stop leaves the inductor with no current, and each start begins its triangle from zero,
+   so whatever current the filter's 34 kHz ring carried at that boundary is removed or added as a step.
+   With about 500 stops and starts in the fade these steps keep the ring going. The inductor current was
+   not saved in this run, so that cause is inferred from the output alone. A fade that only gates whole
+   carriers therefore leaves about 1.3 mV, and its 800 us run is four times the CPU that one CI run may
+   take, so it was not taken into the design.
+
+   The first run of this experiment replayed the 170 us ramp record and gave 13 mV, because the pump's
+   clock stopped where that record ended and VNEG drooped under the channels. benches/ramp_fade.py now
+   refuses a record whose pump clock ends before the run.
+
+Three attempts are recorded. The click rows stay listed in signoff/pending with their best figures until
+the whole specification is built.
