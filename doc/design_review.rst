@@ -296,12 +296,14 @@ Review of the built design
        own carrier boundary with one mid-code carrier, half-way through its low phase; each channel has
        its own off (doc/notes/mute_ramp.md).
      - ramp bench: ready 52.25 us, click on enable 1.81 to 2.54 mV over the corners against 1 mV,
-       unmet and listed; the click is the channels' mid-code DC offset, 1.1 to 1.4 mV of it the pump's
-       droop. The logic bench checks the sequence, and the fault ramp_early_release fails it.
+       unmet and listed after three recorded attempts, the third a fade of the switching over 1024
+       carriers that gave 1.32 mV at tt (make ramp-fade, outside CI); the click is the channels'
+       mid-code DC offset, 1.1 to 1.4 mV of it the pump's droop. The logic bench checks the sequence, and the fault ramp_early_release fails it.
    * - R33
      - A ramp bench of about 125 us at four corners did not fit the CPU left.
      - high
      - The enable bench runs at tt in CI (170 us of one board, mostly with the channels off), the
        disable bench with its reference board at every corner by make ramp-corners, and the isolation
        steps to 48 and 16 ticks at tt only in CI.
-     - CPU of each run in the README, summed.
+     - CPU of each run in the README, summed: the CI run of d910fae took 25.9 minutes and 169
+       core-minutes, its longest run 534 s.

@@ -14,11 +14,11 @@ With ramp high (its normal use) the pump starts at enable and the channels wait 
 
 ## Results
 
-The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. With the patch refreshed, the CI run of commit 9019806 on a fresh clone passed (exit 0, both configurations SIGNOFF OPEN with every failure on the pending list, all five planted faults caught) and gave the same value for every row. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
+The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. With the patch refreshed, the CI run of commit 9019806 on a fresh clone passed (exit 0, both configurations SIGNOFF OPEN with every failure on the pending list, all five planted faults caught) and gave the same value for every row, and so did the CI run of commit d910fae, which is the run whose CPU the table gives. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with up to eight runs at once.
 
 | Row | Figure, unit | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.462 | 1.340 | 1.330 | 1.591 | extracted channel | output, 160 to 193 s |
+| output_positive | pos_v, V | at least 1.10 | 1.462 | 1.340 | 1.330 | 1.591 | extracted channel | output, 162 to 185 s |
 | output_negative | neg_v, V | at least 1.10 | 1.363 | 1.249 | 1.220 | 1.497 | extracted channel | output |
 | efficiency | eff_pct, % | at least 75 | 92.1 | | | | extracted channel | output |
 | output_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.133 | -0.163 | -0.116 | -0.156 | extracted channel | output |
@@ -26,36 +26,36 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | output_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.727 | 4.525 | 4.380 | 5.023 | extracted channel | output |
 | output_pump_gate (own) | pump_gate_v, V | at most 5.0 | 3.685 | 3.387 | 3.345 | 4.043 | pump schematic | output |
 | output_pump_drain (own) | pump_drain_v, V | at most 10.5 | 2.558 | 2.237 | 2.192 | 2.894 | pump schematic | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.088 | 0.230 | 0.340 | 0.041 | extracted channel | isolation, 533 to 582 s |
-| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 455 to 495 s |
-| isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 218 s to the stop |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 19 to 37 s |
+| isolation | shift_ns, ns | at most 0.5 | 0.088 | 0.230 | 0.340 | 0.041 | extracted channel | isolation, 451 to 534 s |
+| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 445 to 446 s |
+| isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 221 s to the stop |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 20 to 25 s |
 | dead_time_max | max_ns, ns | at most 4.0 | 1.255 | 1.448 | 1.682 | 0.963 | extracted channel | deadtime |
 | dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.149 to 1.169, 1.237 to 1.256 | | | | extracted channel | deadtime at tt |
 | deadtime_stage_gate (own) | stage_gate_v, V | at most 5.0 | 4.827 | 4.718 | 4.601 | 4.929 | extracted channel | deadtime |
 | deadtime_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.962 | 4.807 | 4.729 | 4.940 | extracted channel | deadtime |
 | channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.163 | 1.324 | 1.380 | 0.932 | extracted channel | deadtime |
 | dead_time_start (own) | min_ns, ns | at least 0.5 | 3.905 | 6.144 | 6.016 | 2.483 | extracted channel | deadtime_start |
-| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 28.6 | extracted channel | startup, 271 to 346 s |
+| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 28.6 | extracted channel | startup, 217 to 272 s |
 | idle_power | power_mw, mW | at most 10 | 7.34 | | | | extracted channel | idle |
-| function_typical, function | power_mw, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted channel | tone, 182 to 198 s |
-| ramp_ready (own) | ready_us, us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted channel | ramp, 473 s |
+| function_typical, function | power_mw, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted channel | tone, 189 to 255 s |
+| ramp_ready (own) | ready_us, us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted channel | ramp, 499 s |
 | ramp_click_on (own) | click_mv, mV | at most 1 | **1.886, unmet** | **1.809, unmet** (b) | **2.236, unmet** (b) | **2.535, unmet** (b) | extracted channel | ramp |
 | disable click (own limit, outside CI) | click_mv, mV | at most 1 | **1.683, unmet** (b) | **2.030, unmet** (b) | **2.330, unmet** (b) | no figure (b) | extracted channel | ramp_off, 340 to 980 s (b) |
-| low_pvdd_inrush (own) | peak_ma, mA | at most 500 | 242.9 (c) | 319.8 | | | extracted channel | low_pvdd, 326 s |
+| low_pvdd_inrush (own) | peak_ma, mA | at most 500 | 242.9 (c) | 319.8 | | | extracted channel | low_pvdd, 283 s |
 | low_pvdd_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.174 (c) | -0.192 | | | extracted channel | low_pvdd |
 | low_pvdd_dead_time (own) | dead_ns, ns | at least 0.5 | 1.79 (c) | 2.80 | | | extracted channel | low_pvdd |
-| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 406.7 | 353.9 (c) | 308.1 (c) | 478.3 (c) | extracted channel | pvdd_late, 178 s |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 406.7 | 353.9 (c) | 308.1 (c) | 478.3 (c) | extracted channel | pvdd_late, 131 s |
 | pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.166 | -0.193 (c) | -0.159 (c) | -0.198 (c) | extracted channel | pvdd_late |
-| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 241.8 | 59.2 (c) | 177.7 (c) | 383.2 (c) | extracted channel | pvdd_drop, 272 s |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 241.8 | 59.2 (c) | 177.7 (c) | 383.2 (c) | extracted channel | pvdd_drop, 253 s |
 | pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.167 | -0.222 (c) | -0.187 (c) | -0.201 (c) | extracted channel | pvdd_drop |
-| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 0.27 | | | | extracted channel | sequence, 112 s |
+| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 0.27 | | | | extracted channel | sequence, 123 s |
 | sequence_inrush (own) | peak_ma, mA | at most 500 | 201 | | | | extracted channel | sequence |
 | sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.169 | | | | extracted channel | sequence |
-| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 95 to 261 s |
+| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 90 to 219 s |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (27461 checks) | | | | logic (RTL) | logic (Icarus) |
 | drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 9119 fF | | | | layout | signoff/hd_chan.toml |
-| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, 316 to 347 s |
+| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, 291 to 322 s |
 | model_agreement | agree_pct, % | at most 2 | 0.43 | 0.52 | 0.54 | 0.24 | model against extracted channel | model |
 | model_pump_rout (own) | pump_rout_ohm, ohm | at most 1.8 at ss | | 1.425 | 1.653 | | pump schematic | model |
 | model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | | | 0.921, 0.904 | | extracted channel | model |
@@ -78,7 +78,7 @@ The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the a
 
 ## Run time
 
-The CI run of f6fdd0d took 36.6 minutes on 8 cores and 181 core-minutes of ngspice analysis (the sum of the CPU column and of the runs below), and the CI run of 9019806 38.4 minutes and 191 core-minutes over 71 runs, within the 240 of the budget but over the 30 minutes that CI aims at. The longest run took 9.7 minutes of one core in the first (isolation at ff_cold, 582 s) and 11.1 minutes in the second (669 s), over the 10-minute aim. Both misses are listed in `signoff/pending`. CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 614 s in all), the drawn cell's own four deadtime runs 97 s, the second circuit fault's two model benches 596 s, and the first circuit fault's four deadtime runs about 120 s (not run in that CI, whose patch failed). The model bench's CPU is that of its four ngspice runs (channel, pump, noise and output deck); its Verilator runs add about 19 s.
+The CI run of d910fae took 25.9 minutes on 8 cores, with nothing else running on the machine, and 169 core-minutes of analysis over 71 runs, within the 240 of the budget. The longest run took 534 s of one core (isolation at tt), under the 10-minute aim. The CI run of 9019806 had taken 38.4 minutes, because its runs did not pack onto the cores. signoff starts the runs in the order of the rows, so the own rows with the longest runs now come first in `signoff/headdrive.toml` (the mute ramp, the isolation steps, the low-PVDD bench), the channel's configuration runs beside the whole circuit's, and the model bench runs its output deck beside its characterisation decks, so the faults group, whose longest item is the planted fault s4_width's two model benches, took 174 s against 326 s. CPU is ngspice's analysis time, except for the model bench, whose figure is its own sum over its four ngspice decks and its Verilator runs (bench model, cpu_s). CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 517 s in all), deadtime_start four runs 101 s, idle 21 s, the drawn cell's own four deadtime runs 164 s, the first circuit fault's four deadtime runs 77 s and the second circuit fault's two model benches 515 s.
 
 The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 
