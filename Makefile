@@ -23,11 +23,17 @@ build: cosim model
 cosim:
 	sh benches/cosim/build.sh
 
-# The behavioural model in Verilator, and the -60 dBFS 1 kHz tone that its bench plays (20 ms of settling
-# and 0.5 s recorded, 800000 carriers)
+# The behavioural model in Verilator, and the 1 kHz tones that its bench plays: -60 dBFS for the dynamic
+# range (20 ms of settling and 0.5 s recorded, 800000 carriers), then 0 dBFS in one channel with the other at
+# mid code for crosstalk and -1.5 dBFS for THD+N (5 ms and 0.1 s, 162000 carriers)
 model:
 	sh model/build.sh
 	python3 model/modulator.py tone --frequency 1000 --level -60 --samples 1600000 --output build/model/tone_m60_1k.txt
+	python3 model/modulator.py tone --frequency 1000 --level 0 --samples 324000 --idle right \
+	    --output build/model/tone_0_1k_left.txt
+	python3 model/modulator.py tone --frequency 1000 --level 0 --samples 324000 --idle left \
+	    --output build/model/tone_0_1k_right.txt
+	python3 model/modulator.py tone --frequency 1000 --level -1.5 --samples 324000 --output build/model/tone_m1.5_1k.txt
 
 # The PWM logic through the stock ORFS flow, timed at its slow and fast corners (build/flow)
 flow:

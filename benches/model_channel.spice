@@ -1,4 +1,4 @@
-hd_chan edge delays, dead times, on-resistances and body-diode drop for the behavioural model
+hd_chan edge delays, dead times, on-resistances, body-diode drop and switch-node capacitance for the behavioural model
 .include board.spice
 .include top_board.spice
 .include settled.spice
@@ -63,6 +63,8 @@ let rise_dead = 0
 let fall_delay = 0
 let fall_dead = 0
 let diode_sum = 0
+let switch_rise = 0
+let switch_fall = 0
 let hard_left = 1
 foreach side left right
   if hard_left > 0.5
@@ -109,6 +111,65 @@ foreach side left right
       meas tran diode avg beyond from=$&p_off to=$&n_on
     end
     let diode_sum = diode_sum + diode
+
+    * SWITCH NODE
+    * The soft edges, the left falling one and the right rising one, where the inductor current alone
+    * slews the out pad through the dead time. The capacitance is the charge from the out pin between
+    * 20% and 80% of the rail-to-rail swing over the voltage between. The 20% point can come a few tens
+    * of picoseconds before the gate reaches its threshold, and the window is kept as it is.
+    if hard_left > 0.5
+      let pad = v(xa.outl)
+      let pin = i(l.xa.xpin_outl.lpin)
+      let soft_at = fall_at
+      let soft_from = fall_from
+      let soft_end = n_on
+    else
+      let pad = v(xa.outr)
+      let pin = i(l.xa.xpin_outr.lpin)
+      let soft_at = rise_at
+      let soft_from = rise_from
+      let soft_end = p_on
+    end
+    let rail_p = -1
+    let rail_n = 1
+    meas tran rail_p find v(xa.pvdd) at=$&soft_at
+    meas tran rail_n find v(xa.vneg) at=$&soft_at
+    let low = rail_n + 0.2*(rail_p - rail_n)
+    let high = rail_n + 0.8*(rail_p - rail_n)
+    let swing_from = -1
+    let swing_to = -1
+    if hard_left > 0.5
+      meas tran swing_from when pad=$&high fall=1 td=$&soft_from
+      meas tran swing_to when pad=$&low fall=1 td=$&soft_from
+    else
+      meas tran swing_from when pad=$&low rise=1 td=$&soft_from
+      meas tran swing_to when pad=$&high rise=1 td=$&soft_from
+    end
+    if rail_p <= 0 or rail_n >= 0 or swing_from < soft_at or swing_from >= soft_end
+      echo "model_channel: the soft edge of carrier $&k of the $side channel did not start its swing"
+      quit 1
+    end
+    * An edge that has not reached 80% when the other device turns on is measured up to that point.
+    if swing_to < swing_from or swing_to > soft_end
+      echo "model_channel: the soft edge of carrier $&k of the $side channel did not finish its swing in the dead time"
+      let swing_to = soft_end
+    end
+    let pad_from = 0
+    let pad_to = 0
+    let charge = 0
+    meas tran pad_from find pad at=$&swing_from
+    meas tran pad_to find pad at=$&swing_to
+    meas tran charge integ pin from=$&swing_from to=$&swing_to
+    if charge*(pad_to - pad_from) <= 0
+      echo "model_channel: no charge measured on the soft edge of carrier $&k of the $side channel"
+      quit 1
+    end
+    let switch_c = charge/(pad_to - pad_from)
+    if hard_left > 0.5
+      let switch_fall = switch_fall + switch_c
+    else
+      let switch_rise = switch_rise + switch_c
+    end
     let k = k + 1
   end
   let hard_left = 0
@@ -158,6 +219,9 @@ let ron_p = sum_vp/sum_ip
 let ron_n = sum_vn/sum_in
 let ip_ma = 1e3*sum_ip/3
 let in_ma = 1e3*sum_in/2
+let switch_rise_pf = 1e12*switch_rise/3
+let switch_fall_pf = 1e12*switch_fall/3
+let switch_pf = 0.5*(switch_rise_pf + switch_fall_pf)
 echo "rise_delay_ns = $&rise_delay_ns"
 echo "rise_dead_ns = $&rise_dead_ns"
 echo "fall_delay_ns = $&fall_delay_ns"
@@ -167,5 +231,8 @@ echo "ron_p = $&ron_p"
 echo "ron_n = $&ron_n"
 echo "ron_p_current_ma = $&ip_ma"
 echo "ron_n_current_ma = $&in_ma"
+echo "switch_pf = $&switch_pf"
+echo "switch_rise_pf = $&switch_rise_pf"
+echo "switch_fall_pf = $&switch_fall_pf"
 .endc
 .end

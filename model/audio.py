@@ -19,6 +19,7 @@ WINDOW_NOISE_BANDWIDTH_BINS = 2.0044
 FUNDAMENTAL_BINS = 4  # bins either side of the tone's bin, the whole main lobe
 MAX_BIN_OFFSET = 0.25  # largest distance of the tone from its bin, in bins
 MIN_SAMPLES = 1024
+MIN_FIT_PERIODS = 2  # over fewer the sine, cosine and constant of a fit are nearly collinear
 
 # NOISE TABLE
 NOISE_GRID_POINTS = 3001  # log-spaced integration points over the audio band
@@ -204,6 +205,38 @@ def tone_figures(values, sample_rate_hz, frequency_hz, level_dbfs, extra_noise_v
         dr_db = float(20 * np.log10(full_scale_v / math.sqrt(2) / noise_v))
     return {"fundamental_v": fundamental_v, "full_scale_v": full_scale_v, "noise_v": noise_v,
             "thdn_db": thdn_db, "dr_db": dr_db}
+
+
+# COMPONENT AT A KNOWN FREQUENCY
+
+def sine_amplitude(values, sample_rate_hz, frequency_hz):
+    """Peak amplitude of the component at `frequency_hz`, by a least-squares fit.
+
+    A cosine, a sine and a constant at that frequency are fitted to the whole
+    record, so the record need not hold whole periods. Another tone at f2
+    leaks into the fit by at most about 1/(pi |f2 - f| T) of its amplitude
+    for a record of T seconds, and not at all over whole periods of both.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"the fit takes one channel, got an array of shape {values.shape}")
+    if len(values) < MIN_SAMPLES:
+        raise ValueError(f"the fit needs at least {MIN_SAMPLES} samples, got {len(values)}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the fit needs finite samples")
+    if not (math.isfinite(sample_rate_hz) and sample_rate_hz > 0):
+        raise ValueError(f"the sample rate must be a positive number of Hz, got {sample_rate_hz}")
+    if not (math.isfinite(frequency_hz) and 0 < frequency_hz < sample_rate_hz / 2):
+        raise ValueError(f"the frequency must lie between 0 and half the sample rate, got {frequency_hz}")
+    periods = len(values) * frequency_hz / sample_rate_hz
+    if periods < MIN_FIT_PERIODS:
+        raise ValueError(f"the record holds {periods:.2f} periods of {frequency_hz:g} Hz, the fit needs at least "
+                         f"{MIN_FIT_PERIODS}")
+
+    phase = 2 * math.pi * frequency_hz / sample_rate_hz * np.arange(len(values))
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(values))))
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(math.hypot(cosine, sine))
 
 
 # NOISE TABLE

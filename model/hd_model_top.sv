@@ -10,10 +10,12 @@ module hd_model_top (
 );
 
   // SETTINGS
-  // Every figure of the channels comes from the characterisation runs at the same corner, so none has a
-  // default: a missing one stops the run.
-  real   vdd, rise_delay_ns, rise_dead_ns, fall_delay_ns, fall_dead_ns, ron_p, ron_n, diode_v, pump_rout;
-  int    offset, skip, carriers;
+  // Every figure of the channels comes from the characterisation runs at the same corner, and the jitter
+  // and its seed are the bench's input condition, so none has a default: a missing one stops the run. The
+  // PVDD ripple is a test condition and defaults to none.
+  real   vdd, rise_delay_ns, rise_dead_ns, fall_delay_ns, fall_dead_ns, ron_p, ron_n, diode_v, switch_pf, pump_rout;
+  real   jitter_ps, ripple_mv, ripple_hz;
+  int    seed, offset, skip, carriers;
   string code_path, out_path;
   bit    repeat_last;
 
@@ -39,7 +41,12 @@ module hd_model_top (
     ron_p = need_real("ron_p");
     ron_n = need_real("ron_n");
     diode_v = need_real("diode_v");
+    switch_pf = need_real("switch_pf");
     pump_rout = need_real("pump_rout");
+    jitter_ps = need_real("jitter_ps");
+    seed = need_int("seed");
+    if (!$value$plusargs("ripple_mv=%f", ripple_mv)) ripple_mv = 0.0;
+    if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 0.0;
     offset = need_int("offset");
     skip = need_int("skip");
     carriers = need_int("carriers");
@@ -52,6 +59,11 @@ module hd_model_top (
       $fatal(1, "hd_model: supply and resistances must be positive");
     if (rise_delay_ns < 0.0 || rise_dead_ns < 0.0 || fall_delay_ns < 0.0 || fall_dead_ns < 0.0)
       $fatal(1, "hd_model: delays and dead times must not be negative");
+    if (switch_pf <= 0.0) $fatal(1, "hd_model: +switch_pf must be positive");
+    if (jitter_ps < 0.0) $fatal(1, "hd_model: +jitter_ps must not be negative");
+    if (ripple_mv < 0.0 || ripple_hz < 0.0 || (ripple_mv > 0.0 && ripple_hz == 0.0))
+      $fatal(1, "hd_model: a PVDD ripple needs a positive +ripple_mv and +ripple_hz");
+    if (ripple_mv > 0.0) $display("hd_model: PVDD ripple %.6g mVpp at %.6g Hz", ripple_mv, ripple_hz);
     codes_file = $fopen(code_path, "r");
     if (codes_file == 0) $fatal(1, "hd_model: cannot read the code file %s", code_path);
     out_file = $fopen(out_path, "w");
@@ -115,24 +127,26 @@ module hd_model_top (
   // CHANNELS AND RAIL
   real v_pvdd_pad, v_vneg_pad, v_load_l, v_load_r, i_pvdd_l, i_pvdd_r, i_vneg_l, i_vneg_r;
 
-  hd_channel_model left (
+  hd_channel_model #(.STREAM(0)) left (
       .clk(clk), .pwm(pwm_l), .off(off_l), .v_pvdd(v_pvdd_pad), .v_vneg(v_vneg_pad),
       .rise_delay(rise_delay_ns * 1e-9), .rise_dead(rise_dead_ns * 1e-9),
       .fall_delay(fall_delay_ns * 1e-9), .fall_dead(fall_dead_ns * 1e-9),
-      .ron_p(ron_p), .ron_n(ron_n), .diode_v(diode_v),
+      .ron_p(ron_p), .ron_n(ron_n), .diode_v(diode_v), .switch_cap(switch_pf * 1e-12),
+      .jitter(jitter_ps * 1e-12), .seed(longint'(seed)),
       .v_load(v_load_l), .i_pvdd(i_pvdd_l), .i_vneg(i_vneg_l)
   );
 
-  hd_channel_model right (
+  hd_channel_model #(.STREAM(1)) right (
       .clk(clk), .pwm(pwm_r), .off(off_r), .v_pvdd(v_pvdd_pad), .v_vneg(v_vneg_pad),
       .rise_delay(rise_delay_ns * 1e-9), .rise_dead(rise_dead_ns * 1e-9),
       .fall_delay(fall_delay_ns * 1e-9), .fall_dead(fall_dead_ns * 1e-9),
-      .ron_p(ron_p), .ron_n(ron_n), .diode_v(diode_v),
+      .ron_p(ron_p), .ron_n(ron_n), .diode_v(diode_v), .switch_cap(switch_pf * 1e-12),
+      .jitter(jitter_ps * 1e-12), .seed(longint'(seed)),
       .v_load(v_load_r), .i_pvdd(i_pvdd_r), .i_vneg(i_vneg_r)
   );
 
   hd_rail_model rail (
-      .clk(clk), .vdd(vdd), .pump_rout(pump_rout),
+      .clk(clk), .vdd(vdd), .ripple_pp(ripple_mv * 1e-3), .ripple_hz(ripple_hz), .pump_rout(pump_rout),
       .i_pvdd(i_pvdd_l + i_pvdd_r), .i_vneg(i_vneg_l + i_vneg_r),
       .v_pvdd_pad(v_pvdd_pad), .v_vneg_pad(v_vneg_pad)
   );

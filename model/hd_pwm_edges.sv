@@ -1,4 +1,4 @@
-// Edge equations of the hd_pwm carriers, shared by the logic testbench and the real-number model.
+// Edge equations of the hd_pwm carriers for the logic testbench.
 
 `timescale 1ns / 1ps
 

@@ -210,6 +210,7 @@ def _parser():
     tone_command.add_argument("--level", type=float, required=True, help="dBFS, at most 0")
     tone_command.add_argument("--samples", type=int, required=True, help="codes a channel, even")
     tone_command.add_argument("--invert-right", action="store_true", help="right channel in antiphase")
+    tone_command.add_argument("--idle", choices=("left", "right"), help="channel held at mid code")
     tone_command.add_argument("--seed", type=int, default=SEED, help="dither seed")
     tone_command.add_argument("--output", required=True, help="code file to write")
 
@@ -256,9 +257,18 @@ def main(arguments=None):
     if output.is_dir() or not output.parent.is_dir():
         parser.error(f"cannot write the code file {output}: its folder does not exist or it is a folder")
 
-    left, clipped_left = modulate(tone(options.frequency, options.level, options.samples), seed=options.seed)
-    right, clipped_right = modulate(tone(options.frequency, options.level, options.samples,
-                                         invert=options.invert_right), seed=options.seed + 1)
+    if options.idle == "right" and options.invert_right:
+        parser.error("--invert-right needs a right channel that plays the tone")
+    idle = (np.full(options.samples, MID_CODE, dtype=np.int64), 0)
+    if options.idle == "left":
+        left, clipped_left = idle
+    else:
+        left, clipped_left = modulate(tone(options.frequency, options.level, options.samples), seed=options.seed)
+    if options.idle == "right":
+        right, clipped_right = idle
+    else:
+        right, clipped_right = modulate(tone(options.frequency, options.level, options.samples,
+                                             invert=options.invert_right), seed=options.seed + 1)
     command = shlex.join(["python3"] + (sys.argv if arguments is None else ["model/modulator.py"] + arguments))
     try:
         write_code_file(output, left, right, command)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import re
 import resource
 import shlex
@@ -25,7 +26,12 @@ TONE_HZ = bench.TONE_HZ
 RANGE_DBFS = -60.0
 RANGE_LIMIT_DB = 90.0  # the dynamic_range row
 CODE_SAMPLES = 1600000  # two codes a carrier, 800000 carriers, as make model writes
+PUMP_FLOOR_OHM = 0.01  # the THD+N left once the pump's resistance is taken away
+CROSSTALK_HZ = (100.0, 200.0, 500.0, 1000.0, 2000.0, 5000.0, 10000.0, 20000.0)
+CROSSTALK_SAMPLES = 324000  # 162000 carriers, as make model writes for the bench's own crosstalk runs
+JITTERS_PS = (0.0, 10.0, 30.0, 100.0)
 WORKERS = 3  # model and modulator runs side by side, never more
+CARRIER_HZ = 1.536e6  # one model sample a carrier
 
 # SPECTRUM PLOT
 PLOT_SIZE_IN = (8.0, 4.5)
@@ -40,6 +46,11 @@ CHARACTERISED = re.compile(r"characterised at (\S+)")
 
 def fail(message):
     raise bench.BenchError(message)
+
+
+def duration(carriers):
+    seconds = carriers / CARRIER_HZ
+    return f"{seconds:g} s" if seconds >= 0.1 else f"{1e3 * seconds:g} ms"
 
 
 def relative(path):
@@ -77,10 +88,12 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def make_codes(path, level_dbfs):
-    """Code file of the 1 kHz tone at a level; returns the clipped codes of both channels and CPU seconds."""
-    command = [sys.executable, str(ROOT / "model" / "modulator.py"), "tone", "--frequency", f"{TONE_HZ:g}",
-               "--level", f"{level_dbfs:g}", "--samples", str(CODE_SAMPLES), "--output", str(path)]
+def make_codes(path, level_dbfs, frequency_hz=TONE_HZ, samples=CODE_SAMPLES, idle=None):
+    """Code file of a tone at a level; returns the clipped codes of both channels and CPU seconds."""
+    command = [sys.executable, str(ROOT / "model" / "modulator.py"), "tone", "--frequency", f"{frequency_hz:g}",
+               "--level", f"{level_dbfs:g}", "--samples", str(samples), "--output", str(path)]
+    if idle:
+        command += ["--idle", idle]
     before = child_seconds()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     cpu = child_seconds() - before
@@ -110,6 +123,28 @@ def tone_run(work, name, settings, codes, level_dbfs, offset, extra_noise_v, kee
     # A series is 26 MB and its figures are taken here, so it is deleted.
     (work / f"{name}.txt").unlink()
     return {"figures": figures, "cpu_s": cpu, "rate": rate, "left": values[:, 0].copy() if keep else None}
+
+
+def crosstalk_run(work, name, settings, codes, frequency_hz, driven):
+    """The idle channel's component against the driven one's, in dB, from the bench's short run."""
+    rate, values, cpu = bench.run_model(work, name, settings, codes, bench.SHORT_SETTLE, bench.SHORT_CARRIERS)
+    _, _, ratio_db = bench.crosstalk(values, rate, frequency_hz, driven)
+    (work / f"{name}.txt").unlink()
+    return {"crosstalk_db": ratio_db, "cpu_s": cpu}
+
+
+def jitter_allowed(points, limit_db):
+    """Jitter at which the dynamic range falls to limit_db, from (jitter, DR) points, or None when no two
+    neighbouring points bracket it. Between them the noise power is taken as linear in the jitter's square."""
+    ordered = sorted(points)
+    for (low_ps, low_db), (high_ps, high_db) in zip(ordered, ordered[1:]):
+        if low_db >= limit_db >= high_db:
+            low_power, high_power, limit_power = (10 ** (-value / 10) for value in (low_db, high_db, limit_db))
+            if high_power == low_power:
+                return low_ps
+            share = (limit_power - low_power) / (high_power - low_power)
+            return math.sqrt(low_ps ** 2 + share * (high_ps ** 2 - low_ps ** 2))
+    return None
 
 
 def run_all(jobs):
@@ -165,35 +200,68 @@ def level_name(level_dbfs):
     return f"m{abs(level_dbfs):g}" if level_dbfs < 0 else f"p{level_dbfs:g}"
 
 
-def write_record(path, command, parameters, corner, settings, noise_v, levels, ranges, spectrum_figures, timing):
+def power_difference_db(total_db, floor_db):
+    """The part of total_db that floor_db lacks, both in dB of the same reference, or None if none."""
+    if total_db <= floor_db:
+        return None
+    return 10 * math.log10(10 ** (total_db / 10) - 10 ** (floor_db / 10))
+
+
+def write_record(path, command, parameters, corner, settings, noise_v, results, spectrum_figures, timing):
+    levels, floors, ranges = results["levels"], results["floors"], results["ranges"]
+    crosstalk, jitters = results["crosstalk"], results["jitters"]
     worse_thdn = {level: max(figure["thdn_db"] for figure in result["figures"]) for level, result in levels}
+    floor_thdn = {level: max(figure["thdn_db"] for figure in result["figures"]) for level, result in floors}
     range_db = {offset: min(figure["dr_db"] for figure in result["figures"]) for offset, result in ranges}
     misses = [offset for offset, value in range_db.items() if value < RANGE_LIMIT_DB]
     low = min(range_db, key=range_db.get)
     high = max(range_db, key=range_db.get)
+    jitter_db = {jitter: min(figure["dr_db"] for figure in result["figures"]) for jitter, result in jitters}
+    allowed_ps = jitter_allowed(jitter_db.items(), RANGE_LIMIT_DB)
 
     lines = [f"Generated by `{command}` from `{relative(parameters)}` (settings characterised at {corner}).", "",
              f"# Model records at {corner}", ""]
     lines += [
         "These are the runs of the behavioural model that are too long for CI. Every run plays a 1 kHz tone from "
         "the sigma-delta modulator (model/modulator.py) through hd_pwm and the real-number channels, settles for "
-        f"{bench.TONE_SETTLE} carriers (20 ms) and records {bench.TONE_CARRIERS} carriers (0.5 s, one sample a "
-        "carrier). Noise is A-weighted over 20 Hz to 20 kHz, and the output network's noise from the ngspice "
+        f"{bench.TONE_SETTLE} carriers ({duration(bench.TONE_SETTLE)}) and records {bench.TONE_CARRIERS} carriers "
+        f"({duration(bench.TONE_CARRIERS)}, one sample a carrier). Noise is A-weighted over 20 Hz to 20 kHz, and the output network's noise from the ngspice "
         f".noise table (`{relative(timing['noise_table'])}`, {1e9 * noise_v:.1f} nV A-weighted, an estimate) is "
-        "added in power to every figure. The model holds no transistor noise of its own.", ""]
+        "added in power to every figure. The model holds no transistor noise of its own. Unless a section says "
+        f"otherwise, every PWM edge carries {settings['jitter_ps']:g} ps rms of master-clock jitter (seed "
+        f"{settings['seed']}), the input condition of the datasheet.", ""]
 
     lines += ["## Settings", "", "| Setting | Value |", "| --- | --- |"]
     lines += [f"| {key} | {value:.6g} |" for key, value in settings.items()]
     lines.append("")
 
     lines += ["## THD+N against level", "",
-              f"Both channels at offset {bench.OFFSET}. The worse channel is the figure. Clipped codes are those "
-              "that the modulator held at 0 or 32, counted over both channels and the whole code file.", "",
-              "| Level (dBFS) | THD+N left (dB) | THD+N right (dB) | THD+N (dB) | Clipped codes |",
-              "| --- | --- | --- | --- | --- |"]
+              f"Both channels at offset {bench.OFFSET}. The worse channel is the figure. Each level runs twice, "
+              f"with the characterised pump_rout ({settings['pump_rout']:.3g} ohm) and with pump_rout at "
+              f"{PUMP_FLOOR_OHM:g} ohm, which leaves the PVDD source, the pins, the dead time and the noise. The "
+              "rail's share is the difference of the two in power, where the first is the higher. Clipped codes "
+              "are those that the modulator held at 0 or 32, counted over both channels and the whole code file.",
+              "",
+              "| Level (dBFS) | THD+N left (dB) | THD+N right (dB) | THD+N (dB) | "
+              f"THD+N, pump at {PUMP_FLOOR_OHM:g} ohm (dB) | Rail's share (dB) | Clipped codes |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
     for level, result in levels:
         left, right = (figure["thdn_db"] for figure in result["figures"])
-        lines.append(f"| {level:g} | {left:.1f} | {right:.1f} | {worse_thdn[level]:.1f} | {result['clipped']} |")
+        share = power_difference_db(worse_thdn[level], floor_thdn[level])
+        lines.append(f"| {level:g} | {left:.1f} | {right:.1f} | {worse_thdn[level]:.1f} | {floor_thdn[level]:.1f} | "
+                     f"{'none' if share is None else f'{share:.1f}'} | {result['clipped']} |")
+    lines.append("")
+
+    lines += ["## Crosstalk against frequency", "",
+              f"A {bench.CROSSTALK_DBFS:g} dBFS tone in one channel and mid code (16 + 16 ticks) in the other, "
+              f"settled for {bench.SHORT_SETTLE} carriers ({duration(bench.SHORT_SETTLE)}) and recorded for "
+              f"{bench.SHORT_CARRIERS} carriers ({duration(bench.SHORT_CARRIERS)}). The figure is the idle channel's component at the tone frequency against the driven "
+              "channel's, each from a least-squares sine fit, and the worse direction is the last column.", "",
+              "| Frequency (Hz) | Left to right (dB) | Right to left (dB) | Crosstalk (dB) |",
+              "| --- | --- | --- | --- |"]
+    for frequency_hz, (left, right) in crosstalk:
+        lines.append(f"| {frequency_hz:g} | {left['crosstalk_db']:.1f} | {right['crosstalk_db']:.1f} | "
+                     f"{max(left['crosstalk_db'], right['crosstalk_db']):.1f} |")
     lines.append("")
 
     lines += ["## Dynamic range against channel offset", "",
@@ -213,24 +281,40 @@ def write_record(path, command, parameters, corner, settings, noise_v, levels, r
         lines.append(f"| {offset} | {left:.2f} | {right:.2f} | {range_db[offset]:.2f} | {verdict} |")
     lines.append("")
 
+    lines += ["## Dynamic range against jitter", "",
+              f"The tone at {RANGE_DBFS:g} dBFS and offset {bench.OFFSET}, with every PWM edge of each channel "
+              "moved by its own Gaussian draw of the given rms. The worse channel is the figure."]
+    if allowed_ps is None:
+        lines += ["", f"No two neighbouring runs bracket {RANGE_LIMIT_DB:g} dB, so the jitter that it allows is not "
+                  f"stated: the range is {jitter_db[min(jitter_db)]:.2f} dB at {min(jitter_db):g} ps and "
+                  f"{jitter_db[max(jitter_db)]:.2f} dB at {max(jitter_db):g} ps.", ""]
+    else:
+        lines += ["", f"{RANGE_LIMIT_DB:g} dB allows {allowed_ps:.0f} ps rms, interpolated between the two runs "
+                  "that bracket it with the noise power taken as linear in the square of the jitter.", ""]
+    lines += ["| Jitter (ps rms) | DR left (dB) | DR right (dB) | DR (dB) |", "| --- | --- | --- | --- |"]
+    for jitter, result in jitters:
+        left, right = (figure["dr_db"] for figure in result["figures"])
+        lines.append(f"| {jitter:g} | {left:.2f} | {right:.2f} | {jitter_db[jitter]:.2f} |")
+    lines.append("")
+
     lines += ["## Spectrum", "",
               f"`{relative(timing['plot'])}` is the left channel at {RANGE_DBFS:g} dBFS and offset {bench.OFFSET}, "
               f"the whole record under a 4-term Blackman-Harris window, in dB against a full-scale sine of "
               f"{spectrum_figures['full_scale_v']:.4f} V peak. Its noise is {1e6 * spectrum_figures['noise_v']:.3f} uV "
               f"A-weighted, so DR is {spectrum_figures['dr_db']:.2f} dB.", ""]
 
+    runs = timing["model_runs"]
     lines += ["## Runs", "",
-              f"{len(levels)} code files and {len(levels) + len(ranges)} model runs, at most {WORKERS} at a time, "
+              f"{timing['code_files']} code files and {runs} model runs, at most {WORKERS} at a time, "
               f"took {timing['wall_s'] / 60:.1f} minutes. The modulator used {timing['codes_cpu_s']:.0f} CPU seconds "
-              f"and the model {timing['model_cpu_s']:.0f} ({timing['model_cpu_s'] / (len(levels) + len(ranges)):.1f} "
-              "a run).", ""]
+              f"and the model {timing['model_cpu_s']:.0f}.", ""]
     Path(path).write_text("\n".join(lines))
 
 
 # MAIN
 
 def parse(arguments):
-    parser = argparse.ArgumentParser(prog="records.py", description="Long model records: THD+N, DR and spectrum.")
+    parser = argparse.ArgumentParser(prog="records.py", description="Long model records: THD+N, crosstalk, DR and spectrum.")
     parser.add_argument("--parameters", required=True, help="model_parameters.txt from the model bench")
     parser.add_argument("--noise", required=True, help="noise.txt, the output network's .noise table")
     parser.add_argument("--work", required=True, help="scratch folder under build/")
@@ -256,20 +340,48 @@ def main(arguments=None):
 
     # CODE FILES
     code_files = {level: work / f"tone_{level_name(level)}_1k.txt" for level in LEVELS_DBFS}
-    made = run_all([(make_codes, (code_files[level], level)) for level in LEVELS_DBFS])
+    directions = [(frequency_hz, driven, f"{frequency_hz:g}hz_{channel}")
+                  for frequency_hz in CROSSTALK_HZ for driven, channel in enumerate(bench.CHANNELS)]
+    crosstalk_files = {(frequency_hz, driven): work / f"tone_{level_name(bench.CROSSTALK_DBFS)}_{suffix}.txt"
+                       for frequency_hz, driven, suffix in directions}
+    code_jobs = [(make_codes, (code_files[level], level)) for level in LEVELS_DBFS]
+    code_jobs += [(make_codes, (path, bench.CROSSTALK_DBFS, frequency_hz, CROSSTALK_SAMPLES,
+                                bench.CHANNELS[1 - driven]))
+                  for (frequency_hz, driven), path in crosstalk_files.items()]
+    made = run_all(code_jobs)
     clipped = {level: result[0] for level, result in zip(LEVELS_DBFS, made)}
     codes_cpu = sum(result[1] for result in made)
 
     # MODEL RUNS
-    jobs = [(tone_run, (work, f"level_{level_name(level)}", settings, code_files[level], level, bench.OFFSET,
-                        noise_v, level == RANGE_DBFS)) for level in LEVELS_DBFS]
-    jobs += [(tone_run, (work, f"offset_{offset}", settings, code_files[RANGE_DBFS], RANGE_DBFS, offset, noise_v))
-             for offset in OFFSETS]
-    results = run_all(jobs)
-    levels = list(zip(LEVELS_DBFS, results[:len(LEVELS_DBFS)]))
-    for level, result in levels:
+    floor = {**settings, "pump_rout": PUMP_FLOOR_OHM}
+    groups = {
+        "levels": [(level, (tone_run, (work, f"level_{level_name(level)}", settings, code_files[level], level,
+                                       bench.OFFSET, noise_v, level == RANGE_DBFS)))
+                   for level in LEVELS_DBFS],
+        "floors": [(level, (tone_run, (work, f"floor_{level_name(level)}", floor, code_files[level], level,
+                                       bench.OFFSET, noise_v)))
+                   for level in LEVELS_DBFS],
+        "ranges": [(offset, (tone_run, (work, f"offset_{offset}", settings, code_files[RANGE_DBFS], RANGE_DBFS, offset,
+                                        noise_v)))
+                   for offset in OFFSETS],
+        "crosstalk": [((frequency_hz, driven), (crosstalk_run, (work, f"crosstalk_{suffix}", settings,
+                                                                crosstalk_files[frequency_hz, driven], frequency_hz,
+                                                                driven)))
+                      for frequency_hz, driven, suffix in directions],
+        "jitters": [(jitter, (tone_run, (work, f"jitter_{jitter:g}ps", {**settings, "jitter_ps": jitter},
+                                         code_files[RANGE_DBFS], RANGE_DBFS, bench.OFFSET, noise_v)))
+                    for jitter in JITTERS_PS],
+    }
+    outcomes = run_all([job for group in groups.values() for _, job in group])
+    model_cpu = sum(result["cpu_s"] for result in outcomes)
+    ordered = iter(outcomes)
+    results = {name: [(key, next(ordered)) for key, _ in group] for name, group in groups.items()}
+    for level, result in results["levels"]:
         result["clipped"] = clipped[level]
-    ranges = list(zip(OFFSETS, results[len(LEVELS_DBFS):]))
+    by_direction = dict(results["crosstalk"])
+    results["crosstalk"] = [(frequency_hz, (by_direction[frequency_hz, 0], by_direction[frequency_hz, 1]))
+                            for frequency_hz in CROSSTALK_HZ]
+    levels = results["levels"]
 
     # SPECTRUM
     spectrum_run = dict(levels)[RANGE_DBFS]
@@ -278,15 +390,25 @@ def main(arguments=None):
                   f"Model run at {corner}: left output, 1 kHz at {RANGE_DBFS:g} dBFS, "
                   f"DR {left['dr_db']:.1f} dB A-weighted")
 
-    timing = {"wall_s": time.monotonic() - start, "codes_cpu_s": codes_cpu,
-              "model_cpu_s": sum(result["cpu_s"] for result in results),
+    timing = {"wall_s": time.monotonic() - start, "codes_cpu_s": codes_cpu, "model_cpu_s": model_cpu,
+              "code_files": len(code_jobs), "model_runs": sum(len(group) for group in groups.values()),
               "noise_table": options.noise, "plot": options.plot}
-    write_record(options.doc, command, options.parameters, corner, settings, noise_v, levels, ranges, left, timing)
+    write_record(options.doc, command, options.parameters, corner, settings, noise_v, results, left, timing)
 
     for level, result in levels:
         print(f"thdn_{level_name(level)}_db = {max(figure['thdn_db'] for figure in result['figures']):.3f}")
-    for offset, result in ranges:
+    for level, result in results["floors"]:
+        print(f"thdn_floor_{level_name(level)}_db = {max(figure['thdn_db'] for figure in result['figures']):.3f}")
+    for offset, result in results["ranges"]:
         print(f"dr_offset_{offset}_db = {min(figure['dr_db'] for figure in result['figures']):.3f}")
+    for frequency_hz, pair in results["crosstalk"]:
+        print(f"crosstalk_{frequency_hz:g}hz_db = {max(result['crosstalk_db'] for result in pair):.3f}")
+    jitter_db = {jitter: min(figure["dr_db"] for figure in result["figures"]) for jitter, result in results["jitters"]}
+    for jitter, value in jitter_db.items():
+        print(f"dr_jitter_{jitter:g}ps_db = {value:.3f}")
+    allowed_ps = jitter_allowed(jitter_db.items(), RANGE_LIMIT_DB)
+    if allowed_ps is not None:
+        print(f"jitter_at_{RANGE_LIMIT_DB:g}db_ps = {allowed_ps:.1f}")
     print(f"wall_s = {timing['wall_s']:.1f}")
     print(f"model_cpu_s = {timing['model_cpu_s']:.1f}")
     print(f"codes_cpu_s = {codes_cpu:.1f}")

@@ -51,6 +51,10 @@ done
 record hd_pwm_record_settled deadtime_idle +stop_ns:7900 "+codes0:$cases/codes_idle.txt"
 record hd_pwm_record deadtime_start +stop_ns:3300 "+codes0:$cases/codes_idle.txt"
 settled tone 84700 "+codes0:$cases/tone_12k_codes.txt"
+# The model's step boards take their code pairs from model/steps.py, which the model bench reads too.
+python3 "$root/model/steps.py" codes "$root/build/stim" > /dev/null
+settled model_steps 6300 "+codes0:$root/build/stim/model_steps_low.txt" \
+    "+codes1:$root/build/stim/model_steps_high.txt"
 record hd_pwm_record startup +stop_ns:86000 +enable_ns:500 +disable_ns:80500 \
     "+codes0:$cases/codes_idle.txt"
 # Mute ramp: enable from reset with discharged rails, and disable from the settled idle state

@@ -3,7 +3,7 @@ set -e
 root=$(cd "$(dirname "$0")/../.." && pwd)
 mkdir -p "$root/build/rtl"
 
-# The edge package is imported by the Verilator model too, so it is linted here as well.
+# The edge package is linted with Verilator's stricter rules as well.
 verilator --lint-only -Wall --quiet "$root/model/hd_pwm_edges.sv"
 iverilog -g2012 -Wall -o "$root/build/rtl/hd_pwm_tb.vvp" "$root/model/hd_pwm_edges.sv" "$root/rtl/hd_pwm.sv" \
     "$root/tests/rtl/hd_pwm_tb.sv"

@@ -127,7 +127,7 @@ The wrapper also holds a code player. It reads a text file with one carrier a li
 ```
 Alogic [rst_d en_d] [pwm_l_d pwm_r_d off_d pump_clk_d soft1_d soft0_d clip_d take_d] hd_pwm_logic
 .model hd_pwm_logic d_cosim simulation="ivlng" delay=0.1n
-+ sim_args=["$ROOT/build/cosim/hd_pwm_cosim.vvp" "+codes:$ROOT/tests/cases/tone_6k_codes.txt" "+offset:16"]
++ sim_args=["$ROOT/build/cosim/hd_pwm_cosim.vvp" "+codes:$ROOT/tests/cases/cosim_check_codes.txt" "+offset:16"]
 ```
 
 rst_n and en enter through an adc_bridge whose in_low and in_high are both DVDD/2, and each output leaves through a dac_bridge (0.2 ns edges) and a sky130_fd_sc_hd__buf_4 on DVDD. `sh benches/cosim/build.sh` compiles the image to build/cosim/hd_pwm_cosim.vvp, which must exist before any deck that uses it. libvvp runs once per process, so a deck with the logic cannot run a second transient or a reset.

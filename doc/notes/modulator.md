@@ -51,7 +51,7 @@ The -60 dBFS run puts the modulator's own unweighted dynamic range at about 117 
 
 `python3 model/modulator.py tone --frequency F --level L --samples N [--invert-right] [--seed S] --output FILE` writes N codes a channel as N/2 lines of `left_a left_b right_a right_b`. The first line records the command that made the file, and lines starting with # are comments for the cosim player. With --invert-right the right channel gets the negated tone through its own loop. A level above 0 dBFS, an odd or missing sample count, a frequency outside 0 to 24 kHz or an output folder that does not exist stops the command with a message and exit status 2.
 
-tests/cases/tone_6k_codes.txt holds a 6 kHz tone at -1.5 dBFS with the right channel inverted, 720 codes a channel. Its 360 carriers cover 234 us, which leaves room for the reset carrier and the first line played before the first take. The player holds mid-scale after the last line.
+tests/cases/tone_12k_codes.txt holds a 12 kHz tone at -1.5 dBFS with the right channel inverted, 280 codes a channel (`make tone-codes`). Its 140 carriers cover 91 us, which the tone bench's 84.7 us record plays with room for the carriers before the first take. The player holds mid-scale after the last line. tests/cases/logic_tone_codes.txt, a 10 kHz tone at 0 dBFS of 640 codes, drives the logic testbench.
 
 The model takes about 2 s of one core for 1.5 million codes (0.5 s of audio) a channel.
 
