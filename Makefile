@@ -103,7 +103,14 @@ crossings: build
 	sh benches/crossings/run.sh
 
 # TESTS
-test: build extract unit rtl-test pending signoff
+# The unit and logic tests take about a minute of one core, so they run beside the sign-off, and their log
+# is printed after it.
+test: build extract pending
+	@mkdir -p build
+	status=0; ( $(MAKE) --no-print-directory unit rtl-test > build/test_unit.log 2>&1 ) & tests=$$!; \
+	$(SIGNOFF_BOTH); \
+	wait $$tests || { status=1; echo "make test: the unit or logic tests failed"; }; \
+	cat build/test_unit.log; exit $$status
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -113,10 +120,12 @@ rtl-test:
 
 # Both configurations run, and a failure of either fails the target. The channel's checks take one or
 # two cores for about two minutes, so they run beside the whole circuit's, and their log is printed after it.
+SIGNOFF_BOTH = signoff run $(CHANNEL_CONFIG) > build/signoff_channel.log 2>&1 & channel=$$!; \
+	signoff run $(CONFIG) || status=1; wait $$channel || status=1; cat build/signoff_channel.log
+
 signoff: build extract
 	@mkdir -p build
-	status=0; signoff run $(CHANNEL_CONFIG) > build/signoff_channel.log 2>&1 & channel=$$!; \
-	signoff run $(CONFIG) || status=1; wait $$channel || status=1; cat build/signoff_channel.log; exit $$status
+	status=0; $(SIGNOFF_BOTH); exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

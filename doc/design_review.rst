@@ -307,3 +307,61 @@ Review of the built design
        steps to 48 and 16 ticks at tt only in CI.
      - CPU of each run in the README, summed: the CI run of d910fae took 25.9 minutes and 169
        core-minutes, its longest run 534 s.
+
+Review of the model and the rail plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R24
+     - The dynamic range read 114.8 to 114.9 dB whatever the circuit did: the model held no clock
+       jitter and no timing that moved with the other channel or the rail.
+     - high
+     - Every PWM edge moves by a Gaussian draw of the master-clock jitter (10 ps rms, the datasheet's
+       input condition, fixed seed). The switch node carries its characterised capacitance (9.3 to
+       9.8 pF), so each soft edge swings with the channel's own current, which the other channel's code
+       and VNEG move. The rail was already the pump's resistance, the hold capacitor, the regulator and
+       the pins.
+     - dr_db 99.9 dB at every corner; records at tt: 114.8, 99.9, 90.5 and 80.1 dB at 0, 10, 30 and
+       100 ps, 90 dB at 31.7 ps. The gate drivers' delay change with the rails is not modelled and the
+       model's isolation shift is not compared with the benches (listed).
+   * - R25
+     - agree_pct moved from 0.24% to 0.93% with every delay at 0, so it could not see timing.
+     - medium
+     - benches/model_steps.spice runs the DC steps across pair sums 23 to 25 and 39 to 41 on
+       transistors from the model's own DC states, in the model bench at every corner.
+     - model_step_agreement 0.48, 0.60, 0.74 and 0.31% against 10%, met. Timing makes only about 1 mV of
+       each 98 to 118 mV step, so a model without timing meets it too (1.18% at tt); the printed share
+       that timing makes differs by 39 to 41%, listed as model_step_timing.
+   * - R28
+     - A 0 dBFS tone in one channel appeared at -38.9 dB in the other and THD was -36.7 dB, and no bench
+       computed either.
+     - high
+     - Measured and reported: crosstalk_db, thd_n_db and psrr_db from the model at every corner, with
+       the mechanism in the datasheet.
+     - Stretch rows model_crosstalk (-37.7 to -39.9 dB against -70) and model_thd_n (-34.1 to -36.5 dB
+       against -60), unmet and listed; psrr_db -39.4 to -41.8 dB; records of THD+N with the rail's share
+       and of crosstalk from 100 Hz to 20 kHz in doc/model_records.md.
+   * - R30
+     - A throttled pump can only pull VNEG down, and in an averaged model the loop made crosstalk worse.
+     - critical
+     - No one-sided regulation is built.
+     - The architecture's Rail coupling section; no transistor design, and the cure is a design study
+       not started.
+   * - R31
+     - Near idle S3 would sit in weak inversion behind a driver that cannot reach it.
+     - high
+     - A current-mode actuator, if throttling is used at all.
+     - The design study, not started.
+   * - R32
+     - S3's gain spreads 15.6 times over load and corner, so no fixed crossover holds.
+     - high
+     - An actuator of constant gain, with its crossover shown at every corner.
+     - The design study, not started.

@@ -55,9 +55,14 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic | hold, 90 to 219 s |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (27461 checks) | | | | logic (RTL) | logic (Icarus) |
 | drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 9119 fF | | | | layout | signoff/hd_chan.toml |
-| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, network noise an estimate | model, 291 to 322 s |
-| model_agreement | agree_pct, % | at most 2 | 0.43 | 0.52 | 0.54 | 0.24 | model against extracted channel | model |
-| model_pump_rout (own) | pump_rout_ohm, ohm | at most 1.8 at ss | | 1.425 | 1.653 | | pump schematic | model |
+| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 99.9 | 99.9 | 99.9 | 99.9 | model with 10 ps rms edge jitter, network noise an estimate (d) | model, 430 to 464 s |
+| model_agreement | agree_pct, % | at most 2 | 0.34 | 0.31 | 0.68 | 0.23 | model against extracted channel | model |
+| model_step_agreement (own) | step_agree_pct, % | at most 10 | 0.48 | 0.60 | 0.74 | 0.31 | model against extracted channel (d) | model |
+| step_timing_pct (printed) | the share of the steps that timing makes, model against transistors, % | none | 40.8 | 39.0 | 39.4 | 41.0 | model against extracted channel (d) | model |
+| model_crosstalk (own, stretch) | crosstalk_db, dB | at most -70 | **-38.9** | **-38.8** | **-37.7** | **-39.9** | model (d) | model |
+| model_thd_n (own, stretch) | thd_n_db, dB | at most -60 | **-35.5** | **-35.5** | **-34.1** | **-36.5** | model (d) | model |
+| psrr_db (printed) | psrr_db, dB | none | -40.8 | -40.7 | -39.4 | -41.8 | model (d) | model |
+| model_pump_rout (own) | rout_ohm, ohm | at most 1.8 at ss | | 1.425 | 1.653 | | pump schematic | pump_rout, about 110 s |
 | model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | | | 0.921, 0.904 | | extracted channel | model |
 | setup_slack, hold_slack | ns | at least 0 | 3.887, 0.219 | | | | ORFS, slow and fast corners, 5% derate | flow |
 | route_violations | violations | 0 | 0 | | | | ORFS, routed | flow |
@@ -67,6 +72,8 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 (b) From the decks of `make ramp-corners` (`sh benches/run_benches.sh` on the same configuration, `signoff sim` at each corner) on 24 December, with enable runs of 210 us where the deck now stops at 170 us (the tt click is the same in both). The disable bench runs two boards over 160 us and stays outside CI; at ff_cold its A-weighted peak came 8.5 us before the end of the record, inside the 10 us that `benches/measure.py` asks for, so that run gave no figure.
 
 (c) From `make pvdd-corners` decks and the low_pvdd runs (`signoff sim` at that corner) on 24 December, on the circuit of this commit, not from CI, which holds these own rows at one corner.
+
+(d) From `signoff sim` of the model bench at each corner on the circuit and model of commit de4b5d9 (24 December), whose CI run gave the same values. The stretch rows gate nothing and are listed in `signoff/pending`. The step row is met by a model with no timing at all (1.18% at tt), so step_timing_pct is printed beside it (`doc/notes/model.md`).
 
 The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread. The third recorded attempt, a fade of the switching over 1024 carriers, gave 1.32 mV at tt (`make ramp-fade`, outside CI) and was not taken into the design (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
 
@@ -84,9 +91,9 @@ The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds
 
 ## Model
 
-The behavioural model (`doc/notes/model.md`) is real-number SystemVerilog driven by hd_pwm itself. It runs in Verilator rather than Icarus, because the dynamic-range tone is 51 million master clocks: Verilator takes about 20 s of one core for it, while Icarus 13 ran the same sources at 85 us a clock, over an hour. The model bench (`model/bench.py`, bench model) characterises the drawn channel's edge delays, dead times, body-diode drop and on-resistances and the pump's output resistance at its corner, runs the output deck on transistors, estimates the output network's noise with .noise, and then runs the model for 20 ms of settling and 0.5 s of a -60 dBFS 1 kHz tone. The output-network noise in dr_db is an estimate (13.9 nV A-weighted at tt), because ngspice has no periodic noise analysis. The figures are in `doc/datasheet.md`.
+The behavioural model (`doc/notes/model.md`) is real-number SystemVerilog driven by hd_pwm itself. It runs in Verilator rather than Icarus, because the dynamic-range tone is 51 million master clocks: Verilator takes about 20 s of one core for it, while Icarus 13 ran the same sources at 85 us a clock, over an hour. The model bench (`model/bench.py`, bench model) characterises the drawn channel's edge delays, dead times, body-diode drop, switch-node capacitance and on-resistances and the pump's output resistance at its corner, runs the output deck on transistors beside those decks, and estimates the output network's noise with .noise. It then runs the model for the dynamic range (20 ms of settling and 0.5 s of a -60 dBFS 1 kHz tone, every PWM edge moved by 10 ps rms of master-clock jitter), for crosstalk, THD+N and PSRR (0.1 s each), and for the DC steps across pair sums 23 to 25 and 39 to 41, which `benches/model_steps.spice` runs on transistors from the model's own DC states. The dynamic range is set by the jitter: 114.8 dB at 0 ps, 99.9 dB at 10 ps, 90.5 dB at 30 ps and 80.1 dB at 100 ps at tt, so 90 dB allows 31.7 ps rms (`doc/model_records.md`). Crosstalk and THD+N are set by the pump's output resistance, which carries each channel's current into VNEG (architecture, Rail coupling); with the pump at 0.01 ohm THD+N would be -65.3 dB at -3 dBFS and -63.9 dB at 0 dBFS (`doc/model_records.md`). The figures are in `doc/datasheet.md`.
 
-The logic bench checks hd_pwm against the model's own edge equations (`model/hd_pwm_edges.sv`) at every clock over a tone from the modulator at five offsets, every offset, clipping, the soft sequence, the mute ramp at three offsets and after a PVDD loss, reset with ramp low and high, and en and pvdd_ok at every position of the carrier. The model itself runs with ramp low, because its records start at once. The flow script times hd_pwm after routing at the slow and fast corners with a 5% derate.
+The logic bench checks hd_pwm against the edge equations of `model/hd_pwm_edges.sv` at every clock over a tone from the modulator at five offsets, every offset, clipping, the soft sequence, the mute ramp at three offsets and after a PVDD loss, reset with ramp low and high, and en and pvdd_ok at every position of the carrier. The model itself runs with ramp low, because its records start at once. The flow script times hd_pwm after routing at the slow and fast corners with a 5% derate.
 
 ## Sign-off
 
@@ -99,7 +106,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | Command | What it does |
 | --- | --- |
 | `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 27 minutes with JOBS=5 on a fresh clone with an empty HOME on 24 December, beside three other runs, the disable bench the longest) |
-| `make test` | builds, draws and extracts the channel, runs the unit tests and the RTL bench, prints `signoff/pending`, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` |
+| `make test` | builds, draws and extracts the channel, prints `signoff/pending`, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` with the unit tests and the RTL bench beside them, whose log follows |
 
 `.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner. The other targets:
 

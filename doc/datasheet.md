@@ -37,7 +37,7 @@ hd_pwm (rtl/hd_pwm.sv) has clk, rst_n, en, ramp, pvdd_ok, offset[4:0], left_a[5:
 | --- | --- |
 | PVDD, DVDD | 1.65 to 1.95 V, independent, either first |
 | Temperature | -20 to 85 C |
-| Master clock | 98.304 MHz (64 ticks a 1.536 MHz carrier, Fs 48 kHz) |
+| Master clock | 98.304 MHz (64 ticks a 1.536 MHz carrier, Fs 48 kHz), at most 10 ps rms edge jitter, which the dynamic range assumes; 90 dB allows 31.7 ps rms |
 | Load | 32 ohm in series with 20 uH, through 22 uH (0.25 ohm DCR, Q 20 at 1.536 MHz) and 1 uF (10 mohm ESR) |
 | Pump capacitors | 1 uF flying, 2.2 uF hold, each 10 mohm ESR and 0.4 nH ESL |
 
@@ -69,8 +69,12 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 | Mute ramp, A-weighted click on enable (own row), mV | at most 1 | **1.89, unmet** | **1.81, unmet** (b) | **2.24, unmet** (b) | **2.54, unmet** (b) | extracted |
 | Mute ramp, A-weighted click on disable, mV | at most 1 (own) | **1.68, unmet** (b) | **2.03, unmet** (b) | **2.33, unmet** (b) | no figure (b) | extracted |
 | PVDD held at 1.10 V then 1.30 V: inrush, mA, CFN margin, V, dead time, ns (own rows) | 500, -0.3, 0.5 | 243, -0.174, 1.79 (c) | 320, -0.192, 2.80 | | | extracted |
-| Dynamic range, A-weighted, -60 dBFS, 1 kHz, dB | at least 90 (stretch 95) | 114.9 | 114.9 | 114.9 | 114.8 | model, with an estimated network noise |
-| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.43 | 0.52 | 0.54 | 0.24 | model and extracted |
+| Dynamic range, A-weighted, -60 dBFS, 1 kHz, 10 ps rms clock jitter, dB | at least 90 (stretch 95) | 99.9 | 99.9 | 99.9 | 99.9 | model, with an estimated network noise (d) |
+| Crosstalk, 0 dBFS 1 kHz into the idle channel (own stretch row), dB | at most -70 | **-38.9** | **-38.8** | **-37.7** | **-39.9** | model (d) |
+| THD+N, A-weighted, both channels at -1.5 dBFS 1 kHz (own stretch row), dB | at most -60 | **-35.5** | **-35.5** | **-34.1** | **-36.5** | model (d) |
+| PSRR, 100 mVpp on PVDD, worse of 217 Hz and 1 kHz, idle output, dB | none | -40.8 | -40.7 | -39.4 | -41.8 | model (d) |
+| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.34 | 0.31 | 0.68 | 0.23 | model and extracted (d) |
+| Model against transistors, DC steps across pair sums 23 to 25 and 39 to 41 (own row), % | at most 10 | 0.48 | 0.60 | 0.74 | 0.31 | model and extracted (d) |
 | Pump output resistance at 66 mA (own row), ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic |
 | Output PMOS, NMOS on-resistance (own rows), ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted |
 | CFN below VNEGP at 5 ticks (own row), V | at least -0.3 | -0.133 | -0.163 | -0.116 | -0.156 | extracted |
@@ -89,9 +93,13 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 
 (c) From `signoff sim` of those decks on 24 December, on the circuit of commit f6fdd0d; CI holds these own rows at one corner. The sequence rows at the other corners were not run again after the redraw.
 
+(d) From `signoff sim` of the model bench at each corner on commit de4b5d9, 24 December; the CI run of that commit gave the same values.
+
 The unmet rows and every open item are listed in `signoff/pending`. The click of the mute ramp is the step of each channel's mid-code DC offset, 1.6 to 2.5 mV, of which 1.1 to 1.4 mV is the pump's droop under the gate drivers' self-load; the start itself puts no current step on the filter. With ramp low the enable step is 0.85 to 1.10 V (startup bench, click_on_v).
 
-The output-network noise in the dynamic range is an estimate: ngspice has no periodic noise analysis, so .noise of the filter and earpiece behind the characterised on-resistance (its 4kTR) gives 13.9 nV A-weighted at tt and 12.8 to 15.2 nV at the other corners, about 42 dB below the model's own noise of 1.8 uV at -60 dBFS. The dynamic range is therefore set by the modulator and the PWM, and the transistors' noise in transient is not modelled.
+The output-network noise in the dynamic range is an estimate: ngspice has no periodic noise analysis, so .noise of the filter and earpiece behind the characterised on-resistance (its 4kTR) gives 13.9 nV A-weighted at tt and 12.8 to 15.2 nV at the other corners, far below the model's noise at -60 dBFS. The dynamic range is set by the master clock's jitter: 114.8 dB with none, 99.9 dB at the 10 ps rms of the operating conditions, 90.5 dB at 30 ps and 80.1 dB at 100 ps at tt. It holds the modulator's noise, the jitter and the network estimate. It leaves out the transistors' noise in transient, the pump's ripple (the model's pump is a resistance), the gate drivers' delay change with the rails and any spur of the clock.
+
+Crosstalk and THD+N are the rail coupling of the architecture: an open-loop stage puts out D PVDD + (1 - D) VNEG, and the pump's 1.2 to 1.7 ohm output resistance carries each channel's current into VNEG. Crosstalk is -39.1 dB from 100 Hz to 500 Hz and rises to -24.9 dB at 20 kHz, where the filter capacitor's current adds to the load's. With the pump at 0.01 ohm, THD+N would be -65.3 dB at -3 dBFS; the rail's share is -37.1 dB there (`doc/model_records.md`). The cure, two-sided rail regulation, is a design study not started (design review R30 to R32). PSRR at mid code is set by how closely VNEG follows -PVDD through the pump and hold capacitor: -53.0 dB at 217 Hz and -40.8 dB at 1 kHz at tt.
 
 ## Model parameters
 
@@ -105,14 +113,22 @@ The model bench characterises these at every corner on the extracted channel and
 | Dead time at the falling edge, ns | 1.223 | 1.411 | 1.630 | 0.957 |
 | Body-diode excursion over the dead time, V | 0.857 | 0.901 | 0.885 | 0.846 |
 | Transistor output at 59 / 5 ticks, V | 1.462 / 1.363 | 1.340 / 1.249 | 1.329 / 1.220 | 1.591 / 1.497 |
-| Model output at 59 / 5 ticks, V | 1.455 / 1.365 | 1.333 / 1.249 | 1.321 / 1.226 | 1.587 / 1.498 |
+| Switch-node capacitance, pF | 9.49 | 9.64 | 9.80 | 9.31 |
+| Model output at 59 / 5 ticks, V | 1.458 / 1.368 | 1.336 / 1.251 | 1.324 / 1.229 | 1.590 / 1.501 |
 
 ## Model records
 
-The records that are too long for CI run the model with the parameters characterised at tt (`make model-records`, results in `doc/model_records.md`, from a `signoff sim` of the model bench at tt whose parameters equalled those of the CI run of commit 55e5892). They were not run again for the redrawn channel, whose dead times are about 0.25 ns shorter at tt. THD+N, A-weighted, is -54.9 dB at -60 dBFS, best at -40 dBFS (-71.4 dB) and -34.1 dB at 0 dBFS. Two effects set the large-signal distortion, and neither is bounded by the specification.
+The records that are too long for CI run the model with the parameters characterised at tt (`make model-records` on the model bench folder of a `signoff sim` at tt of commit de4b5d9, results in `doc/model_records.md`), with 10 ps rms jitter unless stated.
 
-- The pump's output resistance drops only the negative half of the swing (1.453 V at 59 ticks against 1.363 V at 5 in the model at tt), which gives even order: the second harmonic is 35 dB below a 0 dBFS tone.
-- Near pair sums of 24 and 40 the mean load current passes the peak of the 25 mA ripple, so one edge turns from soft to hard and the pulse loses about a dead time. The model's output steps by 41 to 43 mV there against 52 to 54 mV elsewhere, which gives odd order once the signal crosses those codes (the third harmonic is -39.5 dB at -10 dBFS and -88 dB at -20 dBFS). The dynamic range stays between 114.55 and 115.01 dB over every channel offset from 0 to 31.
+| Figure | Value at tt |
+| --- | --- |
+| THD+N, A-weighted, at -60 / -40 / -30 / -10 / 0 dBFS, dB | -39.9 / -59.7 / -63.0 / -44.0 / -34.0 |
+| THD+N with the pump at 0.01 ohm, same levels, dB | -39.9 / -59.9 / -69.9 / -77.7 / -63.9 |
+| Crosstalk at 100 Hz / 1 kHz / 5 kHz / 10 kHz / 20 kHz, dB | -39.1 / -38.9 / -36.0 / -31.8 / -24.9 |
+| Dynamic range at 0 / 10 / 30 / 100 ps rms jitter, dB | 114.8 / 99.9 / 90.5 / 80.1 |
+| Dynamic range over every channel offset from 0 to 31, dB | 99.87 to 99.90 |
+
+Below -40 dBFS THD+N is the noise floor that the jitter sets. Above it the pump's output resistance sets the distortion: it drops only the negative half of the swing (1.458 V at 59 ticks against 1.368 V at 5 in the model at tt), which gives even order. The soft-to-hard change of one edge near pair sums of 24 and 40 moves the output by about 1 mV on transistors and in the model (the step rows above), so it adds little.
 
 The modulator's out-of-band noise peak is the highest bin from 24.05 kHz to the Nyquist frequency of the averaged power spectra of 16 non-overlapping Hann-windowed segments of 65536 codes at 3.072 MHz (46.875 Hz bins, 0 dB a full-scale sine on one bin). It is -64.7 dB for a full-scale tone at 984.4 Hz and -64.5 dB at 6046.9 Hz, against the specification's -60 dB (`python3 model/modulator.py figures --bin 21` and `--bin 129`, 24 December). The highest out-of-band bin of one 65536-point Hann periodogram of the same codes is -57.9 and -57.2 dB, a draw about 10 dB above the noise mean, which is recorded beside the figure and is not the specified reading.
 

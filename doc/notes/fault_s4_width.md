@@ -13,3 +13,5 @@ The model reads this as its pump output resistance, which the model bench charac
 The figures are from the CI run of commit 55e5892, which caught the fault (faults: 3 of 3 items passed). The fault leaves the dynamic range where it was, since the pump's resistance moves the output's full scale and not its noise.
 
 The first CI run with this fault did not catch it. The output deck in the model bench starts from the settled table of the clean circuit, and with the weaker pump its outputs drifted 41 to 47 mV across the window, so the deck stopped, the bench exited with an error and signoff counted no figure at all. The bench now treats that drift as a transistor output that it cannot measure: it prints the characterisation and dr_db and leaves out transistor_pos_v, transistor_neg_v and agree_pct, so model_agreement fails for want of a figure and model_pump_rout fails on its value.
+
+The row model_pump_rout now reads the pump deck from a bench of its own (pump_rout in signoff/headdrive.toml, the same benches/model_pump.spice that the model bench runs for its settings), so the fault reruns about 110 s of one core at each slow corner instead of two whole model benches. On a copy with the patch applied, `signoff sim` of pump_rout at ss_cold gave 2.510 ohm against 1.425 ohm clean (24 December).
