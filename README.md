@@ -85,7 +85,7 @@ The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the a
 
 ## Run time
 
-The CI run of d910fae took 25.9 minutes on 8 cores, with nothing else running on the machine, and 169 core-minutes of analysis over 71 runs, within the 240 of the budget. The longest run took 534 s of one core (isolation at tt), under the 10-minute aim. The CI run of 9019806 had taken 38.4 minutes, because its runs did not pack onto the cores. signoff starts the runs in the order of the rows, so the own rows with the longest runs now come first in `signoff/headdrive.toml` (the mute ramp, the isolation steps, the low-PVDD bench), the channel's configuration runs beside the whole circuit's, and the model bench runs its output deck beside its characterisation decks, so the faults group, whose longest item is the planted fault s4_width's two model benches, took 174 s against 326 s. CPU is ngspice's analysis time, except for the model bench, whose figure is its own sum over its four ngspice decks and its Verilator runs (bench model, cpu_s). CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 517 s in all), deadtime_start four runs 101 s, idle 21 s, the drawn cell's own four deadtime runs 164 s, the first circuit fault's four deadtime runs 77 s and the second circuit fault's two model benches 515 s.
+The CI run of d910fae took 25.9 minutes on 8 cores, with nothing else running on the machine, and 169 core-minutes of analysis over 71 runs, within the 240 of the budget. The longest run took 534 s of one core (isolation at tt), under the 10-minute aim. The CI run of 9019806 had taken 38.4 minutes, because its runs did not pack onto the cores. signoff starts the runs in the order of the rows, so the own rows with the longest runs now come first in `signoff/headdrive.toml` (the mute ramp, the isolation steps, the low-PVDD bench), the channel's configuration runs beside the whole circuit's, and the model bench runs its output deck beside its characterisation decks, so the faults group, whose longest item is the planted fault s4_width's two model benches, took 174 s against 326 s. CPU is ngspice's analysis time, except for the model bench, whose figure is its own sum over its four ngspice decks and its Verilator runs (bench model, cpu_s). CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 517 s in all), deadtime_start four runs 101 s, idle 21 s, the drawn cell's own four deadtime runs 164 s, the first circuit fault's four deadtime runs 77 s and the second circuit fault's two model benches 515 s. The CI runs of this issue's model work were slower: de4b5d9 took 33.4 minutes and 211 core-minutes, and 89a7f83 32.6 minutes and 221 core-minutes over 69 runs, its longest run 699 s (isolation at ff_cold), both green but over the 30 minutes and, for 89a7f83, the 10-minute aim; this is listed in `signoff/pending` (ci_run_time) with its causes. The model bench now takes 490 to 560 s a corner in CI, and the pump row's own bench pump_rout about 110 s a corner.
 
 The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 
