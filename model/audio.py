@@ -121,6 +121,20 @@ def _window(points):
     return a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
 
 
+def _record(values, sample_rate_hz, use):
+    """One channel of finite samples as an array, long enough, at a real sample rate."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"the {use} takes one channel, got an array of shape {values.shape}")
+    if len(values) < MIN_SAMPLES:
+        raise ValueError(f"the {use} needs at least {MIN_SAMPLES} samples, got {len(values)}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"the {use} needs finite samples")
+    if not (math.isfinite(sample_rate_hz) and sample_rate_hz > 0):
+        raise ValueError(f"the sample rate must be a positive number of Hz, got {sample_rate_hz}")
+    return values
+
+
 def spectrum(values, sample_rate_hz):
     """One-sided power spectrum of a record, in V^2 a bin.
 
@@ -131,15 +145,7 @@ def spectrum(values, sample_rate_hz):
     its main lobe. The bins are sample_rate_hz / len(values) apart, and the
     main lobe of a tone spans FUNDAMENTAL_BINS bins either side of its own.
     """
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1:
-        raise ValueError(f"the spectrum takes one channel, got an array of shape {values.shape}")
-    if len(values) < MIN_SAMPLES:
-        raise ValueError(f"the spectrum needs at least {MIN_SAMPLES} samples, got {len(values)}")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("the spectrum needs finite samples")
-    if not (math.isfinite(sample_rate_hz) and sample_rate_hz > 0):
-        raise ValueError(f"the sample rate must be a positive number of Hz, got {sample_rate_hz}")
+    values = _record(values, sample_rate_hz, "spectrum")
 
     points = len(values)
     window = _window(points)
@@ -217,15 +223,7 @@ def sine_amplitude(values, sample_rate_hz, frequency_hz):
     leaks into the fit by at most about 1/(pi |f2 - f| T) of its amplitude
     for a record of T seconds, and not at all over whole periods of both.
     """
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1:
-        raise ValueError(f"the fit takes one channel, got an array of shape {values.shape}")
-    if len(values) < MIN_SAMPLES:
-        raise ValueError(f"the fit needs at least {MIN_SAMPLES} samples, got {len(values)}")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("the fit needs finite samples")
-    if not (math.isfinite(sample_rate_hz) and sample_rate_hz > 0):
-        raise ValueError(f"the sample rate must be a positive number of Hz, got {sample_rate_hz}")
+    values = _record(values, sample_rate_hz, "fit")
     if not (math.isfinite(frequency_hz) and 0 < frequency_hz < sample_rate_hz / 2):
         raise ValueError(f"the frequency must lie between 0 and half the sample rate, got {frequency_hz}")
     periods = len(values) * frequency_hz / sample_rate_hz
