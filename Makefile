@@ -103,14 +103,12 @@ crossings: build
 	sh benches/crossings/run.sh
 
 # TESTS
-# The unit and logic tests take about a minute of one core, so they run beside the sign-off, and their log
-# is printed after it.
+# The unit and logic tests run before the sign-off, not beside it: beside it they slowed its first runs by
+# up to a third (isolation at ff_cold, 511 against 699 s of analysis).
 test: build extract pending
 	@mkdir -p build
-	status=0; ( $(MAKE) --no-print-directory unit rtl-test > build/test_unit.log 2>&1 ) & tests=$$!; \
-	$(SIGNOFF_BOTH); \
-	wait $$tests || { status=1; echo "make test: the unit or logic tests failed"; }; \
-	cat build/test_unit.log; exit $$status
+	status=0; $(MAKE) --no-print-directory unit rtl-test || { status=1; echo "make test: the unit or logic tests failed"; }; \
+	$(SIGNOFF_BOTH); exit $$status
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests

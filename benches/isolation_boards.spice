@@ -1,7 +1,7 @@
-* Two boards from the settled idle state: on xl the left channel steps while the right idles, on xr the
-* right steps while the left idles. Each idle channel is compared with its own edges in the carriers before
-* the step, which repeat exactly once the board is settled (doc/notes/isolation_ss_hot.md). The stimulus
-* that the including deck names sets the step code.
+* Two boards of the mid-code steps from the settled idle state: on xl the left channel steps while the
+* right idles, on xr the right steps while the left idles. Each idle channel is compared with its own edges
+* in the two carriers before the step, which must repeat within 20 ps (doc/notes/isolation_ss_hot.md). The
+* stimulus that the including deck names sets the step code.
 Xl pl0 pr0 ol0 or0 ck0 s0_0 s1_0 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
 Xr pl1 pr1 ol1 or1 ck1 s0_1 s1_1 en_in top_board vp={vdd} vd={dvdd} vn={idle_hold}
 .ic v(xl.xhold.m2)={idle_hold} v(xl.xfly.m2)=0 v(xl.cfn_b)={idle_hold}

@@ -110,8 +110,9 @@ def edge_times(path, level, start, stop):
     return keep(rise), keep(fall)
 
 
-def periodic_shift(reference, edges, period=CARRIER):
-    """Largest movement of any edge from the settled edge train that `reference` defines."""
+def periodic_shift(reference, edges, period=CARRIER, settled_ps=SETTLED_PS):
+    """Largest movement of any edge from the settled edge train that `reference` defines. With settled_ps
+    None the reference is not held to a settled board."""
     if len(reference) < 2:
         raise MeasureError(f"{len(reference)} reference edges: at least two settled carriers are needed")
     if len(edges) == 0:
@@ -119,7 +120,7 @@ def periodic_shift(reference, edges, period=CARRIER):
     steps = np.diff(reference) - period
     if np.any(np.abs(np.round(np.diff(reference) / period) - 1) > 0):
         raise MeasureError("the reference edges are not one carrier apart")
-    if np.max(np.abs(steps)) > SETTLED_PS * 1e-12:
+    if settled_ps is not None and np.max(np.abs(steps)) > settled_ps * 1e-12:
         raise MeasureError(f"the idle edge moves {np.max(np.abs(steps)) * 1e12:.1f} ps a carrier before the step: "
                            f"the board is not settled")
     origin = np.mean(reference - period * np.arange(len(reference)))
@@ -138,6 +139,61 @@ def isolation_figures(folder, level, reference, start, stop):
         after = edge_times(path, level, start, stop)
         shift = max(periodic_shift(before[0], after[0]), periodic_shift(before[1], after[1]))
         figures[f"shift_ns_idle_{idle}"] = shift * 1e9
+    figures["shift_ns"] = max(figures["shift_ns_idle_l"], figures["shift_ns_idle_r"])
+    return figures
+
+
+# PAIRED ISOLATION
+# Each idle channel against the same channel of a board that runs the same logic without the step, so
+# that the idle board's own settling cancels. The boards must agree before the step.
+PAIRED_PS = 20.0  # largest difference of two paired edges before the step
+
+
+def paired_shift(edges, reference, start, stop, period=CARRIER):
+    """Largest movement over start..stop of an edge against its twin in `reference`, the edges of the
+    board without the step; `edges` starts where the paired boards are compared."""
+    if len(edges) == 0:
+        raise MeasureError("no edges in the window")
+    if len(reference) < 2:
+        raise MeasureError(f"the board without the step has {len(reference)} edges")
+    later = np.clip(np.searchsorted(reference, edges), 1, len(reference) - 1)
+    twin = np.where(edges - reference[later - 1] < reference[later] - edges, later - 1, later)
+    difference = edges - reference[twin]
+    if np.any(np.abs(difference) > period / 4) or np.any(np.diff(twin) != 1):
+        raise MeasureError("an edge was lost or added against the board without the step")
+    before = edges < start
+    if not np.any(before):
+        raise MeasureError("no paired edges before the step")
+    if np.max(np.abs(difference[before])) > PAIRED_PS * 1e-12:
+        raise MeasureError(f"the boards differ by {np.max(np.abs(difference[before])) * 1e12:.1f} ps before the "
+                           f"step: they do not start alike")
+    after = difference[(edges >= start) & (edges <= stop)]
+    if len(after) == 0:
+        raise MeasureError("no edges after the step")
+    return float(np.max(np.abs(after)))
+
+
+def paired_isolation_figures(paths, level, reference, start, stop):
+    """Worst idle-edge movement of both directions. paths maps left, right and still to the switch-node
+    records (out_l, out_r) of the board whose left channel steps, whose right steps, and of neither."""
+    records = {board: read_wrdata(path, 2) for board, path in paths.items()}
+    for board, (time, _) in records.items():
+        if time[0] > reference or time[-1] < stop:
+            raise MeasureError(f"{paths[board]}: the record runs from {time[0]:g} to {time[-1]:g} s, "
+                               f"short of {reference:g} to {stop:g} s")
+
+    def edges(board, column):
+        time, values = records[board]
+        rise = rising_edges(time, values[column], level)
+        fall = rising_edges(time, -values[column], -level)
+        return [e[(e >= reference) & (e <= stop)] for e in (rise, fall)]
+
+    figures = {}
+    for idle, column, stepped in (("l", 0, "right"), ("r", 1, "left")):
+        moved, still = edges(stepped, column), edges("still", column)
+        figures[f"shift_ns_idle_{idle}"] = 1e9 * max(paired_shift(moved[k], still[k], start, stop) for k in (0, 1))
+        own = [periodic_shift(e[e < start], e[e >= start], settled_ps=None) for e in still]
+        figures[f"still_drift_ns_{idle}"] = 1e9 * max(own)
     figures["shift_ns"] = max(figures["shift_ns_idle_l"], figures["shift_ns_idle_r"])
     return figures
 

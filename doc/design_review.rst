@@ -83,9 +83,10 @@ First review
    * - R10
      - The isolation bench stepped only the benign direction.
      - medium
-     - Both directions; each idle channel against its own settled edges before the step, which a
-       three-board check showed equal to the paired run within the numerical spread.
-     - isolation row: both directions are printed (shift_ns_idle_l, shift_ns_idle_r).
+     - Both directions; each idle channel against the same channel of a board without the step
+       (benches/isolation.py).
+     - isolation row: both directions are printed (shift_ns_idle_l, shift_ns_idle_r), with the
+       still board's own drift (still_drift_ns_l, still_drift_ns_r).
    * - R11
      - Shared pins and body-diode conduction cost about 30 mV more than the output budget held.
      - medium
@@ -173,10 +174,10 @@ Review of the first whole circuit
    * - R15
      - The isolation run ended 7.2 us after the step, before the worst edge.
      - medium
-     - The window runs 15 us past the step, through the stepped channel's first current peak (9.1 us
-       at tt) and the idle channel's answer; the boards start settled (doc/notes/isolation_ss_hot.md).
-     - isolation row at every corner: 0.316 ns at tt and 0.418 ns at ss_hot on the extracted channel
-       (CI of af3bcda, 23 December); the other corners in the README.
+     - The window runs 40 us past the step, through the stepped channel's first current peak and its
+       swing back; the boards start settled (doc/notes/isolation_ss_hot.md,
+       doc/notes/isolation_window.md).
+     - isolation row at every corner on the extracted channel; figures and run in the README.
    * - R16
      - The recorded logic counted its soft start while DVDD was missing, 838 mA after DVDD arrived.
      - medium
@@ -307,6 +308,12 @@ Review of the built design
        steps to 48 and 16 ticks at tt only in CI.
      - CPU of each run in the README, summed: the CI run of d910fae took 25.9 minutes and 169
        core-minutes, its longest run 534 s.
+   * - R34
+     - Idle edges moved most 20 to 40 us after the step, past the 15 us window (0.52 ns at ss_hot,
+       outside the project).
+     - medium
+     - Three boards, 40 us past the step, against the unstepped one.
+     - isolation row, every corner.
 
 Review of the model and the rail plan
 -------------------------------------

@@ -114,6 +114,76 @@ def test_lost_edge_fails():
         measure.periodic_shift(reference, np.array([3.0, 5.0]) * CARRIER)
 
 
+# PAIRED ISOLATION
+
+def node(time, delay):
+    return 1.8 * np.sin(2 * math.pi * (time - delay) / CARRIER)
+
+
+def write_boards(folder, shifts, drift=0.0, step_at=3e-6, stop=12e-6, before=0.0):
+    """Three boards' switch nodes: left channel stepped, right stepped and neither. Every channel of every
+    board drifts alike by `drift` over the record, and the idle channel of a stepped board moves by its
+    entry of `shifts` after the step (and by `before` ahead of it)."""
+    time = np.linspace(0, stop, int(stop / 50e-12) + 1)
+    common = drift * time / stop
+    moved = {idle: common + np.where(time > step_at, shift, before) for idle, shift in shifts.items()}
+    paths = {}
+    for board, left, right in (("left", common, moved["r"]), ("right", moved["l"], common),
+                               ("still", common, common)):
+        paths[board] = str(folder / f"{board}.txt")
+        write_wrdata(paths[board], time, node(time, left), node(time, right))
+    return paths
+
+
+@pytest.mark.parametrize("order", ["l_first", "r_first"])
+def test_paired_isolation_worst_of_both_directions(tmp_path, order):
+    shifts = {"l": 0.3e-9, "r": -0.7e-9} if order == "l_first" else {"l": -0.7e-9, "r": 0.3e-9}
+    figures = measure.paired_isolation_figures(write_boards(tmp_path, shifts), 0.0, 0.5e-6, 2.9e-6, 11e-6)
+    assert figures["shift_ns"] == pytest.approx(0.7, abs=0.005)
+    assert figures["shift_ns_idle_l"] == pytest.approx(abs(shifts["l"]) * 1e9, abs=0.005)
+    assert figures["shift_ns_idle_r"] == pytest.approx(abs(shifts["r"]) * 1e9, abs=0.005)
+
+
+def test_paired_isolation_cancels_the_idle_boards_own_drift(tmp_path):
+    paths = write_boards(tmp_path, {"l": 0.2e-9, "r": 0.1e-9}, drift=0.5e-9)
+    figures = measure.paired_isolation_figures(paths, 0.0, 0.5e-6, 2.9e-6, 11e-6)
+    assert figures["shift_ns"] == pytest.approx(0.2, abs=0.005)
+    assert figures["still_drift_ns_l"] == pytest.approx(0.5 * (11 - 1.7) / 12, abs=0.03)  # against the mean of the carriers before the step
+
+
+def test_paired_isolation_boards_that_start_apart_fail(tmp_path):
+    paths = write_boards(tmp_path, {"l": 0.2e-9, "r": 0.2e-9}, before=50e-12)
+    with pytest.raises(measure.MeasureError, match="do not start alike"):
+        measure.paired_isolation_figures(paths, 0.0, 0.5e-6, 2.9e-6, 11e-6)
+
+
+def test_paired_isolation_short_record_fails(tmp_path):
+    paths = write_boards(tmp_path, {"l": 0.2e-9, "r": 0.2e-9}, stop=10e-6)
+    with pytest.raises(measure.MeasureError, match="short of"):
+        measure.paired_isolation_figures(paths, 0.0, 0.5e-6, 2.9e-6, 11e-6)
+
+
+def test_paired_isolation_missing_board_fails(tmp_path):
+    paths = write_boards(tmp_path, {"l": 0.2e-9, "r": 0.2e-9})
+    os.remove(paths["still"])
+    with pytest.raises(measure.MeasureError, match="no such waveform"):
+        measure.paired_isolation_figures(paths, 0.0, 0.5e-6, 2.9e-6, 11e-6)
+
+
+def test_paired_edge_lost_fails():
+    reference = np.arange(1.0, 12.0) * CARRIER
+    edges = np.delete(reference, 7)
+    with pytest.raises(measure.MeasureError, match="lost or added"):
+        measure.paired_shift(edges, reference, 3 * CARRIER, 11 * CARRIER)
+
+
+def test_paired_edge_added_fails():
+    reference = np.arange(1.0, 12.0) * CARRIER
+    edges = np.sort(np.append(reference, 6.5 * CARRIER))
+    with pytest.raises(measure.MeasureError, match="lost or added"):
+        measure.paired_shift(edges, reference, 3 * CARRIER, 11 * CARRIER)
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):

@@ -44,8 +44,11 @@ settled settle 19600 "+codes0:$cases/codes_idle.txt" "+codes1:$cases/codes_full_
 settled output 15700 "+codes0:$cases/codes_full_positive.txt" "+codes1:$cases/codes_full_negative.txt"
 settled idle 11800 "+codes0:$cases/codes_idle.txt"
 settled deadtime 2700 "+codes0:$cases/codes_split_full.txt"
-for step in "" 48 16; do
-    settled "isolation${step:+_$step}" 17100 "+codes0:$cases/codes_step${step}_left.txt" \
+# The isolation bench's boards: left steps, right steps, neither, for 40 us past the step
+settled isolation 42100 "+codes0:$cases/codes_step_left.txt" "+codes1:$cases/codes_step_right.txt" \
+    "+codes2:$cases/codes_idle.txt"
+for step in 48 16; do
+    settled "isolation_$step" 17100 "+codes0:$cases/codes_step${step}_left.txt" \
         "+codes1:$cases/codes_step${step}_right.txt"
 done
 record hd_pwm_record_settled deadtime_idle +stop_ns:7900 "+codes0:$cases/codes_idle.txt"

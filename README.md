@@ -26,7 +26,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | output_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.727 | 4.525 | 4.380 | 5.023 | extracted channel | output |
 | output_pump_gate (own) | pump_gate_v, V | at most 5.0 | 3.685 | 3.387 | 3.345 | 4.043 | pump schematic | output |
 | output_pump_drain (own) | pump_drain_v, V | at most 10.5 | 2.558 | 2.237 | 2.192 | 2.894 | pump schematic | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.088 | 0.230 | 0.340 | 0.041 | extracted channel | isolation, 451 to 534 s |
+| isolation | shift_ns, ns | at most 0.5 | 0.119 | 0.347 | 0.366 | 0.047 | extracted channel (e) | isolation, three runs a corner, 1420 to 1760 s in all (e) |
 | isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 445 to 446 s |
 | isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 221 s to the stop |
 | dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 20 to 25 s |
@@ -74,6 +74,8 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 (c) From `make pvdd-corners` decks and the low_pvdd runs (`signoff sim` at that corner) on 24 December, on the circuit of this commit, not from CI, which holds these own rows at one corner.
 
 (d) From `signoff sim` of the model bench at each corner on the circuit and model of commit de4b5d9 (24 December), whose CI run gave the same values. The stretch rows gate nothing and are listed in `signoff/pending`. The step row is met by a model with no timing at all (1.18% at tt), so step_timing_pct is printed beside it (`doc/notes/model.md`).
+
+(e) From `signoff sim` of the isolation bench at each corner on 25 December, on the circuit of this commit. The bench runs three boards of 42 us side by side (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`).
 
 The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread. The third recorded attempt, a fade of the switching over 1024 carriers, gave 1.32 mV at tt (`make ramp-fade`, outside CI) and was not taken into the design (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
 
@@ -128,7 +130,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | cells/ | one SPICE subcircuit a block: hd_ls, hd_drv, hd_stage, hd_chan, hd_nov, hd_pump, hd_pdet, hd_top |
 | layout/ | the gdstk script that draws hd_chan, the finger-merging script and the extraction configuration |
 | rtl/ | hd_pwm, the asymmetric PWM generator |
-| benches/ | ngspice decks, the shared board parts, the settled-state table and its generator, the logic recorder and d_cosim wrapper, measure.py, and the crossing runs |
+| benches/ | ngspice decks, the shared board parts, the settled-state table and its generator, the logic recorder and d_cosim wrapper, measure.py, the isolation bench's runner, and the crossing runs |
 | model/ | the third-order multi-bit modulator, the real-number model of the channels and the rail, its edge equations, its bench and its records, and the audio measurements |
 | flow/ | the ORFS flow script of hd_pwm with its configuration and constraints |
 | tests/ | unit tests, the RTL bench, the planted logic, circuit and layout faults, and the code files in tests/cases/ |

@@ -52,9 +52,9 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 | Output at 59 ticks, V | at least 1.10 (stretch 1.20) | 1.462 | 1.340 | 1.330 | 1.591 | extracted |
 | Output at 5 ticks, magnitude, V | at least 1.10 (stretch 1.20) | 1.363 | 1.249 | 1.220 | 1.497 | extracted |
 | Efficiency at 59 ticks, % | at least 75 | 92.1 | | | | extracted |
-| Isolation, 32 to 59 ticks, ns | at most 0.5 | 0.088 | 0.230 | 0.340 | 0.041 | extracted |
-| Isolation, 32 to 48 ticks (own row), ns | at most 0.5 | 0.192 | | 0.436 | | extracted |
-| Isolation, 32 to 16 ticks (own row), ns | at most 0.5 | **no figure (a)** | | | | extracted |
+| Isolation, 32 to 59 ticks, over 40 us after the step, ns | at most 0.5 | 0.119 | 0.347 | 0.366 | 0.047 | extracted (e) |
+| Isolation, 32 to 48 ticks, over 15 us after the step (own row), ns | at most 0.5 | 0.192 | | 0.436 | | extracted |
+| Isolation, 32 to 16 ticks, over 15 us after the step (own row), ns | at most 0.5 | **no figure (a)** | | | | extracted |
 | Dead time, shortest, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted |
 | Dead time, longest, ns | at most 4.0 | 1.255 | 1.448 | 1.682 | 0.963 | extracted |
 | Dead time over 20 mismatch samples, ns | 0.5 to 4.0 | 1.149 to 1.256 | | | | extracted |
@@ -94,6 +94,8 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 (c) From `signoff sim` of those decks on 24 December, on the circuit of commit f6fdd0d; CI holds these own rows at one corner. The sequence rows at the other corners were not run again after the redraw.
 
 (d) From `signoff sim` of the model bench at each corner on commit de4b5d9, 24 December; the CI run of that commit gave the same values.
+
+(e) From `signoff sim` of the isolation bench at each corner, 25 December, on the circuit of commit f6fdd0d. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
 
 The unmet rows and every open item are listed in `signoff/pending`. The click of the mute ramp is the step of each channel's mid-code DC offset, 1.6 to 2.5 mV, of which 1.1 to 1.4 mV is the pump's droop under the gate drivers' self-load; the start itself puts no current step on the filter. With ramp low the enable step is 0.85 to 1.10 V (startup bench, click_on_v).
 

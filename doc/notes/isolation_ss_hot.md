@@ -54,3 +54,10 @@ the step to 48 ticks then read 0.192 ns at tt and 0.436 ns at ss_hot, and the sp
 59 ticks 0.340 ns at ss_hot (`signoff sim`, 24 December, settled table of the third pass), so the own
 row isolation_48 is met where it had missed. The step to 16 ticks gave no figure at tt: ngspice stopped
 at 7.4 us with "Timestep too small" at the PVDDP pin, and it stays listed.
+
+## After the window was found short
+
+The later swing turned out larger at the slow corners than the first, and the settled idle board
+drifts by itself at ss_hot, so the specification's row now runs 40 us past the step against a board
+without the step (doc/notes/isolation_window.md). The own rows isolation_48 and isolation_16 still use
+the 17 us window described above.

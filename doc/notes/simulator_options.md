@@ -16,7 +16,7 @@ Each was checked at tt against the deck it replaced, on the schematic.
 | --- | --- | --- | --- |
 | output | 2 boards, 50 carriers from guessed starts, trtol=15 | 24 carriers from the settled table, the last 20 measured, default trtol | pos_v 1.4553 against 1.4631 V, neg_v 1.3627 against 1.3648 V, eff_pct 92.13 against 92.09%; trtol=15 alone had moved pos_v by 4 mV before, and the settle runs put 6 mV between the two settings |
 | idle | 30 us from a guessed start | 18 carriers from the settled table | 7.28 against 6.46 mW, the old figure low by the hold capacitor's energy (doc/notes/idle_stored_energy.md) |
-| isolation | 3 boards over 12.4 us, paired | 2 boards over 17 us from settled idle, each idle channel against its own settled carriers | 0.123 against 0.131 ns |
+| isolation | 3 boards over 12.4 us, paired | 3 one-board runs over 42 us from settled idle, side by side, each idle channel against the board without the step (doc/notes/isolation_window.md) | 0.119 ns; two boards over 17 us against the carriers before the step had given 0.088 ns |
 | deadtime | 1 idle board, 10 carriers | 1 loaded board (59 and 5 ticks), 4 carriers from the settled table | new figure: 1.01 ns loaded against 1.13 ns idle, as the loaded edges are meant to show |
 | startup | 90 us, disable at 80.5 us | 86 us, disable at 80.5 us | a 56 us run (settling test over 40 to 50 us) gave t90 31.85 against 31.8 us at tt but failed its settling test at ss_hot and ff_cold in CI (1.2% drift): the enable click still rings in the filters |
 | sequence | 3 boards over 40 us, DVDD 20 us late | 3 boards over 15 us, DVDD 5 us late, logic in reset until 10.5 us | new figure (the logic now waits for DVDD) |
@@ -30,11 +30,11 @@ parts and written into the deck.
 
 - A larger tmax (5 ns against 1 ns) on the old deadtime deck gave the same figures and 56 s against 59 s:
   the edges set the step, not tmax.
-- A paired base board in the isolation deck, kept to cancel the idle channel's own settling, is not
-  needed once the boards start settled. A three-board run at tt (method=gear) gave 0.192 and 0.205 ns
-  against the base board, and 0.185 and 0.122 ns against the idle channel's own carriers before the step,
-  while the base board, with no step at all, moved 0.056 and 0.086 ns against its own first carriers. The
-  two references agree within that numerical spread.
+- A larger tmax (5 ns against 1 ns) on a one-board isolation run of 46 us at ss_hot gave the same
+  figure (0.340 against 0.341 ns) and no saving (518 against 501 s, with other runs on the machine).
+- The isolation bench once dropped its board without the step, since the settled boards agreed with
+  it at tt. At ss_hot the settled idle board's right channel drifts 0.18 ns over 40 us on its own, so the
+  board without the step is back (doc/notes/isolation_window.md).
 
 ## Numerical spread of the isolation figure
 
@@ -53,6 +53,10 @@ small" at the pump's PVDDP pin between 10 fs and 7.7 us. Figures read from those
 wrong until benches/measure.py refused a record that ends before its window. The isolation decks keep
 trapezoidal steps with xmu=0.45, which ran every case at every corner we tried, and the figure carries
 about 0.07 ns of spread.
+
+The three-board bench of the specification's row, compared against the board without the step, moved
+far less with its settings: at ss_hot, with the left channel idle, 0.333 to 0.351 ns over a largest step
+of 0.5, 1 and 5 ns, gear integration and reltol 3e-4 (doc/notes/isolation_window.md).
 
 ## What broke earlier
 
