@@ -15,10 +15,10 @@ Full scale is 59 of 64 ticks high (modulation 0.84) and its negative is 5 ticks.
 
 | Pin | Direction | Function |
 | --- | --- | --- |
-| dvdd, gnd | supply | 1.8 V core supply for the logic, the clock generator and the shifters' inputs |
+| dvdd, gnd | supply | 1.8 V core supply for the logic, the clock generator and the shifters' inputs; gnd is double bonded |
 | pvdd | supply | channel power supply, double bonded |
 | vneg | supply | channel negative rail, joined to vnegp at the hold capacitor |
-| pvddp, gndp, vnegp | supply | the pump's own supply, ground (double bonded) and output (double bonded) |
+| pvddp, gndp, vnegp | supply | the pump's own supply, ground and output, each double bonded |
 | cfp, cfn | analog | 1 uF flying capacitor, double bonded |
 | outl, outr | output | switch nodes to the LC filters |
 | pwm_l, pwm_r, off_l, off_r, pump_clk, soft[1:0], en | input | from hd_pwm through kit sc_hd buffers; each channel has its own off |
@@ -40,6 +40,7 @@ hd_pwm (rtl/hd_pwm.sv) has clk, rst_n, en, ramp, pvdd_ok, offset[4:0], left_a[5:
 | Master clock | 98.304 MHz (64 ticks a 1.536 MHz carrier, Fs 48 kHz), at most 10 ps rms edge jitter, which the dynamic range assumes; 90 dB allows 31.7 ps rms |
 | Load | 32 ohm in series with 20 uH, through 22 uH (0.25 ohm DCR, Q 20 at 1.536 MHz) and 1 uF (10 mohm ESR) |
 | Pump capacitors | 1 uF flying, 2.2 uF hold, each 10 mohm ESR and 0.4 nH ESL |
+| Package | 1 nH and 50 mohm a bond wire; gnd, pvdd, pvddp, gndp, vnegp, cfp and cfn double bonded (0.5 nH, 25 mohm), as the benches' board has them |
 
 Nothing is trimmed, so every figure is untrimmed.
 
