@@ -26,7 +26,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | output_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.727 | 4.525 | 4.380 | 5.023 | extracted channel | output |
 | output_pump_gate (own) | pump_gate_v, V | at most 5.0 | 3.685 | 3.387 | 3.345 | 4.043 | pump schematic | output |
 | output_pump_drain (own) | pump_drain_v, V | at most 10.5 | 2.558 | 2.237 | 2.192 | 2.894 | pump schematic | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.119 | 0.347 | 0.366 | 0.047 | extracted channel (e) | isolation, three runs a corner, 1420 to 1760 s in all (e) |
+| isolation | shift_ns, ns | at most 0.5 | 0.119 | 0.347 | 0.366 | 0.047 | extracted channel (e) | isolation, three runs a corner, 530 to 585 s of CPU each (e) |
 | isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 445 to 446 s |
 | isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 221 s to the stop |
 | dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 20 to 25 s |
@@ -75,7 +75,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 
 (d) From `signoff sim` of the model bench at each corner on the circuit and model of commit de4b5d9 (24 December), whose CI run gave the same values. The stretch rows gate nothing and are listed in `signoff/pending`. The step row is met by a model with no timing at all (1.18% at tt), so step_timing_pct is printed beside it (`doc/notes/model.md`).
 
-(e) From `signoff sim` of the isolation bench at each corner on 25 December, on the circuit of this commit. The bench runs three boards of 42 us side by side (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`).
+(e) From the CI run of commit a984008 on a fresh clone (25 December), which gave every other row the value of the table, and the same figures as `signoff sim` of the bench at each corner. The bench runs three boards of 42 us side by side (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`). The CPU is each run's own, read by the bench at its end (`left_cpu_s`, `right_cpu_s`, `still_cpu_s`).
 
 The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread. The third recorded attempt, a fade of the switching over 1024 carriers, gave 1.32 mV at tt (`make ramp-fade`, outside CI) and was not taken into the design (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
 
@@ -87,7 +87,7 @@ The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the a
 
 ## Run time
 
-The CI run of d910fae took 25.9 minutes on 8 cores, with nothing else running on the machine, and 169 core-minutes of analysis over 71 runs, within the 240 of the budget. The longest run took 534 s of one core (isolation at tt), under the 10-minute aim. The CI run of 9019806 had taken 38.4 minutes, because its runs did not pack onto the cores. signoff starts the runs in the order of the rows, so the own rows with the longest runs now come first in `signoff/headdrive.toml` (the mute ramp, the isolation steps, the low-PVDD bench), the channel's configuration runs beside the whole circuit's, and the model bench runs its output deck beside its characterisation decks, so the faults group, whose longest item is the planted fault s4_width's two model benches, took 174 s against 326 s. CPU is ngspice's analysis time, except for the model bench, whose figure is its own sum over its four ngspice decks and its Verilator runs (bench model, cpu_s). CPU of the runs that the table does not give: deadtime 24 runs (4 corners and 20 mismatch samples, 517 s in all), deadtime_start four runs 101 s, idle 21 s, the drawn cell's own four deadtime runs 164 s, the first circuit fault's four deadtime runs 77 s and the second circuit fault's two model benches 515 s. The CI runs of this issue's model work were slower: de4b5d9 took 33.4 minutes and 211 core-minutes, and 89a7f83 32.6 minutes and 221 core-minutes over 69 runs, its longest run 699 s (isolation at ff_cold), both green but over the 30 minutes and, for 89a7f83, the 10-minute aim; this is listed in `signoff/pending` (ci_run_time) with its causes. The model bench now takes 490 to 560 s a corner in CI, and the pump row's own bench pump_rout about 110 s a corner.
+The CI run of a984008 (25 December, fresh clone, empty HOME, nothing else on the machine) passed in 40.7 minutes on 8 cores, over the 30 minutes that CI aims at. The isolation bench runs its three boards at once under signoff's eight jobs, so the machine carried up to 16 ngspice runs, and the analysis time that ngspice prints, which follows the elapsed time, doubled for every run: 413 minutes summed over 81 runs, the isolation runs 1080 to 1162 s each and the output runs 415 to 492 s against 162 to 185 s in the CI run of d910fae. The isolation runs' own CPU was 530 to 585 s each, 112 core-minutes for the four corners against about 33 for the two boards over 17 us that the bench ran before; the model bench's own CPU was 431 to 460 s a corner. This is listed in `signoff/pending` (ci_run_time): the three boards should run one after the other inside the bench, and the specification's row on its 40 us window leaves CI over its 240 core-minutes unless CPU is found elsewhere. The unit and logic tests now run before the sign-off, because beside it they had slowed its runs by up to a third. The CPU column of the table is the analysis time of the CI run of d910fae except where marked. That run took 25.9 minutes and 169 core-minutes over 71 runs with nothing else on the machine; signoff starts the runs in the order of the rows, so the own rows with the longest runs come first in `signoff/headdrive.toml`. CPU of the runs that the table does not give, from that run: deadtime 24 runs (4 corners and 20 mismatch samples, 517 s in all), deadtime_start four runs 101 s, idle 21 s, the drawn cell's own four deadtime runs 164 s and the first circuit fault's four deadtime runs 77 s. The model bench took 490 to 560 s a corner in the CI runs of de4b5d9 and 89a7f83 (33.4 and 32.6 minutes, 211 and 221 core-minutes), and the pump row's own bench pump_rout about 110 s a corner.
 
 The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 
@@ -108,7 +108,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 | Command | What it does |
 | --- | --- |
 | `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 27 minutes with JOBS=5 on a fresh clone with an empty HOME on 24 December, beside three other runs, the disable bench the longest) |
-| `make test` | builds, draws and extracts the channel, prints `signoff/pending`, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` with the unit tests and the RTL bench beside them, whose log follows |
+| `make test` | builds, draws and extracts the channel, prints `signoff/pending`, runs the unit tests and the RTL bench, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` side by side |
 
 `.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner. The other targets:
 

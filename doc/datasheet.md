@@ -96,7 +96,7 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 
 (d) From `signoff sim` of the model bench at each corner on commit de4b5d9, 24 December; the CI run of that commit gave the same values.
 
-(e) From `signoff sim` of the isolation bench at each corner, 25 December, on the circuit of commit f6fdd0d. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
+(e) From the CI run of commit a984008 on 25 December, on the circuit of commit f6fdd0d, which `signoff sim` of the bench at each corner matched. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
 
 The unmet rows and every open item are listed in `signoff/pending`. The click of the mute ramp is the step of each channel's mid-code DC offset, 1.6 to 2.5 mV, of which 1.1 to 1.4 mV is the pump's droop under the gate drivers' self-load; the start itself puts no current step on the filter. With ramp low the enable step is 0.85 to 1.10 V (startup bench, click_on_v).
 

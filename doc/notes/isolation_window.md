@@ -33,7 +33,7 @@ compared with the same edge of the board without the step, which must agree with
 step, so the idle channel's own settling cancels. The still board's own drift is printed beside the
 figure.
 
-On the extracted channel of this commit (`signoff sim` of isolation, 25 December):
+On the extracted channel (`signoff sim` of isolation, 25 December; the CI run of commit a984008 gave the same figures):
 
 | Corner | Left idle, ns | Right idle, ns | Still board drift, left and right, ns |
 | --- | --- | --- | --- |
@@ -74,5 +74,6 @@ against the carriers before the step.
 
 ## CPU
 
-Three boards over 42 us take 1420 to 1760 s of analysis a corner with eight or more runs on the
-machine, about three times the two boards over 17 us that the bench used to run.
+Three boards over 42 us take 1640 to 1720 s of their own CPU a corner (CI run of a984008), about three
+times the two boards over 17 us that the bench used to run. The bench runs them at once, so in CI the
+machine carried up to 16 runs and every ngspice analysis time doubled (signoff/pending, ci_run_time).
