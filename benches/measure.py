@@ -99,15 +99,20 @@ CARRIER = 1 / 1.536e6
 SETTLED_PS = 20.0  # largest carrier-to-carrier movement of a settled idle edge
 
 
-def edge_times(path, level, start, stop):
-    """Both-direction crossings of `level` by the one signal in `path`, inside the window."""
-    time, (value,) = read_wrdata(path, 1)
+def window_edges(path, time, value, level, start, stop):
+    """Both-direction crossings of `level` inside the window, which the record from `path` must cover."""
     if time[0] > start or time[-1] < stop:
         raise MeasureError(f"{path}: the record runs from {time[0]:g} to {time[-1]:g} s, short of {start:g} to {stop:g} s")
     rise = rising_edges(time, value, level)
     fall = rising_edges(time, -value, -level)
     keep = lambda edges: edges[(edges >= start) & (edges <= stop)]
     return keep(rise), keep(fall)
+
+
+def edge_times(path, level, start, stop):
+    """Both-direction crossings of `level` by the one signal in `path`, inside the window."""
+    time, (value,) = read_wrdata(path, 1)
+    return window_edges(path, time, value, level, start, stop)
 
 
 def periodic_shift(reference, edges, period=CARRIER, settled_ps=SETTLED_PS):
@@ -177,16 +182,10 @@ def paired_isolation_figures(paths, level, reference, start, stop):
     """Worst idle-edge movement of both directions. paths maps left, right and still to the switch-node
     records (out_l, out_r) of the board whose left channel steps, whose right steps, and of neither."""
     records = {board: read_wrdata(path, 2) for board, path in paths.items()}
-    for board, (time, _) in records.items():
-        if time[0] > reference or time[-1] < stop:
-            raise MeasureError(f"{paths[board]}: the record runs from {time[0]:g} to {time[-1]:g} s, "
-                               f"short of {reference:g} to {stop:g} s")
 
     def edges(board, column):
         time, values = records[board]
-        rise = rising_edges(time, values[column], level)
-        fall = rising_edges(time, -values[column], -level)
-        return [e[(e >= reference) & (e <= stop)] for e in (rise, fall)]
+        return window_edges(paths[board], time, values[column], level, reference, stop)
 
     figures = {}
     for idle, column, stepped in (("l", 0, "right"), ("r", 1, "left")):
