@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,7 +12,8 @@ import measure  # noqa: E402
 
 # BOARDS
 # The record starts at a carrier boundary 1320 ns into the logic, and the step lands in carrier 3 (1.95 us).
-# Each board is one ngspice run of about 42 us of board, so the three run side by side.
+# Each board is one ngspice run of about 42 us of board, 390 to 590 s of one core. They run one after the
+# other, so that the bench holds the one core that signoff gives each run.
 BOARDS = {"left": "benches/isolation_left.spice", "right": "benches/isolation_right.spice",
           "still": "benches/isolation_still.spice"}
 REFERENCE_S = 0.6e-6
@@ -43,10 +43,8 @@ def main():
         if not path.is_file():
             bench.fail(f"missing {path}")
 
-    with ThreadPoolExecutor(len(BOARDS)) as pool:
-        runs = {board: pool.submit(bench.run_deck, board, deck, work, header, netlist, ["end_l_v", "end_r_v"])
-                for board, deck in BOARDS.items()}
-        results = {board: run.result() for board, run in runs.items()}
+    results = {board: bench.run_deck(board, deck, work, header, netlist, ["end_l_v", "end_r_v"])
+               for board, deck in BOARDS.items()}
     check_loads({board: (figures["end_l_v"], figures["end_r_v"]) for board, (figures, _) in results.items()})
 
     paths = {board: str(work / board / "iso_out.txt") for board in BOARDS}

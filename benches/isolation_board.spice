@@ -1,6 +1,6 @@
 * One board of the isolation bench from the settled idle state, run 40 us past the step at 1.95 us. The
 * including deck names the board Xb and picks its recorded logic: the left channel stepping, the right
-* stepping, or neither. benches/isolation.py runs the three boards side by side and compares each idle
+* stepping, or neither. benches/isolation.py runs the three boards one after the other and compares each idle
 * channel with the same channel of the board without the step.
 .ic v(xb.xhold.m2)={idle_hold} v(xb.xfly.m2)=0 v(xb.cfn_b)={idle_hold}
 + v(xb.loadl)={idle_load_l} v(xb.outl)={idle_out_l} v(xb.loadr)={idle_load_r} v(xb.outr)={idle_out_r}

@@ -26,7 +26,7 @@ row, and the CI figures were 0.230 and 0.340 ns. The idle edges moved most 20 to
 
 ## Fix
 
-The isolation bench (benches/isolation.py) now runs three one-board decks side by side from the
+The isolation bench (benches/isolation.py) now runs three one-board decks, one after the other, from the
 settled idle state: the left channel stepping from 32 to 59 ticks, the right stepping, and neither.
 Each run goes to 42 us, 40 us past the step, with the step held in the code files. Each idle edge is
 compared with the same edge of the board without the step, which must agree within 20 ps before the
@@ -74,6 +74,8 @@ against the carriers before the step.
 
 ## CPU
 
-Three boards over 42 us take 1640 to 1720 s of their own CPU a corner (CI run of a984008), about three
-times the two boards over 17 us that the bench used to run. The bench runs them at once, so in CI the
-machine carried up to 16 runs and every ngspice analysis time doubled (signoff/pending, ci_run_time).
+Three boards over 42 us took 1640 to 1720 s of their own CPU a corner in the CI run of a984008, about
+three times the two boards over 17 us that the bench used to run. That bench ran them at once, so the
+machine carried up to 16 runs and every ngspice analysis time doubled. The bench now runs them one
+after the other, in the one core that signoff gives a run: at ss_hot, with six runs on the machine,
+399, 394 and 468 s (`signoff sim`, 25 December).

@@ -16,7 +16,7 @@ Each was checked at tt against the deck it replaced, on the schematic.
 | --- | --- | --- | --- |
 | output | 2 boards, 50 carriers from guessed starts, trtol=15 | 24 carriers from the settled table, the last 20 measured, default trtol | pos_v 1.4553 against 1.4631 V, neg_v 1.3627 against 1.3648 V, eff_pct 92.13 against 92.09%; trtol=15 alone had moved pos_v by 4 mV before, and the settle runs put 6 mV between the two settings |
 | idle | 30 us from a guessed start | 18 carriers from the settled table | 7.28 against 6.46 mW, the old figure low by the hold capacitor's energy (doc/notes/idle_stored_energy.md) |
-| isolation | 3 boards over 12.4 us, paired | 3 one-board runs over 42 us from settled idle, side by side, each idle channel against the board without the step (doc/notes/isolation_window.md) | 0.119 ns; two boards over 17 us against the carriers before the step had given 0.088 ns |
+| isolation | 3 boards over 12.4 us, paired | 3 one-board runs over 42 us from settled idle, one after the other, each idle channel against the board without the step (doc/notes/isolation_window.md) | 0.119 ns; two boards over 17 us against the carriers before the step had given 0.088 ns |
 | deadtime | 1 idle board, 10 carriers | 1 loaded board (59 and 5 ticks), 4 carriers from the settled table | new figure: 1.01 ns loaded against 1.13 ns idle, as the loaded edges are meant to show |
 | startup | 90 us, disable at 80.5 us | 86 us, disable at 80.5 us | a 56 us run (settling test over 40 to 50 us) gave t90 31.85 against 31.8 us at tt but failed its settling test at ss_hot and ff_cold in CI (1.2% drift): the enable click still rings in the filters |
 | sequence | 3 boards over 40 us, DVDD 20 us late | 3 boards over 15 us, DVDD 5 us late, logic in reset until 10.5 us | new figure (the logic now waits for DVDD) |
@@ -64,6 +64,8 @@ of 0.5, 1 and 5 ns, gear integration and reltol 3e-4 (doc/notes/isolation_window
   40 us of the old startup run at tt). Every deck that reports a CFN margin or a peak current keeps the
   default time-step control, the output deck now among them.
 - With bypass, the dead-time thresholds came out near 0 V and the gate edges moved by nearly 1 ns. The
-  deadtime and isolation decks run without bypass.
+  deadtime and isolation decks run without bypass. On the three-board isolation bench at ss_hot,
+  bypass=1 gave 0.393 against 0.366 ns and 1046 against 1261 s of CPU for the three boards (`signoff sim`,
+  25 December), so it stays off.
 - With pure trapezoidal steps, mismatch sample 11 of the old deadtime deck rang numerically from the
   first step. The deadtime decks keep xmu=0.45.
