@@ -31,6 +31,10 @@ Xhold vnegp 0 board_chold
 .control
 set num_threads=1
 option klu
+* Bypass and these tolerances, with the default time-step control and reltol: margin_v 0.2445, 0.1523,
+* 0.2500 and 0.2640 V at tt, ss_cold, ss_hot and ff_cold against 0.2456, 0.1525, 0.2511 and 0.2643 V with
+* the defaults (CI run of 62b83ca), in 3 s a run against 90 to 240 s (signoff sim of hold, 25 December).
+option bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 save v(dvdd) v(pvddp) i(v.xpvdd.vsrc) v(xpump.ready) v(xpump.xls1.mid) v(xpump.xls2.mid) v(xpump.xls3.mid) v(xpump.xls4.mid)
 + v(xpump.xlsoft0.mid) v(xpump.xlsoft1.mid)
 tran 5n 46u 0 20n

@@ -15,6 +15,7 @@ Xear load 0 board_earpiece
 .control
 set num_threads=1
 noise v(load) vsw dec 40 10 100k
+rusage time
 setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2

@@ -7,7 +7,12 @@ save v(vneg_b) i(vload) v(xpsupply.src)
 * Carriers 12 to 18 of the loaded pump, against the regulator's setting
 let from = 20n + 12*651.04n
 let to = 20n + 18*651.04n
+* Looser tolerances and bypass, with the default time-step control: at ss_hot they gave 1.6523 against
+* 1.6534 ohm and 48 against 92 s of analysis (signoff sim of pump_rout, 25 December).
+option reltol=3e-3
+option bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13
 tran 0.1n 11.75u 0 0.5n
+rusage time
 meas tran vneg_load avg v(vneg_b) from=$&from to=$&to
 let load_current = abs(i(vload))
 meas tran iload_avg avg load_current from=$&from to=$&to

@@ -5,7 +5,6 @@ import re
 import shlex
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -386,22 +385,18 @@ def main():
         check_codes(codes, TONE_HZ, CROSSTALK_DBFS, SHORT_SETTLE + SHORT_CARRIERS, idle)
     check_codes(THD_N_CODES, TONE_HZ, THD_N_DBFS, SHORT_SETTLE + SHORT_CARRIERS)
 
-    # TRANSISTOR OUTPUT, BESIDE THE CHARACTERISATION
-    # The output deck takes about two thirds of the bench's ngspice time, so it runs in a second process
-    # while the short characterisation decks run one after the other: two single-threaded ngspice runs at
-    # most, each counting its own CPU. A circuit that no longer fits the settled table (a planted fault,
-    # say) leaves the transistor output unmeasured: the bench then prints the characterisation and dr_db
-    # but no agreement, so that row fails.
+    # TRANSISTOR OUTPUT AND CHARACTERISATION
+    # Every ngspice run of the bench runs after the last, in the one core that signoff gives a run. A
+    # circuit that no longer fits the settled table (a planted fault, say) leaves the transistor output
+    # unmeasured: the bench then prints the characterisation and dr_db but no agreement, so that row fails.
     def transistor_output():
         try:
             return (*run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT), None)
         except UnsettledError as error:
             return None, error.cpu, str(error)
 
-    with ThreadPoolExecutor(1) as background:
-        output_run = background.submit(transistor_output)
-        characterisation = characterise(work, header, netlist)
-        transistor, output_cpu, unsettled = output_run.result()
+    transistor, output_cpu, unsettled = transistor_output()
+    characterisation = characterise(work, header, netlist)
     channel, pump, noise_v, channel_cpu, pump_cpu, noise_cpu = characterisation
 
     # MODEL
@@ -428,15 +423,13 @@ def main():
     states, states_cpu = step_states(work, "model_steps", settings)
     untimed = {**settings, **{key: 0.0 for key in TIMING}}
     untimed_states, untimed_cpu = step_states(work, "model_steps_untimed", untimed)
-    with ThreadPoolExecutor(1) as background:
-        steps_run = background.submit(run_deck, "steps", "benches/model_steps.spice", work, header, netlist,
-                                      steps.FIGURES, steps.deck_parameters(states, vdd))
+    transistor_steps, steps_cpu = run_deck("steps", "benches/model_steps.spice", work, header, netlist,
+                                           steps.FIGURES, steps.deck_parameters(states, vdd))
 
-        # STEREO FIGURES
-        crosstalk_db, crosstalk_cpu = crosstalk_runs(work, settings, full_scale_v)
-        thd_n_db, thd_n_cpu = thd_n_run(work, settings, full_scale_v, noise_v)
-        psrr_db, psrr_cpu = psrr_runs(work, settings)
-        transistor_steps, steps_cpu = steps_run.result()
+    # STEREO FIGURES
+    crosstalk_db, crosstalk_cpu = crosstalk_runs(work, settings, full_scale_v)
+    thd_n_db, thd_n_cpu = thd_n_run(work, settings, full_scale_v, noise_v)
+    psrr_db, psrr_cpu = psrr_runs(work, settings)
     step_figures = steps.step_figures(transistor_steps, states)
     step_figures.update(steps.timing_share(transistor_steps, states, untimed_states))
 

@@ -10,9 +10,9 @@ quarter (the settle bench at tt: 512 s against 406 s on the schematic).
 
 ## Levers taken
 
-Each was checked at tt against the deck it replaced, on the schematic.
+Each was checked at tt against the deck it replaced, on the schematic, unless its row names other corners.
 
-| Bench | Before | Now | Check at tt |
+| Bench | Before | Now | Check |
 | --- | --- | --- | --- |
 | output | 2 boards, 50 carriers from guessed starts, trtol=15 | 24 carriers from the settled table, the last 20 measured, default trtol | pos_v 1.4553 against 1.4631 V, neg_v 1.3627 against 1.3648 V, eff_pct 92.13 against 92.09%; trtol=15 alone had moved pos_v by 4 mV before, and the settle runs put 6 mV between the two settings |
 | idle | 30 us from a guessed start | 18 carriers from the settled table | 7.28 against 6.46 mW, the old figure low by the hold capacitor's energy (doc/notes/idle_stored_energy.md) |
@@ -21,6 +21,8 @@ Each was checked at tt against the deck it replaced, on the schematic.
 | startup | 90 us, disable at 80.5 us | 86 us, disable at 80.5 us | a 56 us run (settling test over 40 to 50 us) gave t90 31.85 against 31.8 us at tt but failed its settling test at ss_hot and ff_cold in CI (1.2% drift): the enable click still rings in the filters |
 | sequence | 3 boards over 40 us, DVDD 20 us late | 3 boards over 15 us, DVDD 5 us late, logic in reset until 10.5 us | new figure (the logic now waits for DVDD) |
 | tone | 6 kHz over 196.67 us from rest | 12 kHz over 130 carriers from the tone's steady state, one tone period measured | 28.88 against 24.50 mW; the filter and earpiece give 1.21 times the power at 12 kHz that they give at 6 kHz, which would make 29.6 mW |
+| hold | default tolerances | bypass=1 abstol=1e-9 vntol=1e-4 chgtol=1e-13, default reltol and time-step control, checked at all four corners | margin_v 0.2445, 0.1523, 0.2500, 0.2640 V at tt, ss_cold, ss_hot, ff_cold against 0.2456, 0.1525, 0.2511, 0.2643 V; 3 s a run against 90 to 240 s. reltol=3e-3 alone saved nothing at ff_cold (184 s) |
+| pump_rout and the model bench's pump deck | default tolerances, gear | reltol=3e-3 with the options of the hold deck, checked at ss_hot | rout_ohm 1.6523 against 1.6534 ohm, 48 against 92 s |
 
 The settled table and its passes are in doc/notes/settled_start.md. The tone's filter start is the
 network's own sinusoidal steady state at the tone's phase at time 0, worked out by hand from the board
