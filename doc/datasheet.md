@@ -72,14 +72,14 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 | PVDD held at 1.10 V then 1.30 V: inrush, mA, CFN margin, V, dead time, ns (own rows) | 500, -0.3, 0.5 | 243, -0.174, 1.79 (c) | 320, -0.192, 2.80 | | | extracted |
 | Dynamic range, A-weighted, -60 dBFS, 1 kHz, 10 ps rms clock jitter, dB | at least 90 (stretch 95) | 99.9 | 99.9 | 99.9 | 99.9 | model, with an estimated network noise (d) |
 | Crosstalk, 0 dBFS 1 kHz into the idle channel (own stretch row), dB | at most -70 | **-38.9** | **-38.8** | **-37.7** | **-39.9** | model (d) |
-| THD+N, A-weighted, both channels at -1.5 dBFS 1 kHz (own stretch row), dB | at most -60 | **-35.5** | **-35.5** | **-34.1** | **-36.5** | model (d) |
-| PSRR, 100 mVpp on PVDD, worse of 217 Hz and 1 kHz, idle output, dB | none | -40.8 | -40.7 | -39.4 | -41.8 | model (d) |
-| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.34 | 0.31 | 0.68 | 0.23 | model and extracted (d) |
-| Model against transistors, DC steps across pair sums 23 to 25 and 39 to 41 (own row), % | at most 10 | 0.48 | 0.60 | 0.74 | 0.31 | model and extracted (d) |
-| Pump output resistance at 66 mA (own row), ohm | at most 1.8 at ss | 1.391 | 1.425 | 1.653 | 1.228 | pump schematic |
+| THD+N, A-weighted, both channels at -1.5 dBFS 1 kHz (own stretch row), dB | at most -60 | **-35.6** | **-35.5** | **-34.2** | **-36.5** | model (d) |
+| PSRR, 100 mVpp on PVDD, worse of 217 Hz and 1 kHz, idle output, dB | none | -40.8 | -40.7 | -39.4 | -41.9 | model (d) |
+| Model against transistors at 59 and 5 ticks, % | at most 2 | 0.35 | 0.31 | 0.69 | 0.23 | model and extracted (d) |
+| Model against transistors, DC steps across pair sums 23 to 25 and 39 to 41 (own row), % | at most 10 | 0.48 | 0.60 | 0.74 | 0.32 | model and extracted (d) |
+| Pump output resistance at 66 mA (own row), ohm | at most 1.8 at ss | 1.389 | 1.421 | 1.652 | 1.228 | pump schematic (f) |
 | Output PMOS, NMOS on-resistance (own rows), ohm | at most 1.0 at ss_hot | 0.702, 0.682 | 0.691, 0.641 | 0.921, 0.904 | 0.548, 0.544 | extracted |
 | CFN below VNEGP at 5 ticks (own row), V | at least -0.3 | -0.133 | -0.163 | -0.116 | -0.156 | extracted |
-| Pump hold margin over its shifters (own row), V | at least 0.1 | 0.246 | 0.153 | 0.251 | 0.264 | pump schematic |
+| Pump hold margin over its shifters (own row), V | at least 0.1 | 0.245 | 0.152 | 0.250 | 0.264 | pump schematic (f) |
 | PVDD late, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 407, -0.166 | 354, -0.193 (c) | 308, -0.159 (c) | 478, -0.198 (c) | extracted |
 | PVDD dropout, inrush, mA, and CFN margin, V (own rows) | 500, -0.3 | 242, -0.167 | 59, -0.222 (c) | 178, -0.187 (c) | 383, -0.201 (c) | extracted |
 | DVDD late, hold current, uA (own row) | at most 1000 | 0.27 | | | | extracted |
@@ -94,9 +94,11 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 
 (c) From `signoff sim` of those decks on 24 December, on the circuit of commit f6fdd0d; CI holds these own rows at one corner. The sequence rows at the other corners were not run again after the redraw.
 
-(d) From `signoff sim` of the model bench at each corner on commit de4b5d9, 24 December; the CI run of that commit gave the same values.
+(d) From the CI run of commit 65dadeb on 25 December, on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown.
 
-(e) From the CI run of commit a984008 on 25 December, on the circuit of commit f6fdd0d, which `signoff sim` of the bench at each corner matched. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
+(e) From the CI runs of commits a984008 and 65dadeb on 25 December, on the circuit of commit f6fdd0d, which gave the same figures, as did `signoff sim` of the bench at each corner. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
+
+(f) From the CI run of commit 65dadeb on 25 December. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (doc/notes/simulator_options.md).
 
 The unmet rows and every open item are listed in `signoff/pending`. The click of the mute ramp is the step of each channel's mid-code DC offset, 1.6 to 2.5 mV, of which 1.1 to 1.4 mV is the pump's droop under the gate drivers' self-load; the start itself puts no current step on the filter. With ramp low the enable step is 0.85 to 1.10 V (startup bench, click_on_v).
 
