@@ -41,7 +41,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | function_typical, function | power_mw, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted channel | tone, 182 to 221 s |
 | ramp_ready (own) | ready_us, us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted channel | ramp, 588 s |
 | ramp_click_on (own) | click_mv, mV | at most 1 | **1.886, unmet** | **1.809, unmet** (b) | **2.236, unmet** (b) | **2.535, unmet** (b) | extracted channel | ramp |
-| disable click (own limit, outside CI) | click_mv, mV | at most 1 | **1.683, unmet** (b) | **2.030, unmet** (b) | **2.330, unmet** (b) | no figure (b) | extracted channel | ramp_off, 340 to 980 s (b) |
+| disable click (own limit, outside CI) | click_mv, mV | at most 1 | **1.530, unmet** (g) | **2.061, unmet** (g) | **2.130, unmet** (g) | **2.116, unmet** (g) | extracted channel | ramp_off, 852 to 1015 s (g) |
 | low_pvdd_inrush (own) | peak_ma, mA | at most 500 | 242.9 (c) | 319.8 | | | extracted channel | low_pvdd, 344 s |
 | low_pvdd_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.174 (c) | -0.192 | | | extracted channel | low_pvdd |
 | low_pvdd_dead_time (own) | dead_ns, ns | at least 0.5 | 1.79 (c) | 2.80 | | | extracted channel | low_pvdd |
@@ -69,7 +69,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 
 (a) The isolation_16 run at tt stops at 7.4 us with ngspice's "Timestep too small" at the inner node of the PVDDP pin model, and gives no figure. The row was unmet before (0.735 ns at tt, CI of af3bcda) and stays listed in `signoff/pending`.
 
-(b) From the decks of `make ramp-corners` (`sh benches/run_benches.sh` on the same configuration, `signoff sim` at each corner) on 24 December, with enable runs of 210 us where the deck now stops at 170 us (the tt click is the same in both). The disable bench runs two boards over 160 us and stays outside CI; at ff_cold its A-weighted peak came 8.5 us before the end of the record, inside the 10 us that `benches/measure.py` asks for, so that run gave no figure.
+(b) From the decks of `make ramp-corners` (`sh benches/run_benches.sh` on the same configuration, `signoff sim` at each corner) on 24 December, with enable runs of 210 us where the deck now stops at 170 us (the tt click is the same in both).
 
 (c) From `make pvdd-corners` decks and the low_pvdd runs (`signoff sim` at that corner) on 24 December, on the circuit of this commit, not from CI, which holds these own rows at one corner.
 
@@ -78,6 +78,8 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 (e) From the CI runs of commits a984008 and 65dadeb on a fresh clone (25 December), which gave the same figures, and so did `signoff sim` of the bench at each corner. The bench runs three boards of 42 us one after the other (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`). The bench also prints each run's own CPU (`left_cpu_s`, `right_cpu_s`, `still_cpu_s`): 400 to 459 s in the run of 65dadeb, 1258 to 1326 s a corner.
 
 (f) From the CI run of commit 65dadeb (25 December). The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (`doc/notes/simulator_options.md`).
+
+(g) The disable bench runs two boards over 160 us and stays outside CI. At tt from `make typical` on a fresh clone of 957a578, at the other corners from `signoff sim` of the same deck on that clone's build, 25 December, on the circuit of commit f6fdd0d. The runs of 24 December (`make ramp-corners`) had given 1.68, 2.03 and 2.33 mV at tt, ss_cold and ss_hot, and no figure at ff_cold, whose A-weighted peak then came inside the last 10 us of the record; the cause of the difference was not looked into.
 
 The mute ramp starts each channel cleanly, but the click rows miss: the earpiece settles at each channel's mid-code DC offset, 1.6 to 2.5 mV, and the A-weighted click is that step. About 1.1 to 1.4 mV of the offset is (PVDD + VNEG)/2, the pump's droop under the gate drivers' self-load, and no untrimmed correction holds the rest of the spread. The third recorded attempt, a fade of the switching over 1024 carriers, gave 1.32 mV at tt (`make ramp-fade`, outside CI) and was not taken into the design (`doc/notes/mute_ramp.md`). With ramp low, as the specification's start-up row runs, the startup bench of the same CI run records click_on_v of 0.99, 0.89, 0.85 and 1.10 V and click_v on disable of 3.0, 4.3, 2.1 and 3.1 mV at tt, ss_cold, ss_hot and ff_cold, peak PVDD source current 406, 353, 308 and 476 mA, and cfn_margin_v -0.168, -0.194, -0.161 and -0.225 V. With ramp high the pump starts into channels that are off and draws 477 mA at tt in CI and 649 mA at ff_cold (b), which is listed.
 
@@ -109,7 +111,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 
 | Command | What it does |
 | --- | --- |
-| `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 25.5 minutes with JOBS=5 on a fresh clone of c114228 with an empty HOME on 25 December, with nothing else on the machine) |
+| `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 25.9 minutes with JOBS=5 on a fresh clone of 957a578 with an empty HOME on 25 December, with nothing else on the machine) |
 | `make test` | builds, draws and extracts the channel, prints `signoff/pending`, runs the unit tests and the RTL bench, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` side by side |
 
 `.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner. The other targets:

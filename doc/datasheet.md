@@ -68,7 +68,7 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 | Tone power into each earpiece, -1.5 dBFS, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted |
 | Mute ramp, enable to the first carrier (own row), us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted |
 | Mute ramp, A-weighted click on enable (own row), mV | at most 1 | **1.89, unmet** | **1.81, unmet** (b) | **2.24, unmet** (b) | **2.54, unmet** (b) | extracted |
-| Mute ramp, A-weighted click on disable, mV | at most 1 (own) | **1.68, unmet** (b) | **2.03, unmet** (b) | **2.33, unmet** (b) | no figure (b) | extracted |
+| Mute ramp, A-weighted click on disable, mV | at most 1 (own) | **1.53, unmet** (g) | **2.06, unmet** (g) | **2.13, unmet** (g) | **2.12, unmet** (g) | extracted |
 | PVDD held at 1.10 V then 1.30 V: inrush, mA, CFN margin, V, dead time, ns (own rows) | 500, -0.3, 0.5 | 243, -0.174, 1.79 (c) | 320, -0.192, 2.80 | | | extracted |
 | Dynamic range, A-weighted, -60 dBFS, 1 kHz, 10 ps rms clock jitter, dB | at least 90 (stretch 95) | 99.9 | 99.9 | 99.9 | 99.9 | model, with an estimated network noise (d) |
 | Crosstalk, 0 dBFS 1 kHz into the idle channel (own stretch row), dB | at most -70 | **-38.9** | **-38.8** | **-37.7** | **-39.9** | model (d) |
@@ -90,7 +90,7 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 
 (a) ngspice stops the run at 7.4 us with "Timestep too small" at the PVDDP pin model. The row was 0.735 ns at tt, unmet, in the CI run of commit af3bcda.
 
-(b) From the decks of `make ramp-corners` on 24 December (doc/notes/mute_ramp.md). At ff_cold the disable run's A-weighted peak came inside the last 10 us of the record, so it gave no figure.
+(b) From the decks of `make ramp-corners` on 24 December (doc/notes/mute_ramp.md).
 
 (c) From `signoff sim` of those decks on 24 December, on the circuit of commit f6fdd0d; CI holds these own rows at one corner. The sequence rows at the other corners were not run again after the redraw.
 
@@ -99,6 +99,8 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 (e) From the CI runs of commits a984008 and 65dadeb on 25 December, on the circuit of commit f6fdd0d, which gave the same figures, as did `signoff sim` of the bench at each corner. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
 
 (f) From the CI run of commit 65dadeb on 25 December. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (doc/notes/simulator_options.md).
+
+(g) From the disable deck on 25 December: at tt from `make typical` on a fresh clone of commit 957a578, at the other corners from `signoff sim` on that clone's build, on the circuit of commit f6fdd0d.
 
 The unmet rows and every open item are listed in `signoff/pending`. The click of the mute ramp is the step of each channel's mid-code DC offset, 1.6 to 2.5 mV, of which 1.1 to 1.4 mV is the pump's droop under the gate drivers' self-load; the start itself puts no current step on the filter. With ramp low the enable step is 0.85 to 1.10 V (startup bench, click_on_v).
 

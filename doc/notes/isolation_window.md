@@ -57,7 +57,7 @@ was left out.
 
 | Attempt | Isolation, ns | Cost | Taken |
 | --- | --- | --- | --- |
-| 5 pF MIM from out to gnd in each channel (added to the merged extraction) | 0.121 at ss_hot, 0.083 at ss_cold; isolation_16 0.228 at tt, met | enable click 2.23, 3.55, 2.64, 2.67 mV at tt, ss_cold, ss_hot, ff_cold against 1.89, 1.81, 2.24, 2.54; disable click 2.12 and 2.53 mV at tt and ss_hot against 1.68 and 2.33 | no |
+| 5 pF MIM from out to gnd in each channel (added to the merged extraction) | 0.121 at ss_hot, 0.083 at ss_cold; isolation_16 0.228 at tt, met | enable click 2.23, 3.55, 2.64, 2.67 mV at tt, ss_cold, ss_hot, ff_cold against 1.89, 1.81, 2.24, 2.54; disable click 2.12 and 2.53 mV at tt and ss_hot against 1.68 and 2.33 from the runs of 24 December (1.53 and 2.13 in those of 25 December) | no |
 | Faster incoming device and shorter dead time: pdrv4n and ndrv4p twice as wide, pdrv3p 1.5 times, ndrv3n twice, the weak sense devices 2.5 times | 0.130 at ss_hot, 0.088 at ss_cold | dead time 0.67 to 0.73 ns at ff_cold; enable click 1.67 mV at tt and 0.99 at ff_cold, but 4.50 at ss_hot, and no figure at ss_cold (the click still grew at the end of the record) | no |
 | Pump switches and their drivers 1.5 times as wide | 0.342 at ss_hot | output resistance 1.22 and 1.37 ohm at ss_cold and ss_hot against 1.42 and 1.65; idle power 9.58 mW at tt against 7.34; enable click 1.71 mV at ss_hot | no |
 
