@@ -389,13 +389,11 @@ def main():
     # Every ngspice run of the bench runs after the last, in the one core that signoff gives a run. A
     # circuit that no longer fits the settled table (a planted fault, say) leaves the transistor output
     # unmeasured: the bench then prints the characterisation and dr_db but no agreement, so that row fails.
-    def transistor_output():
-        try:
-            return (*run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT), None)
-        except UnsettledError as error:
-            return None, error.cpu, str(error)
-
-    transistor, output_cpu, unsettled = transistor_output()
+    try:
+        transistor, output_cpu = run_deck("output", "benches/output.spice", work, header, netlist, OUTPUT)
+        unsettled = None
+    except UnsettledError as error:
+        transistor, output_cpu, unsettled = None, error.cpu, str(error)
     characterisation = characterise(work, header, netlist)
     channel, pump, noise_v, channel_cpu, pump_cpu, noise_cpu = characterisation
 
