@@ -306,8 +306,8 @@ Review of the built design
      - The enable bench runs at tt in CI (170 us of one board, mostly with the channels off), the
        disable bench with its reference board at every corner by make ramp-corners, and the isolation
        steps to 48 and 16 ticks at tt only in CI.
-     - CPU of each run in the README, summed: the CI run of 65dadeb took 35.5 minutes and 226.7
-       core-minutes, its longest run 588 s.
+     - CPU of each run in the README, summed: the CI run of a5b81d2 took 29.5 minutes and 188.6
+       core-minutes, its longest run 452 s.
    * - R34
      - Idle edges moved most 20 to 40 us after the step, past the 15 us window (0.52 ns at ss_hot,
        outside the project).

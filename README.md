@@ -14,11 +14,11 @@ With ramp high (its normal use) the pump starts at enable and the channels wait 
 
 ## Results
 
-The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. With the patch refreshed, the CI run of commit 9019806 on a fresh clone passed (exit 0, both configurations SIGNOFF OPEN with every failure on the pending list, all five planted faults caught) and gave the same value for every row, and so did the CI runs of commits d910fae and 65dadeb, except where marked; the CPU column is from the run of 65dadeb. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with eight runs at once, each on its own core.
+The figures come from `signoff run` of both configurations in `.ci/run` on a fresh clone of commit f6fdd0d with an empty HOME, on 24 December, unless marked. That run failed one check: the patch of the planted fault sense_from_request no longer applied to the redrawn driver. With the patch refreshed, the CI run of commit 9019806 on a fresh clone passed (exit 0, both configurations SIGNOFF OPEN with every failure on the pending list, all five planted faults caught) and gave the same value for every row, and so did the CI runs of commits d910fae, 65dadeb and a5b81d2, except where marked; the CPU column is from the run of a5b81d2. The corners are those of the specification: tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). The channel in every bench is the drawn hd_chan, extracted by Magic with its parallel fingers merged; the pump, its clock, the PVDD detector and the board logic drivers are schematics. signoff prints such a figure as "on the schematic", because not every block of the deck is drawn. CPU is the analysis time that ngspice printed for one run (`rusage time`) with eight runs at once, each on its own core.
 
 | Row | Figure, unit | Limit | tt | ss_cold | ss_hot | ff_cold | Source | Bench, CPU a run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_positive | pos_v, V | at least 1.10 | 1.462 | 1.340 | 1.330 | 1.591 | extracted channel | output, 173 to 190 s |
+| output_positive | pos_v, V | at least 1.10 | 1.462 | 1.340 | 1.330 | 1.591 | extracted channel | output, 159 to 186 s |
 | output_negative | neg_v, V | at least 1.10 | 1.363 | 1.249 | 1.220 | 1.497 | extracted channel | output |
 | efficiency | eff_pct, % | at least 75 | 92.1 | | | | extracted channel | output |
 | output_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.133 | -0.163 | -0.116 | -0.156 | extracted channel | output |
@@ -26,43 +26,43 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 | output_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.727 | 4.525 | 4.380 | 5.023 | extracted channel | output |
 | output_pump_gate (own) | pump_gate_v, V | at most 5.0 | 3.685 | 3.387 | 3.345 | 4.043 | pump schematic | output |
 | output_pump_drain (own) | pump_drain_v, V | at most 10.5 | 2.558 | 2.237 | 2.192 | 2.894 | pump schematic | output |
-| isolation | shift_ns, ns | at most 0.5 | 0.119 | 0.347 | 0.366 | 0.047 | extracted channel (e) | isolation, three runs a corner, one after the other, 402 to 480 s each (e) |
-| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 480 to 510 s |
-| isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 218 s to the stop |
-| dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 22 to 36 s |
+| isolation | shift_ns, ns | at most 0.5 | 0.119 | 0.347 | 0.366 | 0.047 | extracted channel (e) | isolation, three runs a corner, one after the other, 349 to 409 s each (e) |
+| isolation_48 (own) | shift_ns, ns | at most 0.5 | 0.192 | | 0.436 | | extracted channel | isolation_48, 361 to 390 s |
+| isolation_16 (own) | shift_ns, ns | at most 0.5 | **no figure (a)** | | | | extracted channel | isolation_16, 165 s to the stop |
+| dead_time_min | min_ns, ns | at least 0.5 | 1.151 | 1.327 | 1.394 | 0.936 | extracted channel | deadtime, 20 to 24 s |
 | dead_time_max | max_ns, ns | at most 4.0 | 1.255 | 1.448 | 1.682 | 0.963 | extracted channel | deadtime |
 | dead_time_*_mismatch | min_ns, max_ns over 20 samples | as above | 1.149 to 1.169, 1.237 to 1.256 | | | | extracted channel | deadtime at tt |
 | deadtime_stage_gate (own) | stage_gate_v, V | at most 5.0 | 4.827 | 4.718 | 4.601 | 4.929 | extracted channel | deadtime |
 | deadtime_stage_drain (own) | stage_drain_v, V | at most 10.5 | 4.962 | 4.807 | 4.729 | 4.940 | extracted channel | deadtime |
 | channel_dead_time_min (signoff/hd_chan.toml) | min_ns, ns | at least 0.5 | 1.163 | 1.324 | 1.380 | 0.932 | extracted channel | deadtime |
 | dead_time_start (own) | min_ns, ns | at least 0.5 | 3.905 | 6.144 | 6.016 | 2.483 | extracted channel | deadtime_start |
-| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 28.6 | extracted channel | startup, 304 to 332 s |
+| startup | t90_us, us | at most 150 | 31.8 | 32.7 | 34.1 | 28.6 | extracted channel | startup, 246 to 284 s |
 | idle_power | power_mw, mW | at most 10 | 7.34 | | | | extracted channel | idle |
-| function_typical, function | power_mw, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted channel | tone, 182 to 221 s |
-| ramp_ready (own) | ready_us, us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted channel | ramp, 588 s |
+| function_typical, function | power_mw, mW | at least 10 | 28.88 | 24.28 | 23.57 | 34.60 | extracted channel | tone, 151 to 177 s |
+| ramp_ready (own) | ready_us, us | at most 150 | 52.25 | 52.25 (b) | 52.25 (b) | 52.25 (b) | extracted channel | ramp, 452 s |
 | ramp_click_on (own) | click_mv, mV | at most 1 | **1.886, unmet** | **1.809, unmet** (b) | **2.236, unmet** (b) | **2.535, unmet** (b) | extracted channel | ramp |
 | disable click (own limit, outside CI) | click_mv, mV | at most 1 | **1.530, unmet** (g) | **2.061, unmet** (g) | **2.130, unmet** (g) | **2.116, unmet** (g) | extracted channel | ramp_off, 852 to 1015 s (g) |
-| low_pvdd_inrush (own) | peak_ma, mA | at most 500 | 242.9 (c) | 319.8 | | | extracted channel | low_pvdd, 344 s |
+| low_pvdd_inrush (own) | peak_ma, mA | at most 500 | 242.9 (c) | 319.8 | | | extracted channel | low_pvdd, 276 s |
 | low_pvdd_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.174 (c) | -0.192 | | | extracted channel | low_pvdd |
 | low_pvdd_dead_time (own) | dead_ns, ns | at least 0.5 | 1.79 (c) | 2.80 | | | extracted channel | low_pvdd |
-| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 406.7 | 353.9 (c) | 308.1 (c) | 478.3 (c) | extracted channel | pvdd_late, 144 s |
+| pvdd_late_inrush (own) | peak_ma, mA | at most 500 | 406.7 | 353.9 (c) | 308.1 (c) | 478.3 (c) | extracted channel | pvdd_late, 120 s |
 | pvdd_late_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.166 | -0.193 (c) | -0.159 (c) | -0.198 (c) | extracted channel | pvdd_late |
-| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 241.8 | 59.2 (c) | 177.7 (c) | 383.2 (c) | extracted channel | pvdd_drop, 262 s |
+| pvdd_drop_inrush (own) | peak_ma, mA | at most 500 | 241.8 | 59.2 (c) | 177.7 (c) | 383.2 (c) | extracted channel | pvdd_drop, 202 s |
 | pvdd_drop_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.167 | -0.222 (c) | -0.187 (c) | -0.201 (c) | extracted channel | pvdd_drop |
-| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 0.27 | | | | extracted channel | sequence, 117 s |
+| sequence_hold (own) | hold_peak_ua, uA | at most 1000 | 0.27 | | | | extracted channel | sequence, 82 s |
 | sequence_inrush (own) | peak_ma, mA | at most 500 | 201 | | | | extracted channel | sequence |
 | sequence_cfn_margin (own) | cfn_margin_v, V | at least -0.3 | -0.169 | | | | extracted channel | sequence |
-| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.245 | 0.152 | 0.250 | 0.264 | pump schematic (f) | hold, 3 to 4 s (f) |
+| sequence_hold_margin (own) | margin_v, V | at least 0.1 | 0.245 | 0.152 | 0.250 | 0.264 | pump schematic (f) | hold, 3 s (f) |
 | logic_bench, logic_reset | failures, unknown_outputs | 0 | 0, 0 (27461 checks) | | | | logic (RTL) | logic (Icarus) |
 | drc, lvs, pex of hd_chan | | zero errors, match | pass, pass (86 devices, 7 ports), 9119 fF | | | | layout | signoff/hd_chan.toml |
-| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 99.9 | 99.9 | 99.9 | 99.9 | model with 10 ps rms edge jitter, network noise an estimate (d) | model, 394 to 495 s of its own CPU a corner, its decks one after the other |
+| dynamic_range | dr_db, dB | at least 90 (stretch 95) | 99.9 | 99.9 | 99.9 | 99.9 | model with 10 ps rms edge jitter, network noise an estimate (d) | model, 360 to 422 s of its own CPU a corner, its decks one after the other |
 | model_agreement | agree_pct, % | at most 2 | 0.35 | 0.31 | 0.69 | 0.23 | model against extracted channel (d) | model |
 | model_step_agreement (own) | step_agree_pct, % | at most 10 | 0.48 | 0.60 | 0.74 | 0.32 | model against extracted channel (d) | model |
 | step_timing_pct (printed) | the share of the steps that timing makes, model against transistors, % | none | 40.6 | 39.0 | 39.3 | 41.2 | model against extracted channel (d) | model |
 | model_crosstalk (own, stretch) | crosstalk_db, dB | at most -70 | **-38.9** | **-38.8** | **-37.7** | **-39.9** | model (d) | model |
 | model_thd_n (own, stretch) | thd_n_db, dB | at most -60 | **-35.6** | **-35.5** | **-34.2** | **-36.5** | model (d) | model |
 | psrr_db (printed) | psrr_db, dB | none | -40.8 | -40.7 | -39.4 | -41.9 | model (d) | model |
-| model_pump_rout (own) | rout_ohm, ohm | at most 1.8 at ss | | 1.421 | 1.652 | | pump schematic (f) | pump_rout, 58 to 61 s (f) |
+| model_pump_rout (own) | rout_ohm, ohm | at most 1.8 at ss | | 1.421 | 1.652 | | pump schematic (f) | pump_rout, 46 to 49 s (f) |
 | model_ron_p, model_ron_n (own) | ron_p_ohm, ron_n_ohm, ohm | at most 1.0 at ss_hot | | | 0.921, 0.904 | | extracted channel | model |
 | setup_slack, hold_slack | ns | at least 0 | 3.887, 0.219 | | | | ORFS, slow and fast corners, 5% derate | flow |
 | route_violations | violations | 0 | 0 | | | | ORFS, routed | flow |
@@ -73,11 +73,11 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 
 (c) From `make pvdd-corners` decks and the low_pvdd runs (`signoff sim` at that corner) on 24 December, on the circuit of this commit, not from CI, which holds these own rows at one corner.
 
-(d) From the CI run of commit 65dadeb (25 December), on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown. The stretch rows gate nothing and are listed in `signoff/pending`. The step row is met by a model with no timing at all (1.18% at tt), so step_timing_pct is printed beside it (`doc/notes/model.md`).
+(d) From the CI runs of commits 65dadeb and a5b81d2 (25 December), which gave the same figures, on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown. The stretch rows gate nothing and are listed in `signoff/pending`. The step row is met by a model with no timing at all (1.18% at tt), so step_timing_pct is printed beside it (`doc/notes/model.md`).
 
-(e) From the CI runs of commits a984008 and 65dadeb on a fresh clone (25 December), which gave the same figures, and so did `signoff sim` of the bench at each corner. The bench runs three boards of 42 us one after the other (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`). The bench also prints each run's own CPU (`left_cpu_s`, `right_cpu_s`, `still_cpu_s`): 400 to 459 s in the run of 65dadeb, 1258 to 1326 s a corner.
+(e) From the CI runs of commits a984008, 65dadeb and a5b81d2 on a fresh clone (25 December), which gave the same figures, and so did `signoff sim` of the bench at each corner. The bench runs three boards of 42 us one after the other (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`). The bench also prints each run's own CPU (`left_cpu_s`, `right_cpu_s`, `still_cpu_s`): 343 to 397 s in the run of a5b81d2, 1054 to 1150 s a corner.
 
-(f) From the CI run of commit 65dadeb (25 December). The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (`doc/notes/simulator_options.md`).
+(f) From the CI runs of commits 65dadeb and a5b81d2 (25 December), which gave the same figures. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (`doc/notes/simulator_options.md`).
 
 (g) The disable bench runs two boards over 160 us and stays outside CI. At tt from `make typical` on a fresh clone of 957a578, at the other corners from `signoff sim` of the same deck on that clone's build, 25 December, on the circuit of commit f6fdd0d. The runs of 24 December (`make ramp-corners`) had given 1.68, 2.03 and 2.33 mV at tt, ss_cold and ss_hot, and no figure at ff_cold, whose A-weighted peak then came inside the last 10 us of the record; the cause of the difference was not looked into.
 
@@ -91,7 +91,7 @@ The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the a
 
 ## Run time
 
-The CI run of 65dadeb (25 December, fresh clone, empty HOME, nothing else on the machine) passed in 35.5 minutes on 8 cores, over the 30 minutes that CI aims at, with 226.7 core-minutes of ngspice analysis summed over its 97 runs, within the 240 that CI holds; its longest run, the mute ramp's, took 588 s against the 10 minutes of one core that a run aims at. Every deck that CI runs prints its analysis time, and every run holds one core: the isolation bench runs its three boards one after the other, 1258 to 1326 s of its own CPU a corner and 85 core-minutes for the four, and the model bench runs its decks one after the other, 394 to 495 s a corner. The hold deck, 3 to 4 s a run against 90 to 240 s before, and the pump's output-resistance deck, 52 to 61 s against 92 to 120 s, run with looser tolerances that were checked against the defaults (f). The wall time follows the order: signoff starts the specification's rows first, so the own rows with the longest runs (ramp, isolation_48, low_pvdd, pvdd_drop) start about 24 minutes in, once the specification's benches have the cores; 226.7 core-minutes on 8 cores need at least 28 minutes, and the set-up, build and unit and logic tests before the sign-off about 4. This is listed in `signoff/pending` (ci_run_time). The unit and logic tests run before the sign-off, because beside it they had slowed its runs by up to a third. CPU of the runs that the table does not give, from that run: deadtime 24 runs (4 corners and 20 mismatch samples, 652 s in all), deadtime_start four runs 131 s, idle 32 s, the drawn cell's own four deadtime runs 181 s, the first circuit fault's four deadtime runs 84 s and the pump fault's two pump_rout runs 106 s.
+The CI run of a5b81d2 (25 December, fresh clone, empty HOME, nothing else on the machine) passed in 29.5 minutes on 8 cores, with 188.6 core-minutes of ngspice analysis summed over its 97 runs against the 240 that CI holds, and its longest run, the mute ramp's, took 452 s against the 10 minutes of one core that a run aims at. The run of 65dadeb ninety minutes earlier, with the same benches and the same figures, took 35.5 minutes and 226.7 core-minutes, its longest run 588 s: its runs were 5 to 40% slower on the same machine, so CI sits at its 30-minute aim with little to spare (listed as ci_run_time). Every deck that CI runs prints its analysis time, and every run holds one core: the isolation bench runs its three boards one after the other, 1054 to 1150 s of its own CPU a corner and 73 core-minutes for the four, and the model bench runs its decks one after the other, 360 to 422 s a corner. The hold deck, 3 s a run against 90 to 240 s before, and the pump's output-resistance deck, 46 to 56 s against 92 to 120 s, run with looser tolerances that were checked against the defaults (f). signoff starts the specification's rows first, so the own rows with the longest runs (ramp, isolation_48, low_pvdd, pvdd_drop) start once the specification's benches have the cores; the set-up, build and unit and logic tests before the sign-off take about 4 minutes. The unit and logic tests run before the sign-off, because beside it they had slowed its runs by up to a third. CPU of the runs that the table does not give, from the run of a5b81d2: deadtime 24 runs (4 corners and 20 mismatch samples, 503 s in all), deadtime_start four runs 98 s, idle 25 s, the drawn cell's own four deadtime runs 155 s, the first circuit fault's four deadtime runs 75 s and the pump fault's two pump_rout runs 91 s.
 
 The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 

@@ -94,11 +94,11 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 
 (c) From `signoff sim` of those decks on 24 December, on the circuit of commit f6fdd0d; CI holds these own rows at one corner. The sequence rows at the other corners were not run again after the redraw.
 
-(d) From the CI run of commit 65dadeb on 25 December, on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown.
+(d) From the CI runs of commits 65dadeb and a5b81d2 on 25 December, which gave the same figures, on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown.
 
-(e) From the CI runs of commits a984008 and 65dadeb on 25 December, on the circuit of commit f6fdd0d, which gave the same figures, as did `signoff sim` of the bench at each corner. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
+(e) From the CI runs of commits a984008, 65dadeb and a5b81d2 on 25 December, on the circuit of commit f6fdd0d, which gave the same figures, as did `signoff sim` of the bench at each corner. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
 
-(f) From the CI run of commit 65dadeb on 25 December. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (doc/notes/simulator_options.md).
+(f) From the CI runs of commits 65dadeb and a5b81d2 on 25 December, which gave the same figures. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (doc/notes/simulator_options.md).
 
 (g) From the disable deck on 25 December: at tt from `make typical` on a fresh clone of commit 957a578, at the other corners from `signoff sim` on that clone's build, on the circuit of commit f6fdd0d.
 

@@ -77,6 +77,6 @@ against the carriers before the step.
 Three boards over 42 us took 1640 to 1720 s of their own CPU a corner in the CI run of a984008, about
 three times the two boards over 17 us that the bench used to run. That bench ran them at once, so the
 machine carried up to 16 runs and every ngspice analysis time doubled. The bench now runs them one
-after the other, in the one core that signoff gives a run: 400 to 459 s a board and 1258 to 1326 s a
-corner in the CI run of 65dadeb, whose 97 runs summed to 226.7 core-minutes of analysis, and the same
+after the other, in the one core that signoff gives a run: 343 to 397 s a board and 1054 to 1150 s a
+corner in the CI run of a5b81d2, whose 97 runs summed to 188.6 core-minutes of analysis, and the same
 figures at every corner.
