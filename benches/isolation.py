@@ -11,7 +11,7 @@ import measure  # noqa: E402
 
 # BOARDS
 # The record starts at a carrier boundary 1320 ns into the logic, and the step lands in carrier 3 (1.95 us).
-# Each board is one ngspice run of about 42 us of board, 390 to 590 s of one core. They run one after the
+# Each board is one ngspice run of about 42 us of board, 340 to 590 s of one core. They run one after the
 # other, so that the bench holds the one core that signoff gives each run.
 BOARDS = {"left": "benches/isolation_left.spice", "right": "benches/isolation_right.spice",
           "still": "benches/isolation_still.spice"}
