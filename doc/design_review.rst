@@ -314,6 +314,12 @@ Review of the built design
      - medium
      - Three boards, 40 us past the step, against the unstepped one.
      - isolation row, every corner.
+   * - R35
+     - The isolation figure is one step on the merged netlist, fast at ss; other landings and drivers
+       came nearer 0.5 ns.
+     - low
+     - Documents call it one case.
+     - Footnote (e); listed as isolation_figure_spread.
 
 Review of the model and the rail plan
 -------------------------------------

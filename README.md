@@ -75,7 +75,7 @@ The figures come from `signoff run` of both configurations in `.ci/run` on a fre
 
 (d) From the CI runs of commits 65dadeb and a5b81d2 (25 December), which gave the same figures, on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown. The stretch rows gate nothing and are listed in `signoff/pending`. The step row is met by a model with no timing at all (1.18% at tt), so step_timing_pct is printed beside it (`doc/notes/model.md`).
 
-(e) From the CI runs of commits a984008, 65dadeb and a5b81d2 on a fresh clone (25 December), which gave the same figures, and so did `signoff sim` of the bench at each corner. The bench runs three boards of 42 us one after the other (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks at 1.95 us, the right stepping, and neither. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement. A run outside the project gave 0.52 ns at ss_hot; this bench does not reproduce it, and the spread is listed (`doc/notes/isolation_window.md`). The bench also prints each run's own CPU (`left_cpu_s`, `right_cpu_s`, `still_cpu_s`): 343 to 397 s in the run of a5b81d2, 1054 to 1150 s a corner.
+(e) From the CI runs of commits a984008, 65dadeb and a5b81d2 on a fresh clone (25 December), which gave the same figures, and so did `signoff sim` of the bench at each corner. The bench runs three boards of 42 us one after the other (`benches/isolation.py`): the left channel stepping from 32 to 59 ticks, the right stepping, and neither. It is one step, landing 1.95 us after the settled start. At the slow corners the figure moves with where the step lands, with the logic drivers and with the merged netlist, so it is one case and not the worst (listed as isolation_figure_spread). Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it. The board without the step moves its right channel's edges by 0.18 ns on its own at ss_hot, which the earlier comparison against the carriers before the step counted as movement (`doc/notes/isolation_window.md`). The bench also prints each run's own CPU (`left_cpu_s`, `right_cpu_s`, `still_cpu_s`): 343 to 397 s in the run of a5b81d2, 1054 to 1150 s a corner.
 
 (f) From the CI runs of commits 65dadeb and a5b81d2 (25 December), which gave the same figures. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (`doc/notes/simulator_options.md`).
 

@@ -46,7 +46,7 @@ Nothing is trimmed, so every figure is untrimmed.
 
 ## Figures
 
-Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit f6fdd0d, on 24 December, unless marked; the CI run of commit 9019806 gave the same value for every row. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
+Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of commit f6fdd0d, on 24 December, unless marked; the CI run of commit 9019806 gave the same value for every row. The corners are tt (1.80 V, 27 C), ss_cold (1.65 V, -20 C), ss_hot (1.65 V, 85 C) and ff_cold (1.95 V, -20 C). "Extracted" is the drawn channel, extracted by Magic with its parallel fingers merged, with the pump, its clock and the PVDD detector as schematics (signoff prints such a figure as "on the schematic"). At ss and ff the kit's g5v0d10v5 models scale the corner's threshold shift with the instance width, so a merged device takes the shift of its whole width rather than that of its fingers (10 um in the output stage): it runs slightly fast at ss and slightly slow at ff. The slow-corner isolation figures move most. "Model" is the real-number model with its parameters characterised on the same netlist at the same corner.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -96,7 +96,7 @@ Every figure below comes from `signoff run` in `.ci/run` on a fresh clone of com
 
 (d) From the CI runs of commits 65dadeb and a5b81d2 on 25 December, which gave the same figures, on the model of commit de4b5d9 and with the pump deck of (f); the runs of de4b5d9 had given the same figures within one in the last digit shown.
 
-(e) From the CI runs of commits a984008, 65dadeb and a5b81d2 on 25 December, on the circuit of commit f6fdd0d, which gave the same figures, as did `signoff sim` of the bench at each corner. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md).
+(e) From the CI runs of commits a984008, 65dadeb and a5b81d2 on 25 December, on the circuit of commit f6fdd0d, which gave the same figures, as did `signoff sim` of the bench at each corner. Each idle edge is compared with the same edge of the board without the step, from the step to 40 us after it (doc/notes/isolation_window.md). It is one step, landing 1.95 us after the settled start. At the slow corners the figure moves with where the step lands, with the logic drivers and with the merged netlist, so it is one case and not the worst.
 
 (f) From the CI runs of commits 65dadeb and a5b81d2 on 25 December, which gave the same figures. The hold deck runs with bypass and looser absolute tolerances and the pump's output-resistance deck with reltol 3e-3, each checked against the default tolerances: the hold margins moved by 0.3 to 1.1 mV and the output resistance by 0.07% (doc/notes/simulator_options.md).
 

@@ -52,3 +52,7 @@ The runs below were made on 2026-12-23. The ngspice decks are build/merge_scratc
 | ngspice AC at tt, capacitance at out | 30.222 fF unmerged against 30.228 fF merged at in = 0.9 V, 29.586 against 29.597 fF at in = 0 |
 
 The same lvs and pex run on Magic's own netlist (before `extracted` was set) also passed with 21.54 fF. The two DC runs took 3.9 s and 4.2 s of user time, almost all of it the kit's library.
+
+## At ss and ff
+
+The scratch check was made at tt, where the corner's threshold shift is zero. At ss and ff the kit's g5v0d10v5 models scale that shift with the instance width: in the kit's combined library the shift is multiplied by factors in w and l*w (um) besides l, which come to 0.979 for a 10 um NMOS finger against 0.956 for the merged output NMOS of 3000 um, and 1.034 for a 10 um PMOS finger against 1.009 for the merged output PMOS of 9200 um, all at l = 0.5. So a merged device takes the shift of its whole width rather than that of its fingers (10 um in the output stage): it runs slightly fast at ss and slightly slow at ff. The slow-corner isolation figures move most.
