@@ -45,13 +45,13 @@ On the extracted channel (`signoff sim` of isolation, 25 December; the CI run of
 The figure did not move with the integration settings. One-board runs at ss_hot with the left channel
 idle gave 0.341 ns as the bench runs it, 0.333 ns with a 0.5 ns largest step, 0.340 ns with 5 ns,
 0.351 ns with gear integration, 0.343 ns with reltol 3e-4, and 0.352 ns with the step at carrier 9.
-So the integration settings do not set the figure. The bench's figure is one step, landing 1.95 us
-after the settled start, on the merged netlist with the benches' logic drivers. At the slow corners the
-figure moves with where the step lands, with the logic drivers and with the merged netlist, which runs
-slightly fast at ss (doc/notes/merge_fingers.md). A run outside the project that kept each finger at its
-own width, drove the logic inputs through two inverters and stepped at carrier 9 from another start gave
-figures nearer the 0.5 ns limit at ss_cold and ss_hot, so the bench's figure is one case and not the
-row's worst, and the margin is smaller than it reads. This is listed in signoff/pending.
+The bench's figure is one step, landing 1.95 us after the settled start, on the merged netlist with the
+benches' logic drivers. At the slow corners the figure moves with where the step lands, with the logic
+drivers and with the merged netlist, which runs slightly fast at ss (doc/notes/merge_fingers.md). A run
+outside the project that kept each finger at its own width, drove the logic inputs through two inverters
+and stepped at carrier 9 from another start gave figures nearer the 0.5 ns limit at ss_cold and ss_hot,
+so the bench's figure is one case and not the row's worst, and the margin is smaller than it reads. This
+is listed in signoff/pending.
 
 ## Attempts on the circuit
 
