@@ -91,7 +91,7 @@ The modulator's out-of-band peak is -64.7 dB by the averaged spectrum that the a
 
 ## Run time
 
-The CI run of a5b81d2 (25 December, fresh clone, empty HOME, nothing else on the machine) passed in 29.5 minutes on 8 cores, with 188.6 core-minutes of ngspice analysis summed over its 97 runs against the 240 that CI holds, and its longest run, the mute ramp's, took 452 s against the 10 minutes of one core that a run aims at. The run of 65dadeb ninety minutes earlier, with the same benches and the same figures, took 35.5 minutes and 226.7 core-minutes, its longest run 588 s: its runs were 5 to 40% slower on the same machine, so CI sits at its 30-minute aim with little to spare (listed as ci_run_time). Every deck that CI runs prints its analysis time, and every run holds one core: the isolation bench runs its three boards one after the other, 1054 to 1150 s of its own CPU a corner and 73 core-minutes for the four, and the model bench runs its decks one after the other, 360 to 422 s a corner. The hold deck, 3 s a run against 90 to 240 s before, and the pump's output-resistance deck, 46 to 56 s against 92 to 120 s, run with looser tolerances that were checked against the defaults (f). signoff starts the specification's rows first, so the own rows with the longest runs (ramp, isolation_48, low_pvdd, pvdd_drop) start once the specification's benches have the cores; the set-up, build and unit and logic tests before the sign-off take about 4 minutes. The unit and logic tests run before the sign-off, because beside it they had slowed its runs by up to a third. CPU of the runs that the table does not give, from the run of a5b81d2: deadtime 24 runs (4 corners and 20 mismatch samples, 503 s in all), deadtime_start four runs 98 s, idle 25 s, the drawn cell's own four deadtime runs 155 s, the first circuit fault's four deadtime runs 75 s and the pump fault's two pump_rout runs 91 s.
+The CI run of a5b81d2 (25 December, fresh clone, empty HOME, nothing else on the machine) passed in 29.5 minutes on 8 cores, with 188.6 core-minutes of ngspice analysis summed over its 97 runs against the 240 that CI holds, and its longest run, the mute ramp's, took 452 s against the 10 minutes of one core that a run aims at. The run of 65dadeb ninety minutes earlier, with the same benches and the same figures, took 35.5 minutes and 226.7 core-minutes, its longest run 588 s: its runs were 5 to 40% slower on the same machine, so CI sits at its 30-minute aim with little to spare (listed as ci_run_time). Later that day the same decks ran two to four times slower on the same machine: two CI runs of b52f358 failed after 87 and 89 minutes, because the isolation bench's three boards passed its 60-minute time-out, and signoff/headdrive.toml now sets patience = 2, which doubles every run's time-out and changes no limit or figure (`doc/notes/ci_time_outs.md`). The CI run of 0c911ea, as slow, passed (exit 0) in 81 minutes, with 559 core-minutes over 97 runs and every figure of the table above the same to the digits shown; its longest run, the mute ramp's, took 1318 s. Every deck that CI runs prints its analysis time, and every run holds one core: the isolation bench runs its three boards one after the other, 1054 to 1150 s of its own CPU a corner and 73 core-minutes for the four, and the model bench runs its decks one after the other, 360 to 422 s a corner. The hold deck, 3 s a run against 90 to 240 s before, and the pump's output-resistance deck, 46 to 56 s against 92 to 120 s, run with looser tolerances that were checked against the defaults (f). signoff starts the specification's rows first, so the own rows with the longest runs (ramp, isolation_48, low_pvdd, pvdd_drop) start once the specification's benches have the cores; the set-up, build and unit and logic tests before the sign-off take about 4 minutes. The unit and logic tests run before the sign-off, because beside it they had slowed its runs by up to a third. CPU of the runs that the table does not give, from the run of a5b81d2: deadtime 24 runs (4 corners and 20 mismatch samples, 503 s in all), deadtime_start four runs 98 s, idle 25 s, the drawn cell's own four deadtime runs 155 s, the first circuit fault's four deadtime runs 75 s and the pump fault's two pump_rout runs 91 s.
 
 The channel's own row in `signoff/hd_chan.toml` stays open because signoff holds a row open while any block of its deck has no layout, and the pump, its clock and the PVDD detector are not drawn yet; its figure on the drawn channel is in the table. The drawn channel covers 24,281 um2 (163.6 by 148.4 um, hd_chan.area_um2 from signoff), drawn by `layout/hd_chan.py` with taps on every side of every well and a gnd ring round its deep n-well (`doc/hd_chan_layout.png`, `doc/notes/hd_chan_layout.md`). Its merged extraction holds 86 devices (1364 fingers from Magic) and 9.1 pF of wiring. The block benches' figures at the crossings of the specification's ranges in `doc/crossings.md` are from the circuit before this change and were not run again.
 
