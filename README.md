@@ -111,7 +111,7 @@ Two commands do all of the set-up and work on a fresh machine of this kind (ngsp
 
 | Command | What it does |
 | --- | --- |
-| `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 25.9 minutes with JOBS=5 on a fresh clone of 957a578 with an empty HOME on 25 December, with nothing else on the machine, and 46.3 minutes with one job a core on a fresh clone of 17da7af that afternoon, when every run was two to three times slower, with the same two misses) |
+| `make typical` | builds the logic images and stimuli, draws and extracts the channel, then runs every whole-circuit bench at the typical corner side by side on the machine's cores, printing each bench's figures as it ends; it closes with a table of the rows that missed and the runs that gave no figure, and then exits non-zero (today isolation_16, with no figure, and ramp_click_on at tt; 25.9 minutes with JOBS=5 on a fresh clone of 957a578 with an empty HOME on 25 December, with nothing else on the machine, and 46.3 minutes with one job a core on a fresh clone of 17da7af that afternoon, when the machine was slower (its isolation boards took 666 to 1006 s against 343 to 397 s), with the same two misses) |
 | `make test` | builds, draws and extracts the channel, prints `signoff/pending`, runs the unit tests and the RTL bench, then runs `signoff run` on `signoff/headdrive.toml` and `signoff/hd_chan.toml` side by side |
 
 `.ci/run` installs what it needs and calls `make test`. `make typical CORNER=ss_hot` runs another corner. The other targets:
