@@ -13,9 +13,10 @@ The machine, not the decks. The same decks ran two to four times slower that aft
 core-minutes of ngspice analysis against 188.6 in the run of a5b81d2 that morning, and each isolation
 board took 1082 to 1471 s against 343 to 397 s. The isolation bench runs its three boards one after
 the other in the one core that signoff gives a run, so it needs three boards' time inside one
-time-out. It was set at 60 minutes, twice the 18 to 29 minutes it took at the usual speed; the
-other benches had three to four times their usual time (the mute ramp at tt: 452 s against 30
-minutes, and 1255 s in the slow run).
+time-out. It was set at 60 minutes, twice the 18 to 29 minutes it took at the usual speed. The
+other benches had about three times their usual time or more; the tightest was the model bench, 20
+minutes against 360 to 422 s of its own CPU a corner. In the CI run of 0c911ea, as slow, the files
+of each model run were written over 17 to 19 minutes, so it too came near its 20 minutes.
 
 ## Fix
 
